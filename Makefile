@@ -1,0 +1,50 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIGS := $(wildcard signoff/*.toml)
+
+CELLS := lna splitter ppf rf_mixer if_mixer lo_buffer reference
+NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
+LEVELS := spice/lumped.spice spice/rx_core.spice spice/rx60.spice
+
+.PHONY: all netlist probes sim check signoff pending clean
+
+all: netlist probes
+
+netlist: $(NETLISTS)
+
+# xschem needs its user folder, undo in memory when several start at once,
+# and cells/ on its path for the lumped inductor symbol
+build/cells/%.spice: cells/%.sch cells/ind_q12.sym
+	@mkdir -p build/cells $(HOME)/.xschem
+	cd build/cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
+	  -o $(CURDIR)/build/cells -N $*.spice $(CURDIR)/$<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { rm -f $@; echo "$*: a symbol is missing"; exit 1; }
+
+probes: build/probes/hbt.json
+
+build/probes/hbt.json: $(NETLISTS) $(LEVELS) measure/netlist.py measure/probes.py
+	$(PYTHON) -m measure.probes build/probes $(NETLISTS) $(LEVELS)
+
+# the whole receiver at the typical corner
+sim: all
+	signoff sim signoff/rx60.toml chain --corner tt
+
+check: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,30 @@
+rx60 band57: 57.25-GHz tone at -40 dBm to baseband I and Q
+.option num_threads=1 method=gear reltol=1e-4
+.param tone=57.25g lo=28.5g emf=6.3246m
+
+vcc vcc 0 {vdd}
+ven en 0 {vdd}
+
+* antenna, -40 dbm available from 50 ohm
+vrf rf_src 0 sin(0 {emf} {tone})
+rrf rf_src rfin 50
+
+* lo, 0 dbm available differential
+vlop lop_src 0 sin(0 0.4472 {lo} 0 0 0)
+vlon lon_src 0 sin(0 0.4472 {lo} 0 0 180)
+rlop lop_src lop 50
+rlon lon_src lon 50
+
+rbbi bbip bbin 1k
+rbbq bbqp bbqn 1k
+
+xrx rfin lop lon bbip bbin bbqp bbqn en vcc 0 rx60
+
+.control
+set filetype=binary
+save `cat $ROOT/build/probes/hbt_nodes.txt` v(bbip) v(bbin) v(bbqp) v(bbqn) i(vcc)
+tran 1p 24n 8n 1p
+linearize
+write wave.raw
+.endc
+.end

@@ -1,0 +1,24 @@
+rx60 startup: supply ramp from zero with enable high, then an enable toggle
+.option num_threads=1 method=gear reltol=1e-4
+
+* 10-us supply ramp, enable follows the supply, low from 12 to 14 us
+vcc vcc 0 pwl(0 0 10u {vdd})
+ven en 0 pwl(0 0 10u {vdd} 12u {vdd} 12.0001u 0 14u 0 14.0001u {vdd})
+
+* lo and rf ports terminated, no drive
+vrf rf_src 0 dc 0
+rrf rf_src rfin 50
+rlop lop 0 50
+rlon lon 0 50
+rbbi bbip bbin 1k
+rbbq bbqp bbqn 1k
+
+xrx rfin lop lon bbip bbin bbqp bbqn en vcc 0 rx60
+
+.control
+set filetype=binary
+save `cat $ROOT/build/probes/hbt_nodes.txt` v(en) i(vcc)
+tran 2n 16u 0 20n uic
+write wave.raw
+.endc
+.end

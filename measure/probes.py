@@ -1,0 +1,38 @@
+"""Writes the HBT terminal list of the receiver and the nodes that a save command records.
+
+usage: python3 -m measure.probes OUT_DIR NETLIST...
+"""
+
+import json
+import os
+import sys
+
+from .netlist import NetlistError, hbts, read_subcircuits, save_list
+
+TOP = "rx60"
+INSTANCE = "xrx"
+TOP_NODES = ["rfin", "lop", "lon", "bbip", "bbin", "bbqp", "bbqn", "en", "vcc", "0"]
+
+
+def main(arguments):
+    if len(arguments) < 2:
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    folder, paths = arguments[0], arguments[1:]
+    try:
+        cells = read_subcircuits(paths)
+        devices = hbts(cells, TOP, INSTANCE, TOP_NODES)
+    except NetlistError as error:
+        print(f"probes: {error}", file=sys.stderr)
+        return 1
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "hbt.json"), "w") as handle:
+        json.dump([list(device) for device in devices], handle, indent=0)
+    with open(os.path.join(folder, "hbt_nodes.txt"), "w") as handle:
+        handle.write(save_list(devices) + "\n")
+    print(f"probes: {len(devices)} HBTs")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
