@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 CELLS := lna splitter ppf rf_mixer if_mixer lo_buffer reference
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
-LEVELS := spice/lumped.spice spice/rx_core.spice spice/rx60.spice
+LEVELS := spice/ind_q12.spice spice/wire.spice spice/rx_core.spice spice/rx60.spice
 
 .PHONY: all netlist probes sim check signoff pending clean
 

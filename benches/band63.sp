@@ -1,5 +1,7 @@
 rx60 band63: 63.25-GHz tone at -40 dBm to baseband I and Q
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1
+.include ../spice/rx_core.spice
+.include ../spice/rx60.spice
 .param tone=63.25g lo=31.5g emf=6.3246m
 
 vcc vcc 0 {vdd}

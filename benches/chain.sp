@@ -1,5 +1,7 @@
 rx60 chain: 60.25-GHz tone at -40 dBm to baseband I and Q
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1
+.include ../spice/rx_core.spice
+.include ../spice/rx60.spice
 .param tone=60.25g lo=30g emf=6.3246m
 
 vcc vcc 0 {vdd}

@@ -1,5 +1,7 @@
 rx60 compress: gain at -40 dBm and at -30 dBm input
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1
+.include ../spice/rx_core.spice
+.include ../spice/rx60.spice
 .param tone=60.25g lo=30g
 
 vcc vcc 0 {vdd}

@@ -1,5 +1,7 @@
 rx60 irr: filter image rejection at the rf mixer inputs at 60 GHz
 .option num_threads=1
+.include ../spice/rx_core.spice
+.include ../spice/rx60.spice
 
 vcc vcc 0 {vdd}
 ven en 0 {vdd}

@@ -1,5 +1,7 @@
 rx60 nf: noise figure of the lna through the filter at 60 GHz
 .option num_threads=1
+.include ../spice/rx_core.spice
+.include ../spice/rx60.spice
 
 vcc vcc 0 {vdd}
 ven en 0 {vdd}

@@ -1,5 +1,7 @@
 rx60 startup: supply ramp from zero with enable high, then an enable toggle
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1
+.include ../spice/rx_core.spice
+.include ../spice/rx60.spice
 
 * 10-us supply ramp, enable follows the supply, low from 12 to 14 us
 vcc vcc 0 pwl(0 0 10u {vdd})

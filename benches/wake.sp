@@ -1,5 +1,7 @@
 rx60 wake: enable off and on again with lo and rf running
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1
+.include ../spice/rx_core.spice
+.include ../spice/rx60.spice
 .param tone=60.25g lo=30g emf=6.3246m
 .param fall=1 rise=2
 
@@ -26,12 +28,12 @@ tran 1p 24n 16n 1p
 linearize
 write ref.raw
 
-* off at 2 ns, on again at 26 ns, windows to 134 ns
+* off at 2 ns, on again at 18 ns, windows to 126 ns
 alterparam fall=2n
-alterparam rise=26n
+alterparam rise=18n
 reset
 save `cat $ROOT/build/probes/hbt_nodes.txt` v(bbip) v(bbin) v(en)
-tran 1p 134n 0 1p
+tran 1p 126n 0 1p
 write full.raw
 linearize v(bbip) v(bbin) v(en)
 write wave.raw

@@ -71,10 +71,10 @@ C {devices/lab_pin.sym} 1220 250 0 0 {name=p38 lab=vee}
 T {ibias diode} 1160 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 250 0 0 {name=M2 w=4u l=0.5u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 220 0 0 {name=p39 lab=nb2}
-C {devices/lab_pin.sym} 1480 250 0 0 {name=p40 lab=ibias}
+C {devices/lab_pin.sym} 1480 250 0 0 {name=p40 lab=ns}
 C {devices/lab_pin.sym} 1520 280 0 0 {name=p41 lab=vee}
 C {devices/lab_pin.sym} 1520 250 0 0 {name=p42 lab=vee}
-T {100 uA for the cascode drop} 1460 310 0 0 0.2 0.2 {}
+T {100 uA, twice m8, never outpulls m6 at power-up} 1460 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 250 0 0 {name=M3 w=4u l=0.5u ng=1 m=3 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 220 0 0 {name=p43 lab=pg}
 C {devices/lab_pin.sym} 1780 250 0 0 {name=p44 lab=ibias}
@@ -103,37 +103,49 @@ C {devices/lab_pin.sym} 580 500 0 0 {name=p58 lab=pg}
 C {devices/lab_pin.sym} 620 530 0 0 {name=p59 lab=nd}
 C {devices/lab_pin.sym} 620 500 0 0 {name=p60 lab=vcc}
 T {switch, triode at 100 uA} 560 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 500 0 0 {name=R5 w=1e-6 l=12.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 470 0 0 {name=p61 lab=nd}
-C {devices/lab_pin.sym} 900 530 0 0 {name=p62 lab=nb2}
-T {3.3k, cascode base drop} 860 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=C3 w=68e-6 l=68e-6 model=cap_cmim spiceprefix=X m=1}
-C {devices/lab_pin.sym} 1200 470 0 0 {name=p63 lab=nb2}
-C {devices/lab_pin.sym} 1200 530 0 0 {name=p64 lab=nc}
-T {7 pF, nb2 tracks nc on edges} 1160 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=R6 w=0.5e-6 l=750e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1500 470 0 0 {name=p65 lab=vcc}
-C {devices/lab_pin.sym} 1500 530 0 0 {name=p66 lab=nb2}
-T {390k, nb2 near 0.7 vcc when off} 1460 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=R7 w=0.5e-6 l=1250e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1800 470 0 0 {name=p67 lab=nb2}
-C {devices/lab_pin.sym} 1800 530 0 0 {name=p68 lab=nc}
-T {650k keeper} 1760 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 500 0 0 {name=R8 w=0.5e-6 l=500e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2100 470 0 0 {name=p69 lab=nc}
-C {devices/lab_pin.sym} 2100 530 0 0 {name=p70 lab=vee}
-T {260k, nc near 0.2 vcc when off} 2060 560 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 750 0 0 {name=C4 value=2f gnd=vee m=1}
-C {devices/lab_pin.sym} 0 740 0 0 {name=p71 lab=n1}
-C {devices/parax_cap.sym} 300 750 0 0 {name=C5 value=2f gnd=vee m=1}
-C {devices/lab_pin.sym} 300 740 0 0 {name=p72 lab=b1}
-C {devices/parax_cap.sym} 600 750 0 0 {name=C6 value=2f gnd=vee m=1}
-C {devices/lab_pin.sym} 600 740 0 0 {name=p73 lab=e1}
-C {devices/parax_cap.sym} 900 750 0 0 {name=C7 value=2f gnd=vee m=1}
-C {devices/lab_pin.sym} 900 740 0 0 {name=p74 lab=c1}
-C {devices/parax_cap.sym} 1200 750 0 0 {name=C8 value=2f gnd=vee m=1}
-C {devices/lab_pin.sym} 1200 740 0 0 {name=p75 lab=e2}
-C {devices/parax_cap.sym} 1500 750 0 0 {name=C9 value=4f gnd=vee m=1}
-C {devices/lab_pin.sym} 1500 740 0 0 {name=p76 lab=out}
-C {devices/parax_cap.sym} 1800 750 0 0 {name=C10 value=3f gnd=vee m=1}
-C {devices/lab_pin.sym} 1800 740 0 0 {name=p77 lab=nb2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 500 0 0 {name=M7 w=4u l=0.5u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 470 0 0 {name=p61 lab=vcc}
+C {devices/lab_pin.sym} 880 500 0 0 {name=p62 lab=pg}
+C {devices/lab_pin.sym} 920 530 0 0 {name=p63 lab=ns}
+C {devices/lab_pin.sym} 920 500 0 0 {name=p64 lab=vcc}
+T {50 uA, a tenth of m6} 860 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 500 0 0 {name=M8 w=2u l=0.5u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 470 0 0 {name=p65 lab=ns}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=p66 lab=ns}
+C {devices/lab_pin.sym} 1220 530 0 0 {name=p67 lab=vee}
+C {devices/lab_pin.sym} 1220 500 0 0 {name=p68 lab=vee}
+T {diode for the cascode sink} 1160 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=R5 w=1e-6 l=12.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 470 0 0 {name=p69 lab=nd}
+C {devices/lab_pin.sym} 1500 530 0 0 {name=p70 lab=nb2}
+T {3.3k, cascode base drop} 1460 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 500 0 0 {name=C3 w=68e-6 l=68e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1800 470 0 0 {name=p71 lab=nb2}
+C {devices/lab_pin.sym} 1800 530 0 0 {name=p72 lab=nc}
+T {7 pF, nb2 tracks nc on edges} 1760 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 500 0 0 {name=R6 w=0.5e-6 l=750e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2100 470 0 0 {name=p73 lab=vcc}
+C {devices/lab_pin.sym} 2100 530 0 0 {name=p74 lab=nb2}
+T {390k, nb2 near 0.7 vcc when off} 2060 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 750 0 0 {name=R7 w=0.5e-6 l=1250e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 720 0 0 {name=p75 lab=nb2}
+C {devices/lab_pin.sym} 0 780 0 0 {name=p76 lab=nc}
+T {650k keeper} -40 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 750 0 0 {name=R8 w=0.5e-6 l=500e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 720 0 0 {name=p77 lab=nc}
+C {devices/lab_pin.sym} 300 780 0 0 {name=p78 lab=vee}
+T {260k, nc near 0.2 vcc when off} 260 810 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 600 750 0 0 {name=C4 value=2f gnd=vee m=1}
+C {devices/lab_pin.sym} 600 740 0 0 {name=p79 lab=n1}
+C {devices/parax_cap.sym} 900 750 0 0 {name=C5 value=2f gnd=vee m=1}
+C {devices/lab_pin.sym} 900 740 0 0 {name=p80 lab=b1}
+C {devices/parax_cap.sym} 1200 750 0 0 {name=C6 value=2f gnd=vee m=1}
+C {devices/lab_pin.sym} 1200 740 0 0 {name=p81 lab=e1}
+C {devices/parax_cap.sym} 1500 750 0 0 {name=C7 value=2f gnd=vee m=1}
+C {devices/lab_pin.sym} 1500 740 0 0 {name=p82 lab=c1}
+C {devices/parax_cap.sym} 1800 750 0 0 {name=C8 value=2f gnd=vee m=1}
+C {devices/lab_pin.sym} 1800 740 0 0 {name=p83 lab=e2}
+C {devices/parax_cap.sym} 2100 750 0 0 {name=C9 value=4f gnd=vee m=1}
+C {devices/lab_pin.sym} 2100 740 0 0 {name=p84 lab=out}
+C {devices/parax_cap.sym} 0 1000 0 0 {name=C10 value=3f gnd=vee m=1}
+C {devices/lab_pin.sym} 0 990 0 0 {name=p85 lab=nb2}

@@ -77,12 +77,11 @@ def strongest_mhz(frequencies, lines, span=2e9):
 
 
 def floor_db(frequencies, lines, tone, span=2e9):
-    """Largest unused line within the span relative to the replica, in dB."""
+    """Largest line within the span that is neither DC nor a harmonic of the tone, relative to the replica, in dB."""
     resolution = abs(frequencies[1] - frequencies[0])
-    used = (np.abs(frequencies) < 0.5 * resolution) \
-        | (np.abs(frequencies - tone) < 0.5 * resolution) \
-        | (np.abs(frequencies + tone) < 0.5 * resolution)
-    spare = (np.abs(frequencies) <= span) & ~used
+    order = frequencies / tone
+    harmonic = np.abs(order - np.round(order)) * abs(tone) < 0.5 * resolution
+    spare = (np.abs(frequencies) <= span) & ~harmonic
     if not np.any(spare):
         raise WaveformError("no unused bins within the span")
     replica = abs(line(frequencies, lines, -tone))

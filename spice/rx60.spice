@@ -1,8 +1,6 @@
 * rx60: 60-GHz half-rf receiver front end
 * wire lengths in um from the floor plan
 
-.param tank_l=200p
-
 .subckt rx60 rfin lop lon bbip bbin bbqp bbqn en vcc vee
 
 * bias
@@ -20,11 +18,13 @@ xwire_spln spl_n core_n vee wire len=60
 xcore core_p core_n lo_rip lo_rin lo_rqp lo_rqn if_ip if_in if_qp if_qn
 + ppf_ip ppf_in ppf_qp ppf_qn ib_rfi ib_rfq vcc vee rx_core
 
-* 30-ghz tanks at the rf mixer outputs
-xtank_ip vcc if_ip ind_q12 l=tank_l f0=30g
-xtank_in vcc if_in ind_q12 l=tank_l f0=30g
-xtank_qp vcc if_qp ind_q12 l=tank_l f0=30g
-xtank_qn vcc if_qn ind_q12 l=tank_l f0=30g
+* 30-ghz tanks at the rf mixer outputs, shunt sets the if gain and bandwidth
+xtank_ip vcc if_ip ind_q12 l=800p f0=30g
+xtank_in vcc if_in ind_q12 l=800p f0=30g
+xshunt_i if_ip if_in vee rppd w=1u l=3u m=1 b=0
+xtank_qp vcc if_qp ind_q12 l=800p f0=30g
+xtank_qn vcc if_qn ind_q12 l=800p f0=30g
+xshunt_q if_qp if_qn vee rppd w=1u l=3u m=1 b=0
 
 * if mixers
 xwire_iip if_ip ifm_ip vee wire len=120

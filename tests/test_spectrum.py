@@ -78,9 +78,11 @@ def test_gain_is_read_from_i_alone():
     assert figures["gain_db"] == pytest.approx(20 * np.log10(10e-3 / chain.INCIDENT), abs=0.01)
 
 
-def test_floor_sees_a_spur_below_the_replica():
+def test_floor_sees_a_spur_off_the_harmonics():
     time, i_out, q_out = tone_pair(0.1, 0.0)
-    spur = 1e-5 * np.cos(2 * np.pi * 750e6 * time)
+    harmonic = 1e-3 * np.cos(2 * np.pi * 500e6 * time)
+    spur = 1e-5 * np.cos(2 * np.pi * 812.5e6 * time)
+    i_out = i_out + harmonic
     frequencies, lines = spectrum.complex_spectrum(i_out + spur, q_out, STEP)
     replica = abs(spectrum.line(frequencies, lines, -TONE))
     expected = 20 * np.log10(0.5e-5 / replica)
