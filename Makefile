@@ -9,7 +9,7 @@ CELLS := lna splitter ppf rf_mixer if_mixer lo_buffer reference
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 LEVELS := spice/ind_q12.spice spice/wire.spice spice/rx_core.spice spice/rx60.spice
 
-.PHONY: all netlist probes sim check signoff pending clean
+.PHONY: all netlist probes sim check signoff pending results clean
 
 all: netlist probes
 
@@ -45,6 +45,10 @@ signoff: all
 
 pending:
 	@cat signoff/pending
+
+# results table for the README, from the last sign-off run
+results:
+	@$(PYTHON) -m measure.report
 
 clean:
 	rm -rf build

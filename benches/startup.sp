@@ -1,9 +1,10 @@
 rx60 startup: supply ramp from zero with enable high, then an enable toggle
-.option num_threads=1
+.option num_threads=1 method=gear reltol=1e-4
 .include ../spice/rx_core.spice
 .include ../spice/rx60.spice
 
 * 10-us supply ramp, enable follows the supply, low from 12 to 14 us
+* gear integration, because trap stalls an hbt at near-zero current on the ramp
 vcc vcc 0 pwl(0 0 10u {vdd})
 ven en 0 pwl(0 0 10u {vdd} 12u {vdd} 12.0001u 0 14u 0 14.0001u {vdd})
 

@@ -28,12 +28,12 @@ tran 1p 24n 16n 1p
 linearize
 write ref.raw
 
-* off at 2 ns, on again at 18 ns, windows to 126 ns
+* off at 2 ns, on again at 18 ns, windows to 126 ns and a little spare
 alterparam fall=2n
 alterparam rise=18n
 reset
 save `cat $ROOT/build/probes/hbt_nodes.txt` v(bbip) v(bbin) v(en)
-tran 1p 126n 0 1p
+tran 1p 128n 0 1p
 write full.raw
 linearize v(bbip) v(bbin) v(en)
 write wave.raw

@@ -100,7 +100,7 @@ T {lo ripple filter, 0.2 pf} 860 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=C6 w=11.5e-6 l=11.5e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1200 470 0 0 {name=p63 lab=outn}
 C {devices/lab_pin.sym} 1200 530 0 0 {name=p64 lab=vee}
-C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=R9 w=2e-6 l=1.54e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=R9 w=2e-6 l=1.69e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 470 0 0 {name=p65 lab=replica_e}
 C {devices/lab_pin.sym} 1500 530 0 0 {name=p66 lab=replica_foot}
 T {replica of the 20 ohm drop} 1460 560 0 0 0.2 0.2 {}

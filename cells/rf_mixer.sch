@@ -75,11 +75,11 @@ C {devices/lab_pin.sym} 1200 280 0 0 {name=p48 lab=replica_foot}
 T {sets the 0.4 v tail} 1160 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 250 0 0 {name=C1 w=14e-6 l=14e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1500 220 0 0 {name=p49 lab=lop}
-C {devices/lab_pin.sym} 1500 280 0 0 {name=p50 lab=lo_p}
+C {devices/lab_pin.sym} 1500 280 0 0 {name=p50 lab=lo_couple_p}
 T {lo coupling, 0.3 pf} 1460 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 250 0 0 {name=C2 w=14e-6 l=14e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1800 220 0 0 {name=p51 lab=lon}
-C {devices/lab_pin.sym} 1800 280 0 0 {name=p52 lab=lo_n}
+C {devices/lab_pin.sym} 1800 280 0 0 {name=p52 lab=lo_couple_n}
 C {sg13g2_pr/cap_cmim.sym} 2100 250 0 0 {name=C3 w=14e-6 l=14e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 2100 220 0 0 {name=p53 lab=bias_quad}
 C {devices/lab_pin.sym} 2100 280 0 0 {name=p54 lab=vcc}
@@ -168,3 +168,10 @@ C {devices/parax_cap.sym} 300 1000 0 0 {name=C10 gnd=vee value=3f m=1}
 C {devices/lab_pin.sym} 300 990 0 0 {name=p106 lab=outp}
 C {devices/parax_cap.sym} 600 1000 0 0 {name=C11 gnd=vee value=3f m=1}
 C {devices/lab_pin.sym} 600 990 0 0 {name=p107 lab=outn}
+C {sg13g2_pr/rppd.sym} 900 1000 0 0 {name=R7 w=4e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 970 0 0 {name=p108 lab=lo_couple_p}
+C {devices/lab_pin.sym} 900 1030 0 0 {name=p109 lab=lo_p}
+T {50 ohm base stop, damps the lo port near 220 ghz} 860 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=R8 w=4e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 970 0 0 {name=p110 lab=lo_couple_n}
+C {devices/lab_pin.sym} 1200 1030 0 0 {name=p111 lab=lo_n}

@@ -1,0 +1,82 @@
+"""Writes the README's results table from a sign-off run.
+
+usage: python3 -m measure.report [VALUES_CSV]
+"""
+
+import csv
+import sys
+import tomllib
+
+CONFIG = "signoff/rx60.toml"
+VALUES = "build/signoff/rx60/spec/values.csv"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+SOURCES = {"schematic": "schematic", "extracted": "extracted", "model": "model"}
+
+
+def rows(config=CONFIG):
+    with open(config, "rb") as handle:
+        own = tomllib.load(handle)
+    with open(own["include"], "rb") as handle:
+        locked = tomllib.load(handle)
+    return locked.get("spec", []) + own.get("spec", [])
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f">= {row['min']:g}{unit}"
+    return f"<= {row['max']:g}{unit}"
+
+
+def meets(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def table(values_path=VALUES, config=CONFIG):
+    values = {}
+    sources = {}
+    with open(values_path) as handle:
+        for record in csv.DictReader(handle):
+            where = record["where"]
+            corner = where.split(" ")[0]
+            value = float(record["value"])
+            key = (record["row"], corner)
+            values.setdefault(key, []).append(value)
+            sources.setdefault(record["row"], set()).add(SOURCES.get(record["netlist"], record["netlist"]))
+
+    lines = [
+        "| row | limit | " + " | ".join(CORNERS) + " | from | status |",
+        "|---|---|" + "---|" * len(CORNERS) + "---|---|",
+    ]
+    for row in rows(config):
+        name = row["name"]
+        cells = []
+        missed = False
+        measured = False
+        for corner in CORNERS:
+            found = values.get((name, corner))
+            if not found:
+                cells.append("")
+                continue
+            measured = True
+            worst = min(found) if "min" in row and "max" not in row else max(found) if "max" in row and "min" not in row else found[0]
+            if len(found) > 1:
+                cells.append(f"{worst:.4g} (worst of {len(found)})")
+            else:
+                cells.append(f"{worst:.4g}")
+            missed = missed or not all(meets(row, value) for value in found)
+        if not measured:
+            status = "no figure"
+        elif row.get("stretch"):
+            status = "stretch, missed" if missed else "stretch, met"
+        else:
+            status = "missed" if missed else "met"
+        source = ", ".join(sorted(sources.get(name, []))) or "none"
+        lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {source} | {status} |")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    print(table(*sys.argv[1:2]))
