@@ -37,7 +37,7 @@ def devices(path=PROBES):
     return [tuple(row) for row in rows]
 
 
-def emit(name, value, unit=""):
+def emit(name, value):
     """One figure as the sign-off reads it."""
     print(f"{name} = {value:.6g}")
 

@@ -6,11 +6,17 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def rows_by_name():
+def rows_by_name(tmp_path=None, reverse=False):
+    source = os.path.join(CASES, "values.csv")
+    if reverse:
+        lines = open(source).read().splitlines()
+        source = str(tmp_path / "reversed.csv")
+        with open(source, "w") as handle:
+            handle.write("\n".join([lines[0]] + lines[:0:-1]) + "\n")
     cwd = os.getcwd()
     os.chdir(ROOT)
     try:
-        text = report.table(os.path.join(CASES, "values.csv"))
+        text = report.table(source)
     finally:
         os.chdir(cwd)
     return {line.split("|")[1].strip(): line for line in text.splitlines()[2:]}
@@ -21,9 +27,10 @@ def test_a_corner_below_the_limit_marks_the_row_missed():
     assert "| 9.5 |" in line and line.rstrip().endswith("| missed |")
 
 
-def test_the_worst_sample_is_shown_whatever_the_order():
-    line = rows_by_name()["image_rejection"]
-    assert "26.5 (worst of 2)" in line and line.rstrip().endswith("| met |")
+def test_the_worst_sample_is_shown_in_either_order(tmp_path):
+    for reverse in (False, True):
+        line = rows_by_name(tmp_path, reverse)["image_rejection"]
+        assert "26.5 (worst of 2)" in line and line.rstrip().endswith("| met |")
 
 
 def test_a_row_without_values_is_not_counted_as_met():
