@@ -81,11 +81,11 @@ C {devices/lab_pin.sym} 1800 220 0 0 {name=p51 lab=vcc}
 C {devices/lab_pin.sym} 1800 280 0 0 {name=p52 lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 2100 250 0 0 {name=C3 w=10e-6 l=10e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 2100 220 0 0 {name=p53 lab=lop}
-C {devices/lab_pin.sym} 2100 280 0 0 {name=p54 lab=lo_p}
+C {devices/lab_pin.sym} 2100 280 0 0 {name=p54 lab=lo_couple_p}
 T {lo coupling, 0.15 pf} 2060 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C4 w=10e-6 l=10e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 0 470 0 0 {name=p55 lab=lon}
-C {devices/lab_pin.sym} 0 530 0 0 {name=p56 lab=lo_n}
+C {devices/lab_pin.sym} 0 530 0 0 {name=p56 lab=lo_couple_n}
 C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=R7 w=0.5e-6 l=3.85e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 470 0 0 {name=p57 lab=bias_quad}
 C {devices/lab_pin.sym} 300 530 0 0 {name=p58 lab=lo_p}
@@ -238,3 +238,11 @@ C {devices/parax_cap.sym} 0 1500 0 0 {name=C12 gnd=vee value=5f m=1}
 C {devices/lab_pin.sym} 0 1490 0 0 {name=p155 lab=outp}
 C {devices/parax_cap.sym} 300 1500 0 0 {name=C13 gnd=vee value=5f m=1}
 C {devices/lab_pin.sym} 300 1490 0 0 {name=p156 lab=outn}
+C {sg13g2_pr/rppd.sym} 0 1750 0 0 {name=R11 w=4e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 1720 0 0 {name=p157 lab=lo_couple_p}
+C {devices/lab_pin.sym} 0 1780 0 0 {name=p158 lab=lo_p}
+T {50 ohm stopper, damps the quad base above 150 GHz} -40 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1750 0 0 {name=R12 w=4e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 1720 0 0 {name=p159 lab=lo_couple_n}
+C {devices/lab_pin.sym} 300 1780 0 0 {name=p160 lab=lo_n}
+T {50 ohm stopper, damps the quad base above 150 GHz} 260 1810 0 0 0.2 0.2 {}

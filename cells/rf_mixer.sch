@@ -58,10 +58,10 @@ T {3 kohm, high input impedance} 2060 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=R2 w=0.5e-6 l=5.77e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 220 0 0 {name=p39 lab=inn}
 C {devices/lab_pin.sym} 0 280 0 0 {name=p40 lab=bias_gm}
-C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=R3 w=0.5e-6 l=10.58e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=R3 w=0.5e-6 l=7e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 220 0 0 {name=p41 lab=vcc}
 C {devices/lab_pin.sym} 300 280 0 0 {name=p42 lab=bias_quad}
-T {0.3 v drop at 50 ua} 260 310 0 0 0.2 0.2 {}
+T {quad line feed, m11 clamp sets the level} 260 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=R4 w=0.5e-6 l=3.85e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 220 0 0 {name=p43 lab=bias_quad}
 C {devices/lab_pin.sym} 600 280 0 0 {name=p44 lab=lo_p}
