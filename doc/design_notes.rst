@@ -49,6 +49,52 @@ Tail mirror ratio short by 19%
    One wide multi-finger tail device did not copy the diode device. The tail
    is now 62 copies of the diode device.
 
+Mixers
+------
+
+Mirror ratios off by 20% over corners
+   The mirror devices used 1-um gates against a 0.45-um diode device. Every
+   NMOS mirror device now uses 0.45 um.
+
+RF gain of 17 dB into a bare tank
+   The 30-GHz tank alone is about 2 kohm in parallel. A differential 0.8-kohm
+   rppd shunt with 800-pH inductors sets the RF mixer gain near 10 dB at tt.
+
+IF gain of 4.3 dB
+   The one-emitter Gm reached only half of its ideal transconductance. A
+   two-emitter Gm, 150-fF input coupling and 20 ohm of degeneration give
+   6.9 dB for the IF mixer alone at tt.
+
+IF quad VBC of +0.31 V
+   A 60-GHz ripple of 0.2 V on the outputs forward-biased the quad
+   base-collector junctions. A 0.2-pF capacitor on each output removes it.
+
+Gm VCE of 2.0 V (RF) and 1.8 V (IF) on the falling enable edge
+   Holding the bias lines near their on-state level does not work with the
+   LO running, because the current-defined drops collapse before any switch
+   can act. The Gm tails and feet are switched, the Gm bias lines are pulled
+   to vcc when off, a PMOS clamp keeps the RF Gm line within one VGS of the
+   quad line, and the IF quad line has a switched pull-up with a hold
+   capacitor. The IF Gm peak at ff_hot is 1.43 V in the block testbench.
+
+LO-path oscillation near 210 GHz at the fast corners
+   The first sign-off run showed a 215-GHz line at the RF mixer outputs at
+   ff_cold, with RF quad VCE of 1.92 V and IF quad VBC of +0.71 V. Each quad
+   pair is an emitter follower driven through the inductive LO wire into a
+   capacitive emitter load, so the LO pins of all four mixers formed series
+   resonators with negative resistance (-2.5 ohm at ff_cold, +0.75 ohm at
+   tt). A 50-ohm rppd stopper in series with every quad base, after the LO
+   coupling capacitor, gives +7 ohm or more of margin in both the I/Q-alike
+   and the I/Q-opposed modes for 0.24 dB of LO amplitude. Both mode
+   injections are needed, because damping one mode uncovered the other.
+
+RF quad VCE of 1.52 V once the oscillation was gone
+   The whole chain carries 67 mV of IF per side and 59 mV of LO second
+   harmonic at the quad bases, more than the block testbench had, and the
+   quad line is set by the Gm-line clamp rather than by its resistor. The
+   quad-line resistor was shortened, which raises the quad emitters by
+   0.09 V at ff_cold and gives 1.43 V.
+
 LO buffer
 ---------
 
