@@ -12,7 +12,7 @@ lop, lon - lo_buffer ---------------+------------------------------------+
 en - reference - bias currents to every block
 ```
 
-The 60-GHz path uses npn13G2, bias and enable use sg13_hv MOS, and the filter uses rppd and cap_cmim. The supply is 2.38 to 2.63 V and the temperature range is -20 to 85 C. No HBT sees more than 1.5 V collector-emitter in any state.
+The 60-GHz path uses npn13G2, bias and enable use sg13_hv MOS, and the filter uses rppd and cap_cmim. The supply is 2.38 to 2.63 V and the temperature range is -20 to 85 C. No HBT may see more than 1.5 V collector-emitter in any state, power-up and enable edges included.
 
 ## Results
 
@@ -59,6 +59,15 @@ Two commands cover normal work. Both are Makefile targets and build everything t
 
 `make signoff` runs `signoff run` on every configuration in signoff/ at all five corners, with mismatch where the rows ask for it, and the planted faults. `make pending` prints the open items.
 
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+
+| fault | patch | must fail |
+|---|---|---|
+| ppf_q_capacitor_doubled | one second-stage filter capacitor of the Q branch at twice its area | image_rejection |
+| enable_pulldown_open | the reference's enable pull-down on the NMOS gate line left open | off_current |
+
 ## Tools
 
 | tool | use |
@@ -67,7 +76,7 @@ Two commands cover normal work. Both are Makefile targets and build everything t
 | ngspice 45 | every simulation, with the kit's OSDI models |
 | xschem | netlists the leaf cells with the kit's xschemrc |
 | IHP SG13G2 PDK | at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`) |
-| Python 3 with numpy, scipy, matplotlib and pytest | measurement code and tests (requirements.txt) |
+| Python 3 with numpy and pytest | measurement code and tests (requirements.txt) |
 
 `.ci/run` installs the Debian and Python packages, builds, runs `make signoff`, prints signoff/pending and runs `make check`.
 
