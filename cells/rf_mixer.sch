@@ -16,13 +16,13 @@ C {devices/iopin.sym} -200 160 0 0 {name=p8 lab=vee}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=p9 lab=quad_p}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p10 lab=inp}
-C {devices/lab_pin.sym} 20 30 0 0 {name=p11 lab=tail}
+C {devices/lab_pin.sym} 20 30 0 0 {name=p11 lab=emit_p}
 C {devices/lab_pin.sym} 20 0 0 0 {name=p12 lab=vee}
 T {one emitter, light filter load} -40 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=p13 lab=quad_n}
 C {devices/lab_pin.sym} 280 0 0 0 {name=p14 lab=inn}
-C {devices/lab_pin.sym} 320 30 0 0 {name=p15 lab=tail}
+C {devices/lab_pin.sym} 320 30 0 0 {name=p15 lab=emit_n}
 C {devices/lab_pin.sym} 320 0 0 0 {name=p16 lab=vee}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=p17 lab=outp}
@@ -69,10 +69,10 @@ T {2 kohm lo bias feed} 560 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=R5 w=0.5e-6 l=3.85e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 220 0 0 {name=p45 lab=bias_quad}
 C {devices/lab_pin.sym} 900 280 0 0 {name=p46 lab=lo_n}
-C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=R6 w=0.5e-6 l=4.23e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=R6 w=0.5e-6 l=4.63e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 220 0 0 {name=p47 lab=replica_e}
 C {devices/lab_pin.sym} 1200 280 0 0 {name=p48 lab=replica_foot}
-T {sets the 0.4 v tail} 1160 310 0 0 0.2 0.2 {}
+T {sets the 0.4 v tail, with the degeneration drop scaled to 0.2 ma} 1160 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 250 0 0 {name=C1 w=14e-6 l=14e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1500 220 0 0 {name=p49 lab=lop}
 C {devices/lab_pin.sym} 1500 280 0 0 {name=p50 lab=lo_couple_p}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 280 500 0 0 {name=p58 lab=ibias}
 C {devices/lab_pin.sym} 320 530 0 0 {name=p59 lab=vee}
 C {devices/lab_pin.sym} 320 500 0 0 {name=p60 lab=vee}
 T {bias diode, 0.1 ma} 260 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=M2 w=290u l=0.45u ng=30 m=1 as=139.2p ad=139.2p ps=580.96u pd=580.96u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=M2 w=290u l=0.45u ng=29 m=1 as=139.2p ad=139.2p ps=580.96u pd=580.96u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 620 470 0 0 {name=p61 lab=tail}
 C {devices/lab_pin.sym} 580 500 0 0 {name=p62 lab=ibias}
 C {devices/lab_pin.sym} 620 530 0 0 {name=p63 lab=vee}
@@ -154,20 +154,6 @@ C {devices/lab_pin.sym} 880 750 0 0 {name=p98 lab=bias_gm}
 C {devices/lab_pin.sym} 920 780 0 0 {name=p99 lab=bias_gm}
 C {devices/lab_pin.sym} 920 750 0 0 {name=p100 lab=bias_quad}
 T {gm line clamp to quad line} 860 810 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1200 750 0 0 {name=C5 gnd=vee value=2f m=1}
-C {devices/lab_pin.sym} 1200 740 0 0 {name=p101 lab=tail}
-C {devices/parax_cap.sym} 1500 750 0 0 {name=C6 gnd=vee value=2f m=1}
-C {devices/lab_pin.sym} 1500 740 0 0 {name=p102 lab=quad_p}
-C {devices/parax_cap.sym} 1800 750 0 0 {name=C7 gnd=vee value=2f m=1}
-C {devices/lab_pin.sym} 1800 740 0 0 {name=p103 lab=quad_n}
-C {devices/parax_cap.sym} 2100 750 0 0 {name=C8 gnd=vee value=3f m=1}
-C {devices/lab_pin.sym} 2100 740 0 0 {name=p104 lab=lo_p}
-C {devices/parax_cap.sym} 0 1000 0 0 {name=C9 gnd=vee value=3f m=1}
-C {devices/lab_pin.sym} 0 990 0 0 {name=p105 lab=lo_n}
-C {devices/parax_cap.sym} 300 1000 0 0 {name=C10 gnd=vee value=3f m=1}
-C {devices/lab_pin.sym} 300 990 0 0 {name=p106 lab=outp}
-C {devices/parax_cap.sym} 600 1000 0 0 {name=C11 gnd=vee value=3f m=1}
-C {devices/lab_pin.sym} 600 990 0 0 {name=p107 lab=outn}
 C {sg13g2_pr/rppd.sym} 900 1000 0 0 {name=R7 w=4e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 970 0 0 {name=p108 lab=lo_couple_p}
 C {devices/lab_pin.sym} 900 1030 0 0 {name=p109 lab=lo_p}
@@ -175,3 +161,10 @@ T {50 ohm base stop, damps the lo port near 220 ghz} 860 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=R8 w=4e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 970 0 0 {name=p110 lab=lo_couple_n}
 C {devices/lab_pin.sym} 1200 1030 0 0 {name=p111 lab=lo_n}
+C {sg13g2_pr/rppd.sym} 1500 1000 0 0 {name=R9 w=6e-6 l=0.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 970 0 0 {name=p200 lab=emit_p}
+C {devices/lab_pin.sym} 1500 1030 0 0 {name=p201 lab=tail}
+T {29 ohm degeneration, 1.6/gm, halves the filter load spread} 1460 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=R10 w=6e-6 l=0.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1800 970 0 0 {name=p202 lab=emit_n}
+C {devices/lab_pin.sym} 1800 1030 0 0 {name=p203 lab=tail}

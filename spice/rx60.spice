@@ -4,7 +4,7 @@
 .subckt rx60 rfin lop lon bbip bbin bbqp bbqn en vcc vee
 
 * bias
-xref en ib_lna ib_spl ib_rfi ib_rfq ib_ifi ib_ifq ib_lo vcc vee reference
+xref en ib_lna ib_spl ib_rf ib_rf ib_ifi ib_ifq ib_lo vcc vee reference
 
 * rf input
 xwire_rf rfin lna_in vee wire len=40
@@ -16,7 +16,7 @@ xwire_spln spl_n core_n vee wire len=60
 
 * drawn core
 xcore core_p core_n lo_rip lo_rin lo_rqp lo_rqn if_ip if_in if_qp if_qn
-+ ppf_ip ppf_in ppf_qp ppf_qn ib_rfi ib_rfq vcc vee rx_core
++ ppf_ip ppf_in ppf_qp ppf_qn ib_rf vcc vee rx_core
 
 * 30-ghz tanks at the rf mixer outputs, shunt sets the if gain and bandwidth
 xtank_ip vcc if_ip ind_q12 l=800p f0=30g
