@@ -4,167 +4,206 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -200 0 0 0 {name=p0 lab=inp}
-C {devices/iopin.sym} -200 20 0 0 {name=p1 lab=inn}
-C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=lop}
-C {devices/iopin.sym} -200 60 0 0 {name=p3 lab=lon}
-C {devices/iopin.sym} -200 80 0 0 {name=p4 lab=outp}
-C {devices/iopin.sym} -200 100 0 0 {name=p5 lab=outn}
-C {devices/iopin.sym} -200 120 0 0 {name=p6 lab=ibias}
-C {devices/iopin.sym} -200 140 0 0 {name=p7 lab=vcc}
-C {devices/iopin.sym} -200 160 0 0 {name=p8 lab=vee}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=p9 lab=quad_p}
-C {devices/lab_pin.sym} -20 0 0 0 {name=p10 lab=inp}
-C {devices/lab_pin.sym} 20 30 0 0 {name=p11 lab=emit_p}
-C {devices/lab_pin.sym} 20 0 0 0 {name=p12 lab=vee}
-T {one emitter, light filter load} -40 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=p13 lab=quad_n}
-C {devices/lab_pin.sym} 280 0 0 0 {name=p14 lab=inn}
-C {devices/lab_pin.sym} 320 30 0 0 {name=p15 lab=emit_n}
-C {devices/lab_pin.sym} 320 0 0 0 {name=p16 lab=vee}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=p17 lab=outp}
-C {devices/lab_pin.sym} 580 0 0 0 {name=p18 lab=lo_p}
-C {devices/lab_pin.sym} 620 30 0 0 {name=p19 lab=quad_p}
-C {devices/lab_pin.sym} 620 0 0 0 {name=p20 lab=vee}
-T {one emitter, fast switching} 560 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=p21 lab=outn}
-C {devices/lab_pin.sym} 880 0 0 0 {name=p22 lab=lo_n}
-C {devices/lab_pin.sym} 920 30 0 0 {name=p23 lab=quad_p}
-C {devices/lab_pin.sym} 920 0 0 0 {name=p24 lab=vee}
-C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=p25 lab=outp}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=p26 lab=lo_n}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=p27 lab=quad_n}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=p28 lab=vee}
-C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=p29 lab=outn}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=p30 lab=lo_p}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=p31 lab=quad_n}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=p32 lab=vee}
-C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=p33 lab=bias_gm}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=p34 lab=bias_gm}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=p35 lab=replica_e}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=p36 lab=vee}
-T {gm replica at 0.2 ma} 1760 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=R1 w=0.5e-6 l=5.77e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=p37 lab=inp}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=p38 lab=bias_gm}
-T {3 kohm, high input impedance} 2060 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=R2 w=0.5e-6 l=5.77e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 220 0 0 {name=p39 lab=inn}
-C {devices/lab_pin.sym} 0 280 0 0 {name=p40 lab=bias_gm}
-C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=R3 w=0.5e-6 l=7e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 300 220 0 0 {name=p41 lab=vcc}
-C {devices/lab_pin.sym} 300 280 0 0 {name=p42 lab=bias_quad}
-T {quad line feed, m11 clamp sets the level} 260 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=R4 w=0.5e-6 l=3.85e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 600 220 0 0 {name=p43 lab=bias_quad}
-C {devices/lab_pin.sym} 600 280 0 0 {name=p44 lab=lo_p}
-T {2 kohm lo bias feed} 560 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=R5 w=0.5e-6 l=3.85e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 220 0 0 {name=p45 lab=bias_quad}
-C {devices/lab_pin.sym} 900 280 0 0 {name=p46 lab=lo_n}
-C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=R6 w=0.5e-6 l=4.63e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 220 0 0 {name=p47 lab=replica_e}
-C {devices/lab_pin.sym} 1200 280 0 0 {name=p48 lab=replica_foot}
-T {sets the 0.4 v tail, with the degeneration drop scaled to 0.2 ma} 1160 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 250 0 0 {name=C1 w=14e-6 l=14e-6 model=cap_cmim spiceprefix=X m=1}
-C {devices/lab_pin.sym} 1500 220 0 0 {name=p49 lab=lop}
-C {devices/lab_pin.sym} 1500 280 0 0 {name=p50 lab=lo_couple_p}
-T {lo coupling, 0.3 pf} 1460 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 250 0 0 {name=C2 w=14e-6 l=14e-6 model=cap_cmim spiceprefix=X m=1}
-C {devices/lab_pin.sym} 1800 220 0 0 {name=p51 lab=lon}
-C {devices/lab_pin.sym} 1800 280 0 0 {name=p52 lab=lo_couple_n}
-C {sg13g2_pr/cap_cmim.sym} 2100 250 0 0 {name=C3 w=14e-6 l=14e-6 model=cap_cmim spiceprefix=X m=1}
-C {devices/lab_pin.sym} 2100 220 0 0 {name=p53 lab=bias_quad}
-C {devices/lab_pin.sym} 2100 280 0 0 {name=p54 lab=vcc}
-T {quad line bypass} 2060 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C4 w=12e-6 l=12e-6 model=cap_cmim spiceprefix=X m=1}
-C {devices/lab_pin.sym} 0 470 0 0 {name=p55 lab=bias_gm}
-C {devices/lab_pin.sym} 0 530 0 0 {name=p56 lab=vee}
-T {gm line bypass} -40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 0 0 {name=M1 w=10u l=0.45u ng=1 m=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 320 470 0 0 {name=p57 lab=ibias}
-C {devices/lab_pin.sym} 280 500 0 0 {name=p58 lab=ibias}
-C {devices/lab_pin.sym} 320 530 0 0 {name=p59 lab=vee}
-C {devices/lab_pin.sym} 320 500 0 0 {name=p60 lab=vee}
-T {bias diode, 0.1 ma} 260 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=M2 w=290u l=0.45u ng=29 m=1 as=139.2p ad=139.2p ps=580.96u pd=580.96u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 620 470 0 0 {name=p61 lab=tail}
-C {devices/lab_pin.sym} 580 500 0 0 {name=p62 lab=ibias}
-C {devices/lab_pin.sym} 620 530 0 0 {name=p63 lab=vee}
-C {devices/lab_pin.sym} 620 500 0 0 {name=p64 lab=vee}
-T {tail 2.6 ma, saturated at 0.4 v} 560 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 500 0 0 {name=M3 w=3.7u l=0.45u ng=1 m=1 as=1.776p ad=1.776p ps=8.36u pd=8.36u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 920 470 0 0 {name=p65 lab=bias_quad}
-C {devices/lab_pin.sym} 880 500 0 0 {name=p66 lab=ibias}
-C {devices/lab_pin.sym} 920 530 0 0 {name=p67 lab=vee}
-C {devices/lab_pin.sym} 920 500 0 0 {name=p68 lab=vee}
-T {quad line sink} 860 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 500 0 0 {name=M4 w=4.4u l=0.45u ng=1 m=1 as=2.112p ad=2.112p ps=9.76u pd=9.76u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1220 470 0 0 {name=p69 lab=gate_p}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=p70 lab=ibias}
-C {devices/lab_pin.sym} 1220 530 0 0 {name=p71 lab=vee}
-C {devices/lab_pin.sym} 1220 500 0 0 {name=p72 lab=vee}
-T {pmos mirror feed} 1160 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 500 0 0 {name=M5 w=20u l=0.45u ng=2 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1520 470 0 0 {name=p73 lab=replica_foot}
-C {devices/lab_pin.sym} 1480 500 0 0 {name=p74 lab=enable}
-C {devices/lab_pin.sym} 1520 530 0 0 {name=p75 lab=vee}
-C {devices/lab_pin.sym} 1520 500 0 0 {name=p76 lab=vee}
-T {replica foot switch} 1460 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 500 0 0 {name=M6 w=4u l=0.45u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1820 470 0 0 {name=p77 lab=vcc}
-C {devices/lab_pin.sym} 1780 500 0 0 {name=p78 lab=gate_p}
-C {devices/lab_pin.sym} 1820 530 0 0 {name=p79 lab=gate_p}
-C {devices/lab_pin.sym} 1820 500 0 0 {name=p80 lab=vcc}
-T {pmos mirror diode} 1760 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 500 0 0 {name=M7 w=16u l=0.45u ng=2 m=1 as=7.68p ad=7.68p ps=32.96u pd=32.96u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2120 470 0 0 {name=p81 lab=vcc}
-C {devices/lab_pin.sym} 2080 500 0 0 {name=p82 lab=gate_p}
-C {devices/lab_pin.sym} 2120 530 0 0 {name=p83 lab=bias_gm}
-C {devices/lab_pin.sym} 2120 500 0 0 {name=p84 lab=vcc}
-T {replica source 0.2 ma} 2060 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=M8 w=6u l=0.45u ng=1 m=1 as=2.88p ad=2.88p ps=12.96u pd=12.96u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 720 0 0 {name=p85 lab=vcc}
-C {devices/lab_pin.sym} -20 750 0 0 {name=p86 lab=gate_p}
-C {devices/lab_pin.sym} 20 780 0 0 {name=p87 lab=enable}
-C {devices/lab_pin.sym} 20 750 0 0 {name=p88 lab=vcc}
-T {bias present detector} -40 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 750 0 0 {name=M9 w=0.3u l=3u ng=1 m=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 320 720 0 0 {name=p89 lab=enable}
-C {devices/lab_pin.sym} 280 750 0 0 {name=p90 lab=vcc}
-C {devices/lab_pin.sym} 320 780 0 0 {name=p91 lab=vee}
-C {devices/lab_pin.sym} 320 750 0 0 {name=p92 lab=vee}
-T {detector pull-down} 260 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 750 0 0 {name=M10 w=2u l=0.45u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 620 720 0 0 {name=p93 lab=vcc}
-C {devices/lab_pin.sym} 580 750 0 0 {name=p94 lab=enable}
-C {devices/lab_pin.sym} 620 780 0 0 {name=p95 lab=bias_gm}
-C {devices/lab_pin.sym} 620 750 0 0 {name=p96 lab=vcc}
-T {gm line pull-up when off} 560 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 750 0 0 {name=M11 w=20u l=0.45u ng=2 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 920 720 0 0 {name=p97 lab=bias_quad}
-C {devices/lab_pin.sym} 880 750 0 0 {name=p98 lab=bias_gm}
-C {devices/lab_pin.sym} 920 780 0 0 {name=p99 lab=bias_gm}
-C {devices/lab_pin.sym} 920 750 0 0 {name=p100 lab=bias_quad}
-T {gm line clamp to quad line} 860 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 1000 0 0 {name=R7 w=4e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 970 0 0 {name=p108 lab=lo_couple_p}
-C {devices/lab_pin.sym} 900 1030 0 0 {name=p109 lab=lo_p}
-T {50 ohm base stop, damps the lo port near 220 ghz} 860 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=R8 w=4e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 970 0 0 {name=p110 lab=lo_couple_n}
-C {devices/lab_pin.sym} 1200 1030 0 0 {name=p111 lab=lo_n}
-C {sg13g2_pr/rppd.sym} 1500 1000 0 0 {name=R9 w=6e-6 l=0.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1500 970 0 0 {name=p200 lab=emit_p}
-C {devices/lab_pin.sym} 1500 1030 0 0 {name=p201 lab=tail}
-T {29 ohm degeneration, 1.6/gm, halves the filter load spread} 1460 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=R10 w=6e-6 l=0.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1800 970 0 0 {name=p202 lab=emit_n}
-C {devices/lab_pin.sym} 1800 1030 0 0 {name=p203 lab=tail}
+C {devices/iopin.sym} -440 200 0 1 {name=p0 lab=inp}
+C {devices/iopin.sym} 440 200 0 0 {name=p1 lab=inn}
+C {devices/iopin.sym} -440 -60 0 1 {name=p2 lab=lop}
+C {devices/iopin.sym} -440 140 0 1 {name=p3 lab=lon}
+C {devices/iopin.sym} 480 -30 0 0 {name=p4 lab=outp}
+C {devices/iopin.sym} 480 0 0 0 {name=p5 lab=outn}
+C {devices/iopin.sym} -440 460 0 1 {name=p6 lab=ibias}
+C {devices/iopin.sym} -440 -400 0 1 {name=p7 lab=vcc}
+C {devices/iopin.sym} -440 520 0 1 {name=p8 lab=vee}
+N -440 -400 1600 -400 {}
+N -440 520 1600 520 {}
+C {sg13g2_pr/npn13G2.sym} 60 60 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 180 60 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 220 60 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 340 60 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 80 60 0 1 {name=l9 lab=vee}
+C {devices/lab_pin.sym} 160 60 0 0 {name=l10 lab=vee}
+C {devices/lab_pin.sym} 240 60 0 1 {name=l11 lab=vee}
+C {devices/lab_pin.sym} 320 60 0 0 {name=l12 lab=vee}
+N 80 90 80 120 {}
+N 160 90 160 120 {}
+N 80 120 160 120 {}
+N 120 120 120 170 {}
+N 240 90 240 120 {}
+N 320 90 320 120 {}
+N 240 120 320 120 {}
+N 280 120 280 170 {}
+N 80 30 80 -30 {}
+N 240 30 240 -30 {}
+N 80 -30 480 -30 {}
+N 160 30 160 0 {}
+N 320 30 320 0 {}
+N 160 0 480 0 {}
+T {one emitter each, fast switching} 40 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 100 200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 300 200 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 120 200 0 1 {name=l13 lab=vee}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l14 lab=vee}
+N -440 200 80 200 {}
+N 320 200 440 200 {}
+C {sg13g2_pr/rppd.sym} 120 290 0 0 {name=R9 w=6e-6 l=0.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 290 0 0 {name=R10 w=6e-6 l=0.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+N 120 230 120 260 {}
+N 280 230 280 260 {}
+N 120 320 120 340 {}
+N 280 320 280 340 {}
+N 120 340 280 340 {}
+N 200 340 200 370 {}
+T {one emitter each, light filter load} 330 240 0 0 0.2 0.2 {}
+T {29 ohm, 1.6/gm, halves the filter load spread} 300 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=R1 w=0.5e-6 l=5.77e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+N 0 200 0 220 {}
+C {devices/lab_pin.sym} 0 280 0 1 {name=l15 lab=bias_gm}
+C {sg13g2_pr/rppd.sym} 400 250 0 0 {name=R2 w=0.5e-6 l=5.77e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+N 400 200 400 220 {}
+C {devices/lab_pin.sym} 400 280 0 0 {name=l16 lab=bias_gm}
+T {3 kohm base feeds} -140 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 400 0 0 {name=M2 w=290u l=0.45u ng=29 m=1 as=139.2p ad=139.2p ps=580.96u pd=580.96u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 200 430 200 520 {}
+N 200 400 230 400 {}
+N 230 400 230 520 {}
+N 160 400 140 400 {}
+N 140 400 140 460 {}
+T {tail 2.9 ma, 29 fingers of the diode} 240 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -340 -60 3 0 {name=C1 w=14e-6 l=14e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} -240 -60 3 0 {name=R7 w=4e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+N -440 -60 -370 -60 {}
+N -310 -60 -270 -60 {}
+N -210 -60 380 -60 {}
+N 20 -60 20 60 {}
+N 20 60 40 60 {}
+N 380 -60 380 60 {}
+N 380 60 360 60 {}
+C {sg13g2_pr/cap_cmim.sym} -340 140 3 0 {name=C2 w=14e-6 l=14e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} -240 140 3 0 {name=R8 w=4e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+N -440 140 -370 140 {}
+N -310 140 -270 140 {}
+N -210 140 200 140 {}
+N 200 140 200 60 {}
+T {lo coupling, 0.3 pf} -400 -120 0 0 0.2 0.2 {}
+T {50 ohm base stops, damp the lo port near 220 ghz} -300 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 -120 0 0 {name=R4 w=0.5e-6 l=3.85e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+N -100 -90 -100 -60 {}
+C {devices/lab_pin.sym} -100 -150 0 1 {name=l17 lab=bias_quad}
+C {sg13g2_pr/rppd.sym} -140 80 0 0 {name=R5 w=0.5e-6 l=3.85e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+N -140 110 -140 140 {}
+C {devices/lab_pin.sym} -140 50 0 1 {name=l18 lab=bias_quad}
+T {2 kohm lo bias feeds} -90 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 400 0 0 {name=M1 w=10u l=0.45u ng=1 m=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 640 370 640 340 {}
+N 640 340 600 340 {}
+N 600 340 600 400 {}
+N 600 400 600 460 {}
+N 640 430 640 520 {}
+N 640 400 670 400 {}
+N 670 400 670 520 {}
+N -440 460 1360 460 {}
+T {bias diode, 0.1 ma per mixer} 520 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -300 0 0 {name=M6 w=4u l=0.45u ng=1 m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 740 -330 740 -400 {}
+N 740 -300 770 -300 {}
+N 770 -300 770 -400 {}
+N 700 -300 700 -240 {}
+N 700 -240 740 -240 {}
+N 740 -270 740 -240 {}
+N 740 -240 740 370 {}
+C {devices/lab_pin.sym} 700 -240 0 1 {name=l19 lab=gate_p}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 400 0 0 {name=M4 w=4.4u l=0.45u ng=1 m=1 as=2.112p ad=2.112p ps=9.76u pd=9.76u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 740 430 740 520 {}
+N 740 400 770 400 {}
+N 770 400 770 520 {}
+N 700 400 700 460 {}
+T {pmos mirror diode} 640 -350 0 0 0.2 0.2 {}
+T {pmos mirror feed} 780 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -300 0 0 {name=M7 w=16u l=0.45u ng=2 m=1 as=7.68p ad=7.68p ps=32.96u pd=32.96u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 900 -330 900 -400 {}
+N 900 -300 930 -300 {}
+N 930 -300 930 -400 {}
+N 740 -240 860 -240 {}
+N 860 -240 860 -300 {}
+N 900 -270 900 -100 {}
+N 900 -100 900 -30 {}
+C {sg13g2_pr/npn13G2.sym} 880 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 900 0 0 1 {name=l20 lab=vee}
+N 860 0 860 -60 {}
+N 860 -60 900 -60 {}
+C {sg13g2_pr/rppd.sym} 900 90 0 0 {name=R6 w=0.5e-6 l=4.63e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+N 900 30 900 60 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 200 0 0 {name=M5 w=20u l=0.45u ng=2 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 900 120 900 170 {}
+N 900 230 900 520 {}
+N 900 200 930 200 {}
+N 930 200 930 520 {}
+C {devices/lab_pin.sym} 860 200 0 0 {name=l21 lab=enable}
+C {sg13g2_pr/cap_cmim.sym} 1000 -40 0 0 {name=C4 w=12e-6 l=12e-6 model=cap_cmim spiceprefix=X m=1}
+N 1000 -70 1000 -100 {}
+N 900 -100 1000 -100 {}
+N 1000 -10 1000 520 {}
+C {devices/lab_pin.sym} 1000 -100 0 1 {name=l22 lab=bias_gm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -300 0 0 {name=M10 w=2u l=0.45u ng=1 m=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1100 -330 1100 -400 {}
+N 1100 -300 1130 -300 {}
+N 1130 -300 1130 -400 {}
+N 1100 -270 1100 -100 {}
+N 1000 -100 1100 -100 {}
+C {devices/lab_pin.sym} 1060 -300 0 0 {name=l23 lab=enable}
+T {replica source 0.2 ma} 780 -180 0 0 0.2 0.2 {}
+T {gm replica at 0.2 ma} 940 10 0 0 0.2 0.2 {}
+T {sets the 0.4 v tail, with the degeneration drop scaled to 0.2 ma} 940 80 0 0 0.2 0.2 {}
+T {replica foot switch} 940 180 0 0 0.2 0.2 {}
+T {gm line bypass} 1020 -30 0 0 0.2 0.2 {}
+T {gm line pull-up when off} 1120 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -340 0 0 {name=R3 w=0.5e-6 l=7e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+N 1300 -400 1300 -370 {}
+N 1300 -310 1300 -250 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -340 2 0 {name=C3 w=14e-6 l=14e-6 model=cap_cmim spiceprefix=X m=1}
+N 1400 -400 1400 -370 {}
+N 1400 -310 1400 -250 {}
+N 1300 -250 1400 -250 {}
+C {devices/lab_pin.sym} 1300 -250 0 1 {name=l24 lab=bias_quad}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -160 0 0 {name=M11 w=20u l=0.45u ng=2 m=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1300 -250 1300 -190 {}
+N 1300 -160 1330 -160 {}
+N 1330 -160 1330 -250 {}
+N 1260 -160 1260 -100 {}
+N 1300 -130 1300 -100 {}
+N 1100 -100 1300 -100 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 400 0 0 {name=M3 w=3.7u l=0.45u ng=1 m=1 as=1.776p ad=1.776p ps=8.36u pd=8.36u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1400 -250 1400 370 {}
+N 1400 430 1400 520 {}
+N 1400 400 1430 400 {}
+N 1430 400 1430 520 {}
+N 1360 400 1360 460 {}
+T {quad line feed, m11 clamp sets the level} 1320 -380 0 0 0.2 0.2 {}
+T {quad line bypass} 1420 -330 0 0 0.2 0.2 {}
+T {gm line clamp to quad line} 1150 -200 0 0 0.2 0.2 {}
+T {quad line sink} 1420 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1520 -300 0 0 {name=M8 w=6u l=0.45u ng=1 m=1 as=2.88p ad=2.88p ps=12.96u pd=12.96u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1540 -330 1540 -400 {}
+N 1540 -300 1570 -300 {}
+N 1570 -300 1570 -400 {}
+C {devices/lab_pin.sym} 1500 -300 0 0 {name=l25 lab=gate_p}
+N 1540 -270 1540 100 {}
+N 1540 100 1540 370 {}
+C {devices/lab_pin.sym} 1540 100 0 1 {name=l26 lab=enable}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 400 0 0 {name=M9 w=0.3u l=3u ng=1 m=1 as=0.144p ad=0.144p ps=1.56u pd=1.56u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1540 430 1540 520 {}
+N 1540 400 1570 400 {}
+N 1570 400 1570 520 {}
+C {devices/lab_pin.sym} 1500 400 0 0 {name=l27 lab=vcc}
+T {bias present detector} 1560 -260 0 0 0.2 0.2 {}
+T {detector pull-down} 1560 440 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 120 150 0 0 {name=l28 lab=quad_p}
+C {devices/lab_wire.sym} 280 150 0 0 {name=l29 lab=quad_n}
+C {devices/lab_wire.sym} 120 245 0 0 {name=l30 lab=emit_p}
+C {devices/lab_wire.sym} 280 245 0 0 {name=l31 lab=emit_n}
+C {devices/lab_wire.sym} 160 340 0 0 {name=l32 lab=tail}
+C {devices/lab_wire.sym} -180 -60 0 0 {name=l33 lab=lo_p}
+C {devices/lab_wire.sym} -180 140 0 0 {name=l34 lab=lo_n}
+C {devices/lab_wire.sym} -290 -60 0 0 {name=l35 lab=lo_couple_p}
+C {devices/lab_wire.sym} -290 140 0 0 {name=l36 lab=lo_couple_n}
+C {devices/lab_wire.sym} 900 45 0 0 {name=l37 lab=replica_e}
+C {devices/lab_wire.sym} 900 145 0 0 {name=l38 lab=replica_foot}
