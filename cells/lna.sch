@@ -75,16 +75,16 @@ C {devices/lab_pin.sym} 1480 250 0 0 {name=p40 lab=ns}
 C {devices/lab_pin.sym} 1520 280 0 0 {name=p41 lab=vee}
 C {devices/lab_pin.sym} 1520 250 0 0 {name=p42 lab=vee}
 T {100 uA, twice m8, never outpulls m6 at power-up} 1460 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 250 0 0 {name=M3 w=4u l=0.5u ng=1 m=3 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 250 0 0 {name=M3 w=5.4u l=0.5u ng=1 m=1 as=2.592p ad=2.592p ps=11.76u pd=11.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 220 0 0 {name=p43 lab=pg}
 C {devices/lab_pin.sym} 1780 250 0 0 {name=p44 lab=ibias}
 C {devices/lab_pin.sym} 1820 280 0 0 {name=p45 lab=vee}
 C {devices/lab_pin.sym} 1820 250 0 0 {name=p46 lab=vee}
-T {300 uA, 200 uA into R4} 1760 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 250 0 0 {name=R4 w=0.5e-6 l=11.8e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+T {134 uA, 27 uA into R4, so the mirror barely moves with the pmos corner} 1760 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 250 0 0 {name=R4 w=0.5e-6 l=70.8e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 220 0 0 {name=p47 lab=vcc}
 C {devices/lab_pin.sym} 2100 280 0 0 {name=p48 lab=pg}
-T {6.25k, fast pmos turn-off} 2060 310 0 0 0.2 0.2 {}
+T {36k, pmos turn-off within about 10 ns} 2060 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=M4 w=8u l=0.5u ng=1 m=1 as=3.84p ad=3.84p ps=16.96u pd=16.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=p49 lab=vcc}
 C {devices/lab_pin.sym} -20 500 0 0 {name=p50 lab=pg}
