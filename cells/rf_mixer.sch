@@ -44,8 +44,8 @@ C {devices/lab_pin.sym} 120 200 0 1 {name=l13 lab=vee}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l14 lab=vee}
 N -440 200 80 200 {}
 N 320 200 440 200 {}
-C {sg13g2_pr/rppd.sym} 120 290 0 0 {name=R9 w=6e-6 l=0.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 280 290 0 0 {name=R10 w=6e-6 l=0.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 290 0 0 {name=R9 w=6.9e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 290 0 0 {name=R10 w=6.9e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 N 120 230 120 260 {}
 N 280 230 280 260 {}
 N 120 320 120 340 {}
