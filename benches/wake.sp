@@ -1,12 +1,14 @@
-rx60 wake: enable off and on again with lo and rf running
-.option num_threads=1
+rx60 wake: enable edges from a long sleep and from the on state, lo and rf running
+.option num_threads=1 rshunt=1e12
 .include ../spice/rx_core.spice
 .include ../spice/rx60.spice
 .param tone=60.25g lo=30g emf=6.3246m
-.param fall=1 rise=2
+.param high=1 edge=6n
 
 vcc vcc 0 {vdd}
-ven en 0 pwl(0 {vdd} {fall} {vdd} {fall + 100p} 0 {rise} 0 {rise + 100p} {vdd})
+
+* one 100-ps enable edge, away from the level held in the operating point
+ven en 0 pwl(0 {high * vdd} {edge} {high * vdd} {edge + 100p} {vdd - high * vdd})
 
 vrf rf_src 0 sin(0 {emf} {tone})
 rrf rf_src rfin 50
@@ -22,20 +24,24 @@ xrx rfin lop lon bbip bbin bbqp bbqn en vcc 0 rx60
 .control
 set filetype=binary
 
-* final gain, enable held high
-save v(bbip) v(bbin)
-tran 1p 24n 16n 1p
-linearize
-write ref.raw
-
-* off at 2 ns, on again at 18 ns, windows to 126 ns and a little spare
-alterparam fall=2n
-alterparam rise=18n
+* on-state operating point, final gain from 2 to 6 ns, en falls at 6 ns
+alterparam high=1
+alterparam edge=6n
 reset
-save `cat $ROOT/build/probes/hbt_nodes.txt` v(bbip) v(bbin) v(en)
-tran 1p 128n 0 1p
-write full.raw
-linearize v(bbip) v(bbin) v(en)
-write wave.raw
+save `cat $ROOT/build/probes/hbt_nodes.txt` v(bbip) v(bbin) v(bbqp) v(bbqn) v(en)
+tran 1p 16.1n 0 1p
+write fall_full.raw
+linearize v(bbip) v(bbin) v(bbqp) v(bbqn) v(en)
+write fall.raw
+
+* en-low operating point, off window from 0 to 4 ns, en rises at 4 ns
+alterparam high=0
+alterparam edge=4n
+reset
+save `cat $ROOT/build/probes/hbt_nodes.txt` v(bbip) v(bbin) v(bbqp) v(bbqn) v(en)
+tran 1p 28.1n 0 1p
+write rise_full.raw
+linearize v(bbip) v(bbin) v(bbqp) v(bbqn) v(en)
+write rise.raw
 .endc
 .end

@@ -49,14 +49,24 @@ stalls an HBT at near-zero current during the supply ramp.
      - mu_min
    * - startup
      - 10-us supply ramp from zero with en following the supply, en low from
-       12 to 14 us, LO and RF terminated without drive
-     - icc_ma (the lower of the two on-phases), ioff_ua, vce_max_v
+       12 to 14 us, then 100 uA pulled from the reference core's PMOS gate
+       line from 16.2 to 16.7 us, to 19.1 us in all. LO and RF terminated
+       without drive.
+     - icc_ma (the lower of the two on-phases), ioff_ua, icc_ratio,
+       vce_max_v up to 16 us
    * - wake
-     - A 24-ns run with en held high for the final gain, then a 128-ns run
-       that starts on with LO and RF running, drops en at 2 ns and raises it
-       at 18 ns
-     - final_gain_db, off_gain_db, wake_ns, vce_max_v over the whole second
-       run
+     - Two runs with LO and RF running from t = 0. The falling run starts
+       from the on-state operating point and drops en at 6 ns, to 16 ns. The
+       waking run starts from the en-low operating point and raises en at
+       4 ns, to 28 ns.
+     - final_gain_i_db, final_gain_q_db, off_gain_db, wake_ns, vce_max_v
+       over both runs whole
+   * - lopath
+     - Operating point with en high and every port terminated, then eight
+       .ac runs from 1 to 300 GHz (100 points a decade), each with a 1-A
+       test current into one mixer quad base after its stopper
+     - re_min_ohm, and a note naming the net, mode and frequency of the
+       lowest value at every quad base
 
 Measurement rules
 -----------------
@@ -68,10 +78,11 @@ fall exactly on a bin, or the measurement fails. Suppression is the line at
 the incident amplitude at the antenna port (3.162 mV at -40 dBm, 10 mV at
 -30 dBm). tone_mhz is the strongest line within 2 GHz, DC excluded.
 
-floor_db is the largest line within 2 GHz that is neither DC nor a harmonic
-of 250 MHz, relative to the replica. It must lie at least 20 dB under the
-replica, so that the transient's own numerical floor cannot set the
-suppression.
+floor_db is the largest line within 2 GHz other than DC, the tone (at
++250 MHz) and the replica (at -250 MHz), relative to the replica. Harmonics
+of the baseband tone count as other lines. It must lie at least 10 dB under the
+replica, so that neither a spur nor the transient's own numerical floor can
+set the suppression. The chain run notes the frequency of that line.
 
 The noise figure is F = 1 + (No - Ns) / (Ns x 290 / T), where No is the total
 output noise density, Ns the part due to the 50-ohm source resistor and T the
@@ -87,16 +98,54 @@ into build/probes at build time). vce_min_v and vbc_max_v are on-state
 figures and come only from chain. Every worst-case pick is independent of the
 order of the devices, with ties going to the first name.
 
-The wake figure uses 4-ns windows, each one baseband cycle. The final gain is
-the 20-to-24-ns window of the run that stays on. The off windows start 8 ns
-after en falls and end at its rise. The run is invalid, and gives no
-wake_ns, unless every off window lies at least 20 dB under the final gain.
-wake_ns runs from the 50% point of the rising en edge to the end of the first
-window after which every window up to 108 ns stays within 1 dB of the final
-gain. A run that has not settled by then gives no wake_ns.
+The wake figures use 4-ns windows, each one baseband cycle, read on I and
+on Q. The final gain of each output is the window from 2 to 6 ns of the
+falling run, which starts from the on-state operating point. On the
+schematic at tt (cells of commit 45946f4), every window that starts 1 ns or
+later after the start of the run agrees within 0.01 dB with the window from
+20 to 24 ns of a run held on to 24 ns, on both outputs.
+
+The waking run starts from the en-low operating point, which stands for a
+sleep long enough for every keeper-held line to reach its off level. The
+window from 0 to 4 ns is the off window, and the run is invalid, with no
+wake_ns, unless it lies at least 20 dB under the final gain on both outputs.
+The windows after the rise start at the 50% point of the rising en edge and
+run to 24 ns after it. For each output, the wake time runs from that point
+to the end of the first window after which every window stays within 1 dB of
+that output's final gain, and the run must end on two such windows. wake_ns
+is the later of I and Q.
+
+The longest wake that the run can show is therefore 20 ns. A receiver that
+wakes later, or never, gives no wake_ns and fails wake_up, although the
+limit is 100 ns. The windows must then be extended to put a figure on it.
+
+vce_max_v is the highest collector-emitter voltage of any HBT over both runs
+whole, so it covers the falling edge with the LO running, the long-sleep
+state and the rising edge from it.
+
+The wake deck sets rshunt to 1 Tohm, because the en-low operating point does
+not converge without it. The largest current it adds is under 3 pA.
 
 The start-up currents are averages over the last 0.5 us of each phase (11.5
-to 12 us and 15.5 to 16 us on, 13.5 to 14 us off).
+to 12 us and 15.5 to 16 us on, 13.5 to 14 us off). The reference current is
+the average from 18.5 to 19 us, after the kick. Pulling the core's PMOS gate
+line down drives the self-biased core above its own state, and it then falls
+back into the highest stable state, never into a lower one. The measurement
+fails unless the current during the kick (16.5 to 16.7 us) lies above the
+reference current. The kick is a testbench current source on the inner net
+xrx.xref.pgate, so a renamed net stops the run. icc_ratio is the ratio of either on-phase current to the
+reference current, whichever lies further from 1. A state held at a fraction
+of the reference current, like the false state of 66% met while the
+reference was designed, reads as that fraction. vce_max_v covers the run up
+to 16 us only.
+
+The LO-path impedance comes from superposition. Each .ac run gives one column
+of the 8-by-8 impedance matrix of the quad-base nets (lo_p and lo_n of both
+RF mixers and both IF mixers). Every net is read alone, and in each of eight
+modes: common or differential within each mixer, I and Q mixers alike or
+opposed, and RF and IF mixers alike or opposed. In a mode, the impedance at a
+net is its voltage over its own test current with every net driven.
+re_min_ohm is the lowest real part over every net, mode and frequency.
 
 A missing, empty, short, garbled, non-uniform or non-finite waveform stops
 the measurement with a message and a non-zero exit, so the row has no figure

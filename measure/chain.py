@@ -60,6 +60,9 @@ def main():
     i_window, q_window = baseband(waves, arguments.start, arguments.length)
     for name, value in tone_figures(i_window, q_window, arguments.tone, INCIDENT).items():
         common.emit(name, value)
+    frequencies, lines = spectrum.complex_spectrum(i_window, q_window, STEP)
+    level, frequency = spectrum.floor_line(frequencies, lines, arguments.tone)
+    common.note(f"largest other line {level:.1f} dB from the replica at {frequency / 1e6:+.1f} MHz")
 
     time = time_axis(waves)
     inside = (time >= arguments.start - 0.5 * STEP) & (time < arguments.start + arguments.length)

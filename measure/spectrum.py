@@ -76,21 +76,29 @@ def strongest_mhz(frequencies, lines, span=2e9):
     return frequencies[best] / 1e6
 
 
-def floor_db(frequencies, lines, tone, span=2e9):
-    """Largest line within the span that is neither DC nor a harmonic of the tone, relative to the replica, in dB."""
+def floor_line(frequencies, lines, tone, span=2e9):
+    """Level in dB relative to the replica, and frequency, of the largest line within the span other than DC, the tone and its replica."""
     resolution = abs(frequencies[1] - frequencies[0])
-    order = frequencies / tone
-    harmonic = np.abs(order - np.round(order)) * abs(tone) < 0.5 * resolution
-    spare = (np.abs(frequencies) <= span) & ~harmonic
-    if not np.any(spare):
+    used = np.zeros(frequencies.shape, dtype=bool)
+    for frequency in (0.0, tone, -tone):
+        used |= np.abs(frequencies - frequency) < 0.5 * resolution
+    spare = np.flatnonzero((np.abs(frequencies) <= span) & ~used)
+    if spare.size == 0:
         raise WaveformError("no unused bins within the span")
     replica = abs(line(frequencies, lines, -tone))
-    largest = np.max(np.abs(lines[spare]))
+    index = spare[np.argmax(np.abs(lines[spare]))]
+    largest = abs(lines[index])
     if replica == 0.0:
-        return float("-inf") if largest == 0.0 else float("inf")
-    if largest == 0.0:
-        return float("-inf")
-    return 20.0 * np.log10(largest / replica)
+        level = float("-inf") if largest == 0.0 else float("inf")
+    elif largest == 0.0:
+        level = float("-inf")
+    else:
+        level = 20.0 * np.log10(largest / replica)
+    return level, float(frequencies[index])
+
+
+def floor_db(frequencies, lines, tone, span=2e9):
+    return floor_line(frequencies, lines, tone, span)[0]
 
 
 def image_ratio_db(gain_error, phase_error_rad):

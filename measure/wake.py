@@ -1,24 +1,25 @@
-"""Wake-up time from a run that turns the receiver off and on again.
+"""Wake-up time after a long sleep, and headroom over both enable edges.
 
 usage: python3 -m measure.wake
 """
 
 import numpy as np
 
-from . import chain, common, edges, spectrum
+from . import chain, common, edges, headroom, spectrum
 from .raw import WaveformError, time_axis, vector
 
 WINDOW = 4e-9
 STEP = chain.STEP
-FINAL_WINDOW = (20e-9, 24e-9)
-OFF_SETTLE = 8e-9
-AFTER_RISE = 108e-9
+FINAL_WINDOW = (2e-9, 6e-9)
+AFTER_RISE = 24e-9
+HOLD_WINDOWS = 2
 SETTLED_DB = 1.0
 OFF_BELOW_DB = 20.0
+OUTPUTS = {"I": ("v(bbip)", "v(bbin)"), "Q": ("v(bbqp)", "v(bbqn)")}
 
 
-def window_gain(time, i_out, start, tone=250e6):
-    samples = spectrum.window(time, i_out, start, WINDOW, STEP)
+def window_gain(time, output, start, tone=250e6):
+    samples = spectrum.window(time, output, start, WINDOW, STEP)
     amplitude = spectrum.real_amplitude(samples, STEP, tone)
     if amplitude <= 0.0:
         return float("-inf")
@@ -35,9 +36,12 @@ def grid_start(time_value):
 
 
 def wake_time(window_starts, gains, final_gain, rise):
-    """Time from the rise to the end of the first window after which every window stays settled."""
+    """Time from the rise to the end of the first window after which every window stays settled.
+
+    The run must end on HOLD_WINDOWS settled windows, or it has not shown the gain staying put.
+    """
     settled = [abs(gain - final_gain) <= SETTLED_DB for gain in gains]
-    if not settled or not settled[-1]:
+    if len(settled) < HOLD_WINDOWS or not all(settled[-HOLD_WINDOWS:]):
         return None
     first = len(settled) - 1
     while first > 0 and settled[first - 1]:
@@ -45,49 +49,68 @@ def wake_time(window_starts, gains, final_gain, rise):
     return window_starts[first] + WINDOW - rise
 
 
-def enable_edges(time, enable, level):
-    """The falling then rising enable edge of the run."""
-    fall = edges.single(time, enable, level, rising=False)
-    rise = edges.single(time, enable, level, rising=True)
-    if rise <= fall:
-        raise WaveformError("enable rises before it falls")
-    return fall, rise
+def later(times):
+    """The later of the wake times, or None if any output never settled."""
+    if not times or any(value is None for value in times):
+        return None
+    return max(times)
+
+
+def single_edge(waves, rising):
+    time = time_axis(waves)
+    enable = np.real(vector(waves, "v(en)"))
+    return edges.single(time, enable, 0.5 * common.supply_volts(), rising=rising)
 
 
 def main():
-    reference = common.waveform("ref.raw")
-    reference_time = time_axis(reference, "ref.raw")
-    final_gain = window_gain(reference_time, differential(reference, "v(bbip)", "v(bbin)"), FINAL_WINDOW[0])
-    common.emit("final_gain_db", final_gain)
+    fall_waves = common.waveform("fall.raw")
+    fall_time = time_axis(fall_waves, "fall.raw")
+    fall = single_edge(fall_waves, rising=False)
+    if fall < FINAL_WINDOW[1]:
+        raise WaveformError(f"enable falls at {1e9 * fall:.2f} ns, inside the final-gain window")
+    final = {}
+    for name, (positive, negative) in OUTPUTS.items():
+        output = differential(fall_waves, positive, negative)
+        final[name] = window_gain(fall_time, output, FINAL_WINDOW[0])
+        common.emit(f"final_gain_{name.lower()}_db", final[name])
 
-    waves = common.waveform("wave.raw")
-    time = time_axis(waves, "wave.raw")
-    enable = np.real(vector(waves, "v(en)"))
-    level = 0.5 * common.supply_volts()
-    fall, rise = enable_edges(time, enable, level)
-    i_out = differential(waves, "v(bbip)", "v(bbin)")
-
-    off_starts = np.arange(grid_start(fall + OFF_SETTLE), rise - WINDOW + STEP / 2, WINDOW)
+    rise_waves = common.waveform("rise.raw")
+    time = time_axis(rise_waves, "rise.raw")
+    rise = single_edge(rise_waves, rising=True)
+    off_starts = np.arange(grid_start(time[0]), rise - WINDOW + STEP / 2, WINDOW)
     if off_starts.size == 0:
-        raise WaveformError("no whole off window between the enable edges")
-    off_gains = [window_gain(time, i_out, start) for start in off_starts]
-    off_gain = max(off_gains)
-    common.emit("off_gain_db", off_gain - final_gain)
-
+        raise WaveformError("no whole off window before enable rises")
     on_starts = np.arange(grid_start(rise), rise + AFTER_RISE - WINDOW + STEP / 2, WINDOW)
-    on_gains = [window_gain(time, i_out, start) for start in on_starts]
-    for start, gain in zip(on_starts, on_gains):
-        common.note(f"window from {1e9 * (start - rise):6.1f} ns: {gain - final_gain:+7.2f} dB")
 
-    if off_gain > final_gain - OFF_BELOW_DB:
-        raise WaveformError(f"off windows reach {off_gain - final_gain:.1f} dB of the final gain, so the run never showed the receiver off")
-    wake = wake_time(list(on_starts), on_gains, final_gain, rise)
+    off_margin = float("-inf")
+    times = []
+    for name, (positive, negative) in OUTPUTS.items():
+        output = differential(rise_waves, positive, negative)
+        off_gain = max(window_gain(time, output, start) for start in off_starts) - final[name]
+        off_margin = max(off_margin, off_gain)
+        gains = [window_gain(time, output, start) for start in on_starts]
+        for start, gain in zip(on_starts, gains):
+            common.note(f"{name} window from {1e9 * (start - rise):5.1f} ns: {gain - final[name]:+7.2f} dB")
+        times.append(wake_time(list(on_starts), gains, final[name], rise))
+    common.emit("off_gain_db", off_margin)
+
+    if off_margin > -OFF_BELOW_DB:
+        raise WaveformError(f"off windows reach {off_margin:.1f} dB of the final gain, so the run never showed the receiver off")
+    wake = later(times)
     if wake is None:
-        raise WaveformError("gain not within 1 dB of its final value at the end of the run")
+        raise WaveformError(f"gain of I or Q not settled within 1 dB over the last {HOLD_WINDOWS} windows of the run")
     common.emit("wake_ns", 1e9 * wake)
 
-    full = common.waveform("full.raw")
-    chain.print_headroom(full, on_state=False)
+    devices = common.devices()
+    peaks = {}
+    for run, path in (("falling edge", "fall_full.raw"), ("wake from sleep", "rise_full.raw")):
+        (device, highest), _, _, _ = headroom.summary(common.waveform(path), devices)
+        peaks[f"{device} on the {run}"] = highest
+    where, highest = headroom.worst(peaks, max)
+    common.emit("vce_max_v", highest)
+    common.note(f"highest vce {highest:.3f} V at {where}")
+    for where_run, value in sorted(peaks.items()):
+        common.note(f"highest vce {value:.3f} V at {where_run}")
 
 
 if __name__ == "__main__":

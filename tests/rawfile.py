@@ -5,6 +5,9 @@ import numpy as np
 
 def write(path, vectors, binary=True, points=None, header_extra=""):
     names = list(vectors)
+    complex_values = any(np.iscomplexobj(vectors[name]) for name in names)
+    if complex_values:
+        return _write_complex(path, vectors, names)
     columns = [np.asarray(vectors[name], dtype=float) for name in names]
     count = len(columns[0]) if points is None else points
     lines = [
@@ -31,3 +34,26 @@ def write(path, vectors, binary=True, points=None, header_extra=""):
                 handle.write(f" {point}\t{row[0]:.15e}\n".encode("ascii"))
                 for value in row[1:]:
                     handle.write(f"\t{value:.15e}\n".encode("ascii"))
+
+
+def _write_complex(path, vectors, names):
+    columns = [np.asarray(vectors[name], dtype=complex) for name in names]
+    lines = [
+        "Title: test case",
+        "Date: none",
+        "Plotname: AC Analysis",
+        "Flags: complex",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(columns[0])}",
+        "Variables:",
+    ]
+    for index, name in enumerate(names):
+        kind = "frequency" if name == "frequency" else "voltage"
+        lines.append(f"\t{index}\t{name}\t{kind}")
+    data = np.empty((len(columns[0]), 2 * len(names)))
+    for index, column in enumerate(columns):
+        data[:, 2 * index] = column.real
+        data[:, 2 * index + 1] = column.imag
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\nBinary:\n").encode("ascii"))
+        handle.write(data.astype("<f8").tobytes())

@@ -78,15 +78,48 @@ def test_gain_is_read_from_i_alone():
     assert figures["gain_db"] == pytest.approx(20 * np.log10(10e-3 / chain.INCIDENT), abs=0.01)
 
 
-def test_floor_sees_a_spur_off_the_harmonics():
+def floor_case(*extra):
     time, i_out, q_out = tone_pair(0.1, 0.0)
-    harmonic = 1e-3 * np.cos(2 * np.pi * 500e6 * time)
-    spur = 1e-5 * np.cos(2 * np.pi * 812.5e6 * time)
-    i_out = i_out + harmonic
-    frequencies, lines = spectrum.complex_spectrum(i_out + spur, q_out, STEP)
+    for amplitude, frequency in extra:
+        i_out = i_out + amplitude * np.cos(2 * np.pi * frequency * time)
+    frequencies, lines = spectrum.complex_spectrum(i_out, q_out, STEP)
     replica = abs(spectrum.line(frequencies, lines, -TONE))
+    return frequencies, lines, replica
+
+
+def test_floor_sees_a_spur_off_the_harmonics():
+    frequencies, lines, replica = floor_case((1e-5, 812.5e6))
     expected = 20 * np.log10(0.5e-5 / replica)
     assert spectrum.floor_db(frequencies, lines, TONE) == pytest.approx(expected, abs=0.1)
+
+
+def test_floor_counts_harmonics_of_the_tone():
+    frequencies, lines, replica = floor_case((1e-3, 500e6), (1e-5, 812.5e6))
+    level, frequency = spectrum.floor_line(frequencies, lines, TONE)
+    assert level == pytest.approx(20 * np.log10(0.5e-3 / replica), abs=0.1)
+    assert abs(frequency) == pytest.approx(500e6)
+
+
+def test_floor_leaves_out_dc_the_tone_and_the_replica():
+    time, i_out, q_out = tone_pair(0.1, 0.0)
+    spur = 1e-5 * np.cos(2 * np.pi * 812.5e6 * time)
+    frequencies, lines = spectrum.complex_spectrum(i_out + spur + 0.3, q_out - 0.2, STEP)
+    replica = abs(spectrum.line(frequencies, lines, -TONE))
+    level, frequency = spectrum.floor_line(frequencies, lines, TONE)
+    assert abs(frequency) == pytest.approx(812.5e6)
+    assert level == pytest.approx(20 * np.log10(0.5e-5 / replica), abs=0.1)
+
+
+def test_floor_tracks_a_spur_to_a_factor_of_two():
+    frequencies, lines, _ = floor_case((1e-5, 812.5e6))
+    single = spectrum.floor_db(frequencies, lines, TONE)
+    frequencies, lines, _ = floor_case((2e-5, 812.5e6))
+    assert spectrum.floor_db(frequencies, lines, TONE) - single == pytest.approx(6.02, abs=0.05)
+
+
+def test_floor_ignores_lines_beyond_the_span():
+    frequencies, lines, replica = floor_case((1e-3, 3e9), (1e-5, 812.5e6))
+    assert spectrum.floor_db(frequencies, lines, TONE) == pytest.approx(20 * np.log10(0.5e-5 / replica), abs=0.1)
 
 
 def test_incoherent_tone_is_refused():

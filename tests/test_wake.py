@@ -1,8 +1,18 @@
+import os
+import shutil
+
 import numpy as np
 import pytest
 
+import rawfile
 from measure import edges, wake
 from measure.raw import WaveformError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+STEP = 1e-12
+SUPPLY = 2.5
+AMPLITUDE = 10e-3
+DEVICES = [("xrx.xa.xq1", "c1", "b1", "0"), ("xrx.xb.xq1", "c2", "b2", "0")]
 
 
 def enable(fall=2e-9, rise=26e-9, step=1e-12, stop=40e-9, high=2.5):
@@ -10,13 +20,6 @@ def enable(fall=2e-9, rise=26e-9, step=1e-12, stop=40e-9, high=2.5):
     level = np.full(time.size, high)
     level[(time >= fall) & (time < rise)] = 0.0
     return time, level
-
-
-def test_swapped_edges_are_refused():
-    time, level = enable()
-    assert wake.enable_edges(time, level, 1.25) == (pytest.approx(2e-9, abs=1e-12), pytest.approx(26e-9, abs=1e-12))
-    with pytest.raises(WaveformError):
-        wake.enable_edges(time, 2.5 - level, 1.25)
 
 
 def test_edges_are_found_in_their_own_direction():
@@ -52,9 +55,124 @@ def test_an_unsettled_run_gives_no_time():
     assert wake.wake_time(starts, [0.0, 5.0, 9.0], 12.0, 26e-9) is None
 
 
+def test_one_settled_window_at_the_end_is_not_enough():
+    starts = [26e-9 + 4e-9 * index for index in range(4)]
+    assert wake.wake_time(starts, [0.0, 5.0, 9.0, 12.0], 12.0, 26e-9) is None
+    assert wake.wake_time(starts, [0.0, 5.0, 12.0, 12.0], 12.0, 26e-9) == pytest.approx(12e-9)
+
+
+def test_the_later_output_sets_the_wake_time():
+    assert wake.later([8e-9, 12e-9]) == pytest.approx(12e-9)
+    assert wake.later([12e-9, 8e-9]) == pytest.approx(12e-9)
+    assert wake.later([8e-9, None]) is None
+    assert wake.later([None, 8e-9]) is None
+    assert wake.later([]) is None
+
+
 def test_window_gain_reads_a_known_amplitude():
     time = np.arange(0.0, 8e-9, 1e-12)
     signal = 10e-3 * np.cos(2 * np.pi * 250e6 * time)
     expected = 20 * np.log10(10e-3 / 3.1623e-3)
     assert wake.window_gain(time, signal, 4e-9) == pytest.approx(expected, abs=0.01)
     assert wake.window_gain(time, 2 * signal, 4e-9) == pytest.approx(expected + 6.02, abs=0.01)
+
+
+def burst(time, start, phase):
+    """Baseband output that is off before start and at full amplitude after it."""
+    envelope = np.where(time >= start, AMPLITUDE, 1e-7 * AMPLITUDE)
+    return envelope * np.cos(2 * np.pi * 250e6 * time + phase)
+
+
+def write_runs(folder, i_wakes, q_wakes, off_leak=0.0, vce=(1.2, 1.3)):
+    """Falling and waking runs as the deck writes them, with I and Q settling after given delays."""
+    fall_time = np.arange(0.0, 16.1e-9, STEP)
+    fall_enable = np.interp(fall_time, [6e-9, 6.1e-9], [SUPPLY, 0.0])
+    i_on = AMPLITUDE * np.cos(2 * np.pi * 250e6 * fall_time)
+    q_on = AMPLITUDE * np.sin(2 * np.pi * 250e6 * fall_time)
+    rawfile.write(os.path.join(folder, "fall.raw"), {
+        "time": fall_time, "v(bbip)": i_on / 2, "v(bbin)": -i_on / 2,
+        "v(bbqp)": q_on / 2, "v(bbqn)": -q_on / 2, "v(en)": fall_enable})
+    rawfile.write(os.path.join(folder, "fall_full.raw"), {
+        "time": fall_time, "v(c1)": np.full(fall_time.size, vce[0]), "v(b1)": np.full(fall_time.size, 0.8),
+        "v(c2)": np.full(fall_time.size, 1.0), "v(b2)": np.full(fall_time.size, 0.8)})
+
+    time = np.arange(0.0, 28.1e-9, STEP)
+    rise = 4.05e-9
+    enable = np.interp(time, [rise - 50e-12, rise + 50e-12], [0.0, SUPPLY])
+    i_out = burst(time, rise + i_wakes, 0.0) + off_leak * np.cos(2 * np.pi * 250e6 * time)
+    q_out = burst(time, rise + q_wakes, -np.pi / 2)
+    rawfile.write(os.path.join(folder, "rise.raw"), {
+        "time": time, "v(bbip)": i_out / 2, "v(bbin)": -i_out / 2,
+        "v(bbqp)": q_out / 2, "v(bbqn)": -q_out / 2, "v(en)": enable})
+    rawfile.write(os.path.join(folder, "rise_full.raw"), {
+        "time": time, "v(c1)": np.full(time.size, 1.0), "v(b1)": np.full(time.size, 0.8),
+        "v(c2)": np.full(time.size, vce[1]), "v(b2)": np.full(time.size, 0.8)})
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    monkeypatch.setattr(wake.common, "devices", lambda: DEVICES)
+    return tmp_path
+
+
+def figures(text):
+    result = {}
+    for line in text.splitlines():
+        if " = " in line and not line.startswith("note"):
+            name, value = line.split(" = ")
+            result[name] = float(value)
+    return result
+
+
+@pytest.mark.parametrize("i_wakes, q_wakes", [(3e-9, 7e-9), (7e-9, 3e-9)])
+def test_wake_reads_the_later_output(run_folder, capsys, i_wakes, q_wakes):
+    write_runs(str(run_folder), i_wakes, q_wakes)
+    wake.main()
+    result = figures(capsys.readouterr().out)
+    assert result["wake_ns"] == pytest.approx(12.0, abs=1e-3)
+    assert result["final_gain_i_db"] == pytest.approx(20 * np.log10(AMPLITUDE / 3.1623e-3), abs=0.01)
+    assert result["off_gain_db"] < -100
+
+
+def test_headroom_covers_both_runs(run_folder, capsys):
+    write_runs(str(run_folder), 6e-9, 6e-9, vce=(1.45, 1.3))
+    wake.main()
+    assert figures(capsys.readouterr().out)["vce_max_v"] == pytest.approx(1.45)
+    write_runs(str(run_folder), 6e-9, 6e-9, vce=(1.3, 1.45))
+    wake.main()
+    assert figures(capsys.readouterr().out)["vce_max_v"] == pytest.approx(1.45)
+
+
+def test_a_receiver_that_wakes_after_the_windows_fails(run_folder):
+    write_runs(str(run_folder), 6e-9, 22e-9)
+    with pytest.raises(WaveformError):
+        wake.main()
+
+
+def test_a_receiver_that_is_never_off_fails(run_folder):
+    write_runs(str(run_folder), 6e-9, 6e-9, off_leak=AMPLITUDE)
+    with pytest.raises(WaveformError):
+        wake.main()
+
+
+@pytest.mark.parametrize("name", ["rise.raw", "fall.raw", "rise_full.raw"])
+def test_a_missing_run_fails(run_folder, name):
+    write_runs(str(run_folder), 6e-9, 6e-9)
+    os.remove(os.path.join(str(run_folder), name))
+    with pytest.raises(WaveformError):
+        wake.main()
+
+
+def test_a_garbled_run_fails(run_folder):
+    write_runs(str(run_folder), 6e-9, 6e-9)
+    shutil.copy(os.path.join(CASES, "garbled.case"), os.path.join(str(run_folder), "rise.raw"))
+    with pytest.raises(WaveformError):
+        wake.main()
+
+
+def test_a_failed_measurement_exits_non_zero(run_folder):
+    with pytest.raises(SystemExit) as stop:
+        wake.common.guarded(wake.main)
+    assert stop.value.code == 1

@@ -1,0 +1,44 @@
+rx60 lopath: impedance at the mixer quad bases from 1 to 300 GHz, receiver biased and enabled
+.option num_threads=1
+.include ../spice/rx_core.spice
+.include ../spice/rx60.spice
+
+vcc vcc 0 {vdd}
+ven en 0 {vdd}
+
+* every port terminated, no drive
+vrf rf_src 0 dc 0
+rrf rf_src rfin 50
+rlop lop 0 50
+rlon lon 0 50
+rbbi bbip bbin 1k
+rbbq bbqp bbqn 1k
+
+xrx rfin lop lon bbip bbin bbqp bbqn en vcc 0 rx60
+
+* test currents into the quad bases, after the stoppers
+irip 0 xrx.xcore.xmixi.lo_p dc 0 ac 0
+irin 0 xrx.xcore.xmixi.lo_n dc 0 ac 0
+irqp 0 xrx.xcore.xmixq.lo_p dc 0 ac 0
+irqn 0 xrx.xcore.xmixq.lo_n dc 0 ac 0
+iiip 0 xrx.xifi.lo_p dc 0 ac 0
+iiin 0 xrx.xifi.lo_n dc 0 ac 0
+iiqp 0 xrx.xifq.lo_p dc 0 ac 0
+iiqn 0 xrx.xifq.lo_n dc 0 ac 0
+
+.control
+set filetype=binary
+op
+let icc_ma = -1000 * i(vcc)
+print icc_ma
+
+* one column of the impedance matrix for each injected net
+save v(xrx.xcore.xmixi.lo_p) v(xrx.xcore.xmixi.lo_n) v(xrx.xcore.xmixq.lo_p) v(xrx.xcore.xmixq.lo_n) v(xrx.xifi.lo_p) v(xrx.xifi.lo_n) v(xrx.xifq.lo_p) v(xrx.xifq.lo_n)
+foreach source irip irin irqp irqn iiip iiin iiqp iiqn
+  alter $source ac = 1
+  ac dec 100 1g 300g
+  write $source
+  alter $source ac = 0
+end
+.endc
+.end
