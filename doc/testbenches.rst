@@ -24,8 +24,9 @@ stalls an HBT at near-zero current during the supply ramp.
        -40 dBm and a 30-GHz LO. The window from 8 to 24 ns is linearised at
        1 ps.
      - suppression_db, gain_db, tone_mhz, floor_db, power_mw, vce_max_v,
-       vce_min_v, vbc_max_v, and a note naming the device behind each
-       headroom figure and the worst device of every block
+       vce_min_v, vbc_max_v, and notes naming the device behind each
+       headroom figure, the worst device of every block and the frequency
+       of the largest other line
    * - band57, band63
      - As chain with 57.25 and 63.25 GHz and LOs of 28.5 and 31.5 GHz
      - as chain
@@ -56,11 +57,12 @@ stalls an HBT at near-zero current during the supply ramp.
        vce_max_v up to 16 us
    * - wake
      - Two runs with LO and RF running from t = 0. The falling run starts
-       from the on-state operating point and drops en at 6 ns, to 16 ns. The
+       from the on-state operating point and drops en at 6 ns, to 14 ns. The
        waking run starts from the en-low operating point and raises en at
-       4 ns, to 28 ns.
+       4 ns, to 24 ns.
      - final_gain_i_db, final_gain_q_db, off_gain_db, wake_ns, vce_max_v
-       over both runs whole
+       over both runs whole, and a note with the device and time of the
+       peak in each run
    * - lopath
      - Operating point with en high and every port terminated, then eight
        .ac runs from 1 to 300 GHz (100 points a decade), each with a 1-A
@@ -110,18 +112,23 @@ sleep long enough for every keeper-held line to reach its off level. The
 window from 0 to 4 ns is the off window, and the run is invalid, with no
 wake_ns, unless it lies at least 20 dB under the final gain on both outputs.
 The windows after the rise start at the 50% point of the rising en edge and
-run to 24 ns after it. For each output, the wake time runs from that point
+run to 20 ns after it. For each output, the wake time runs from that point
 to the end of the first window after which every window stays within 1 dB of
 that output's final gain, and the run must end on two such windows. wake_ns
 is the later of I and Q.
 
-The longest wake that the run can show is therefore 20 ns. A receiver that
+The longest wake that the run can show is therefore 16 ns. A receiver that
 wakes later, or never, gives no wake_ns and fails wake_up, although the
 limit is 100 ns. The windows must then be extended to put a figure on it.
 
 vce_max_v is the highest collector-emitter voltage of any HBT over both runs
 whole, so it covers the falling edge with the LO running, the long-sleep
-state and the rising edge from it.
+state and the rising edge from it. The falling run watches 8 ns after the
+edge. On the schematic (cells of commit 45946f4) the falling-edge peak came
+0.9 ns after the edge at ff_hot, 3.0 ns at ff_cold and 4.0 ns at tt, in runs
+that watched 52, 10 and 20 ns after it. The keeper-held lines go on drifting
+for microseconds after that, towards the en-low operating point that starts
+the waking run.
 
 The wake deck sets rshunt to 1 Tohm, because the en-low operating point does
 not converge without it. The largest current it adds is under 3 pA.
@@ -133,7 +140,8 @@ line down drives the self-biased core above its own state, and it then falls
 back into the highest stable state, never into a lower one. The measurement
 fails unless the current during the kick (16.5 to 16.7 us) lies above the
 reference current. The kick is a testbench current source on the inner net
-xrx.xref.pgate, so a renamed net stops the run. icc_ratio is the ratio of either on-phase current to the
+xrx.xref.pgate. On a renamed net it would float, lift nothing and so fail
+the measurement. icc_ratio is the ratio of either on-phase current to the
 reference current, whichever lies further from 1. A state held at a fraction
 of the reference current, like the false state of 66% met while the
 reference was designed, reads as that fraction. vce_max_v covers the run up
@@ -145,8 +153,40 @@ RF mixers and both IF mixers). Every net is read alone, and in each of eight
 modes: common or differential within each mixer, I and Q mixers alike or
 opposed, and RF and IF mixers alike or opposed. In a mode, the impedance at a
 net is its voltage over its own test current with every net driven.
-re_min_ohm is the lowest real part over every net, mode and frequency.
+re_min_ohm is the lowest real part over every net, mode and frequency. The
+test sources connect to inner nets by name, and a source on a misspelt net
+floats without an error from ngspice. The measurement therefore fails where
+an injection leaves its own net below 1 mohm.
 
 A missing, empty, short, garbled, non-uniform or non-finite waveform stops
 the measurement with a message and a non-zero exit, so the row has no figure
 and fails.
+
+Run time
+--------
+
+The table gives the CPU time of the testbenches whose decks or measurements
+changed with the long-sleep wake run, as the user time of ``signoff sim
+signoff/rx60.toml BENCH --corner tt``. Each was run on the schematic (cells of
+commit 45946f4) while six to eight other ngspice runs shared the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 20
+
+   * - Testbench
+     - Simulated
+     - CPU time
+   * - wake
+     - 14-ns and 24-ns transients
+     - 393 s
+   * - chain
+     - 24-ns transient
+     - 240 s
+   * - startup
+     - 19.1-us transient, coarse step
+     - 17 s
+   * - lopath
+     - operating point and eight .ac sweeps of 248 points
+     - 8 s
+

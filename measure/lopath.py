@@ -11,6 +11,8 @@ import numpy as np
 from . import common
 from .raw import WaveformError, read, vector
 
+DRIVEN_OHM = 1e-3
+
 # test source and the quad-base net it drives, in the deck's order
 NETS = [
     ("irip", "xrx.xcore.xmixi.lo_p"),
@@ -40,7 +42,13 @@ def impedance_matrix(columns, nets):
         rows.append(row)
     if len(rows) != len(nets):
         raise WaveformError(f"{len(rows)} injections for {len(nets)} nets")
-    return frequencies, np.array(rows)
+    matrix = np.array(rows)
+
+    # a test source on a misspelt net floats on gmin and leaves its own net untouched
+    for index, net in enumerate(nets):
+        if np.min(np.abs(matrix[index, index])) < DRIVEN_OHM:
+            raise WaveformError(f"the test current meant for {net} does not reach it")
+    return frequencies, matrix
 
 
 def modes():

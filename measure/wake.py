@@ -11,7 +11,7 @@ from .raw import WaveformError, time_axis, vector
 WINDOW = 4e-9
 STEP = chain.STEP
 FINAL_WINDOW = (2e-9, 6e-9)
-AFTER_RISE = 24e-9
+AFTER_RISE = 20e-9
 HOLD_WINDOWS = 2
 SETTLED_DB = 1.0
 OFF_BELOW_DB = 20.0
@@ -103,12 +103,14 @@ def main():
 
     devices = common.devices()
     peaks = {}
-    for run, path in (("falling edge", "fall_full.raw"), ("wake from sleep", "rise_full.raw")):
-        (device, highest), _, _, _ = headroom.summary(common.waveform(path), devices)
-        peaks[f"{device} on the {run}"] = highest
+    for run, path in (("falling run", "fall_full.raw"), ("waking run", "rise_full.raw")):
+        waves = common.waveform(path)
+        (device, highest), _, _, _ = headroom.summary(waves, devices)
+        vce, _ = headroom.terminal_voltages(waves, [row for row in devices if row[0] == device])[device]
+        moment = time_axis(waves, path)[int(np.argmax(vce))]
+        peaks[f"{device}, {1e9 * moment:.2f} ns into the {run}"] = highest
     where, highest = headroom.worst(peaks, max)
     common.emit("vce_max_v", highest)
-    common.note(f"highest vce {highest:.3f} V at {where}")
     for where_run, value in sorted(peaks.items()):
         common.note(f"highest vce {value:.3f} V at {where_run}")
 

@@ -109,6 +109,13 @@ def test_a_garbled_injection_fails(tmp_path, monkeypatch):
         lopath.main()
 
 
+def test_an_injection_that_misses_its_net_fails():
+    reached = {"frequency": FREQUENCIES, "v(a)": np.full(4, 30 + 0j), "v(b)": np.full(4, 5 + 0j)}
+    missed = {"frequency": FREQUENCIES, "v(a)": np.full(4, 5 + 0j), "v(b)": np.zeros(4, dtype=complex)}
+    with pytest.raises(WaveformError):
+        lopath.impedance_matrix([reached, missed], ["a", "b"])
+
+
 def test_injections_on_different_sweeps_fail():
     same = {"frequency": FREQUENCIES, "v(a)": np.ones(4, dtype=complex)}
     other = {"frequency": FREQUENCIES * 1.01, "v(a)": np.ones(4, dtype=complex)}
