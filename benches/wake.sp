@@ -39,7 +39,7 @@ alterparam high=0
 alterparam edge=4n
 reset
 save `cat $ROOT/build/probes/hbt_nodes.txt` v(bbip) v(bbin) v(bbqp) v(bbqn) v(en)
-tran 1p 24.1n 0 1p
+tran 1p 28.1n 0 1p
 write rise_full.raw
 linearize v(bbip) v(bbin) v(bbqp) v(bbqn) v(en)
 write rise.raw

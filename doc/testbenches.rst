@@ -59,7 +59,7 @@ stalls an HBT at near-zero current during the supply ramp.
      - Two runs with LO and RF running from t = 0. The falling run starts
        from the on-state operating point and drops en at 6 ns, to 14 ns. The
        waking run starts from the en-low operating point and raises en at
-       4 ns, to 24 ns.
+       4 ns, to 28 ns.
      - final_gain_i_db, final_gain_q_db, off_gain_db, wake_ns, vce_max_v
        over both runs whole, and a note with the device and time of the
        peak in each run
@@ -112,12 +112,12 @@ sleep long enough for every keeper-held line to reach its off level. The
 window from 0 to 4 ns is the off window, and the run is invalid, with no
 wake_ns, unless it lies at least 20 dB under the final gain on both outputs.
 The windows after the rise start at the 50% point of the rising en edge and
-run to 20 ns after it. For each output, the wake time runs from that point
+run to 24 ns after it. For each output, the wake time runs from that point
 to the end of the first window after which every window stays within 1 dB of
 that output's final gain, and the run must end on two such windows. wake_ns
 is the later of I and Q.
 
-The longest wake that the run can show is therefore 16 ns. A receiver that
+The longest wake that the run can show is therefore 20 ns. A receiver that
 wakes later, or never, gives no wake_ns and fails wake_up, although the
 limit is 100 ns. The windows must then be extended to put a figure on it.
 
@@ -125,13 +125,15 @@ vce_max_v is the highest collector-emitter voltage of any HBT over both runs
 whole, so it covers the falling edge with the LO running, the long-sleep
 state and the rising edge from it. The falling run watches 8 ns after the
 edge. On the schematic (cells of commit 45946f4) the falling-edge peak came
-0.9 ns after the edge at ff_hot, 3.0 ns at ff_cold and 4.0 ns at tt, in runs
-that watched 52, 10 and 20 ns after it. The keeper-held lines go on drifting
+0.9 ns (ff_hot) to 4.0 ns (tt) after the edge at tt, ss_hot, ff_cold and
+ff_hot, and runs that watched 20 ns (tt) and 52 ns (ff_hot) after the edge
+found no later peak. The keeper-held lines go on drifting
 for microseconds after that, towards the en-low operating point that starts
 the waking run.
 
-The wake deck sets rshunt to 1 Tohm, because the en-low operating point does
-not converge without it. The largest current it adds is under 3 pA.
+The wake deck sets rshunt to 1 Tohm, because without it the en-low operating
+point does not converge (gmin stepping, source stepping and the transient
+operating point all fail, with node voltages of NaN). The largest current it adds is under 3 pA.
 
 The start-up currents are averages over the last 0.5 us of each phase (11.5
 to 12 us and 15.5 to 16 us on, 13.5 to 14 us off). The reference current is
@@ -178,7 +180,7 @@ commit 45946f4) while six to eight other ngspice runs shared the 8 cores.
      - Simulated
      - CPU time
    * - wake
-     - 14-ns and 24-ns transients
+     - 14-ns and 28-ns transients
      - 393 s
    * - chain
      - 24-ns transient

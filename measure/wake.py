@@ -11,7 +11,7 @@ from .raw import WaveformError, time_axis, vector
 WINDOW = 4e-9
 STEP = chain.STEP
 FINAL_WINDOW = (2e-9, 6e-9)
-AFTER_RISE = 20e-9
+AFTER_RISE = 24e-9
 HOLD_WINDOWS = 2
 SETTLED_DB = 1.0
 OFF_BELOW_DB = 20.0
@@ -72,6 +72,8 @@ def main():
     for name, (positive, negative) in OUTPUTS.items():
         output = differential(fall_waves, positive, negative)
         final[name] = window_gain(fall_time, output, FINAL_WINDOW[0])
+        if not np.isfinite(final[name]):
+            raise WaveformError(f"no {name} output in the final-gain window")
         common.emit(f"final_gain_{name.lower()}_db", final[name])
 
     rise_waves = common.waveform("rise.raw")
@@ -94,7 +96,7 @@ def main():
         times.append(wake_time(list(on_starts), gains, final[name], rise))
     common.emit("off_gain_db", off_margin)
 
-    if off_margin > -OFF_BELOW_DB:
+    if not off_margin <= -OFF_BELOW_DB:
         raise WaveformError(f"off windows reach {off_margin:.1f} dB of the final gain, so the run never showed the receiver off")
     wake = later(times)
     if wake is None:

@@ -96,7 +96,7 @@ def write_runs(folder, i_wakes, q_wakes, off_leak=0.0, vce=(1.2, 1.3)):
         "time": fall_time, "v(c1)": np.full(fall_time.size, vce[0]), "v(b1)": np.full(fall_time.size, 0.8),
         "v(c2)": np.full(fall_time.size, 1.0), "v(b2)": np.full(fall_time.size, 0.8)})
 
-    time = np.arange(0.0, 24.1e-9, STEP)
+    time = np.arange(0.0, 28.1e-9, STEP)
     rise = 4.05e-9
     enable = np.interp(time, [rise - 50e-12, rise + 50e-12], [0.0, SUPPLY])
     i_out = burst(time, rise + i_wakes, 0.0) + off_leak * np.cos(2 * np.pi * 250e6 * time)
@@ -146,13 +146,24 @@ def test_headroom_covers_both_runs(run_folder, capsys):
 
 
 def test_a_receiver_that_wakes_after_the_windows_fails(run_folder):
-    write_runs(str(run_folder), 6e-9, 14e-9)
+    write_runs(str(run_folder), 6e-9, 18e-9)
     with pytest.raises(WaveformError):
         wake.main()
 
 
 def test_a_receiver_that_is_never_off_fails(run_folder):
     write_runs(str(run_folder), 6e-9, 6e-9, off_leak=AMPLITUDE)
+    with pytest.raises(WaveformError):
+        wake.main()
+
+
+def test_a_dead_receiver_fails(run_folder):
+    write_runs(str(run_folder), 6e-9, 6e-9)
+    silent = np.arange(0.0, 14.1e-9, STEP)
+    flat = np.zeros(silent.size)
+    rawfile.write(os.path.join(str(run_folder), "fall.raw"), {
+        "time": silent, "v(bbip)": flat, "v(bbin)": flat, "v(bbqp)": flat, "v(bbqn)": flat,
+        "v(en)": np.interp(silent, [6e-9, 6.1e-9], [SUPPLY, 0.0])})
     with pytest.raises(WaveformError):
         wake.main()
 
