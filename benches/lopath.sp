@@ -1,5 +1,5 @@
 rx60 lopath: impedance at the mixer quad bases from 1 to 300 GHz, receiver biased and enabled
-.option num_threads=1
+.option num_threads=1 method=gear
 .include ../spice/rx_core.spice
 .include ../spice/rx60.spice
 
@@ -16,6 +16,10 @@ rbbq bbqp bbqn 1k
 
 xrx rfin lop lon bbip bbin bbqp bbqn en vcc 0 rx60
 
+* 100 uA pulled from the reference core's pmos gate line from 0.2 to 0.7 us of the check run,
+* so that run ends in the started state; zero in .op and .ac
+ikick xrx.xref.pgate 0 pwl(0 0 200n 0 210n 100u 700n 100u 800n 0)
+
 * test currents into the quad bases, after the stoppers
 irip 0 xrx.xcore.xmixi.lo_p dc 0 ac 0
 irin 0 xrx.xcore.xmixi.lo_n dc 0 ac 0
@@ -28,9 +32,12 @@ iiqn 0 xrx.xifq.lo_n dc 0 ac 0
 
 .control
 set filetype=binary
+* the operating point must be the started state that the check run reaches from above
 op
-let icc_ma = -1000 * i(vcc)
-print icc_ma
+write op.raw i(vcc)
+save i(vcc)
+tran 2n 2u 0 20n
+write started.raw
 
 * one column of the impedance matrix for each injected net
 save v(xrx.xcore.xmixi.lo_p) v(xrx.xcore.xmixi.lo_n) v(xrx.xcore.xmixq.lo_p) v(xrx.xcore.xmixq.lo_n) v(xrx.xifi.lo_p) v(xrx.xifi.lo_n) v(xrx.xifq.lo_p) v(xrx.xifq.lo_n)

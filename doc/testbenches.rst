@@ -64,11 +64,12 @@ stalls an HBT at near-zero current during the supply ramp.
        over both runs whole, and a note with the device and time of the
        peak in each run
    * - lopath
-     - Operating point with en high and every port terminated, then eight
-       .ac runs from 1 to 300 GHz (100 points a decade), each with a 1-A
-       test current into one mixer quad base after its stopper
-     - re_min_ohm, and a note naming the net, mode and frequency of the
-       lowest value at every quad base
+     - Operating point with en high and every port terminated, a 2-us
+       check transient with the start-up kick, then eight .ac runs from 1
+       to 300 GHz (100 points a decade), each with a 1-A test current into
+       one mixer quad base after its stopper
+     - icc_op_ma, icc_started_ma, re_min_ohm, and a note naming the net,
+       mode and frequency of the lowest value at every quad base
 
 Measurement rules
 -----------------
@@ -149,6 +150,13 @@ of the reference current, like the false state of 66% met while the
 reference was designed, reads as that fraction. vce_max_v covers the run up
 to 16 us only.
 
+The LO-path testbench first proves its operating point. Its check transient
+starts from that point and pulls 100 uA from the reference core's PMOS gate
+line from 0.2 to 0.7 us, as the start-up testbench does. The measurement
+fails unless the current during the kick (0.5 to 0.7 us) lies more than 1%
+above the started current (the average from 1.5 to 2 us), and the
+operating-point current lies within 1% of the started current.
+
 The LO-path impedance comes from superposition. Each .ac run gives one column
 of the 8-by-8 impedance matrix of the quad-base nets (lo_p and lo_n of both
 RF mixers and both IF mixers). Every net is read alone, and in each of eight
@@ -189,6 +197,7 @@ commit 45946f4) while six to eight other ngspice runs shared the 8 cores.
      - 19.1-us transient, coarse step
      - 17 s
    * - lopath
-     - operating point and eight .ac sweeps of 248 points
-     - 8 s
+     - operating point, 2-us check transient and eight .ac sweeps of 248
+       points
+     - 10 s
 

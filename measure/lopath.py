@@ -12,6 +12,9 @@ from . import common
 from .raw import WaveformError, read, vector
 
 DRIVEN_OHM = 1e-3
+KICK_SPAN = (0.5e-6, 0.7e-6)
+STARTED_SPAN = (1.5e-6, 2.0e-6)
+STARTED_TOLERANCE = 0.01
 
 # test source and the quad-base net it drives, in the deck's order
 NETS = [
@@ -100,8 +103,32 @@ def lowest(frequencies, matrix, nets, patterns):
     return best, per_net
 
 
+def span_mean(time, values, span):
+    inside = (time >= span[0]) & (time <= span[1])
+    if time[0] > span[0] or time[-1] < span[1] or not np.any(inside):
+        raise WaveformError(f"the check run does not cover {span[0]:g} s to {span[1]:g} s")
+    return float(np.mean(values[inside]))
+
+
+def check_started(operating_current, time, current):
+    """The operating-point supply current must match the end of the run that kicks the reference."""
+    started = span_mean(time, current, STARTED_SPAN)
+    if span_mean(time, current, KICK_SPAN) <= started * (1.0 + STARTED_TOLERANCE):
+        raise WaveformError("the kick did not lift the supply current, so the started state is not known")
+    if started <= 0.0 or abs(operating_current / started - 1.0) > STARTED_TOLERANCE:
+        raise WaveformError(f"operating point draws {1e3 * operating_current:.4g} mA where the started state draws {1e3 * started:.4g} mA")
+    return started
+
+
 def main():
     folder = common.run_folder()
+    operating = read(os.path.join(folder, "op.raw"))
+    check = read(os.path.join(folder, "started.raw"))
+    operating_current = -float(np.real(vector(operating, "i(vcc)"))[0])
+    started = check_started(operating_current, np.real(vector(check, "time")), -np.real(vector(check, "i(vcc)")))
+    common.emit("icc_op_ma", 1e3 * operating_current)
+    common.emit("icc_started_ma", 1e3 * started)
+
     columns = [read(os.path.join(folder, source)) for source, _ in NETS]
     nets = [net for _, net in NETS]
     frequencies, matrix = impedance_matrix(columns, nets)

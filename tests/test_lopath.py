@@ -78,8 +78,15 @@ def uncoupled(resistance):
     return matrix
 
 
+def write_checks(folder):
+    rawfile.write(os.path.join(folder, "op.raw"), {"i(vcc)": np.array([-32e-3])})
+    time, current = check_run()
+    rawfile.write(os.path.join(folder, "started.raw"), {"time": time, "i(vcc)": -current})
+
+
 def test_main_reads_the_injections(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_checks(str(tmp_path))
     matrix = uncoupled(np.array([50.0, 40.0, 30.0, 45.0]))
     matrix[2, 2, 3] = -3.0
     write_columns(str(tmp_path), matrix)
@@ -91,6 +98,7 @@ def test_main_reads_the_injections(tmp_path, monkeypatch, capsys):
 
 def test_a_missing_injection_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_checks(str(tmp_path))
     write_columns(str(tmp_path), uncoupled(np.full(4, 50.0)))
     os.remove(os.path.join(str(tmp_path), lopath.NETS[5][0]))
     with pytest.raises(WaveformError):
@@ -99,6 +107,7 @@ def test_a_missing_injection_fails(tmp_path, monkeypatch):
 
 def test_a_garbled_injection_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_checks(str(tmp_path))
     write_columns(str(tmp_path), uncoupled(np.full(4, 50.0)))
     path = os.path.join(str(tmp_path), lopath.NETS[0][0])
     with open(path, "rb") as handle:
@@ -123,3 +132,31 @@ def test_injections_on_different_sweeps_fail():
         lopath.impedance_matrix([same, other], ["a"])
     with pytest.raises(WaveformError):
         lopath.impedance_matrix([same], ["a", "b"])
+
+
+def check_run(before=32e-3, kicked=49e-3, after=32e-3):
+    time = np.arange(0.0, 2.0e-6 + 1e-9, 20e-9)
+    current = np.where(time < 0.2e-6, before, after)
+    current[(time >= 0.21e-6) & (time <= 0.7e-6)] = kicked
+    return time, current
+
+
+def test_a_started_operating_point_passes():
+    time, current = check_run()
+    assert lopath.check_started(32e-3, time, current) == pytest.approx(32e-3)
+
+
+def test_an_operating_point_off_the_started_state_fails():
+    time, current = check_run(before=21e-3)
+    with pytest.raises(WaveformError):
+        lopath.check_started(21e-3, time, current)
+    with pytest.raises(WaveformError):
+        lopath.check_started(32.5e-3, time, current)
+
+
+def test_a_kick_that_lifts_nothing_fails():
+    time, current = check_run(kicked=32e-3)
+    with pytest.raises(WaveformError):
+        lopath.check_started(32e-3, time, current)
+    with pytest.raises(WaveformError):
+        lopath.check_started(32e-3, time[time < 1.6e-6], current[time < 1.6e-6])
