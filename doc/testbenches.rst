@@ -189,7 +189,7 @@ commit 45946f4) while six to eight other ngspice runs shared the 8 cores.
      - CPU time
    * - wake
      - 14-ns and 28-ns transients
-     - 393 s
+     - 330 s
    * - chain
      - 24-ns transient
      - 240 s
@@ -199,5 +199,5 @@ commit 45946f4) while six to eight other ngspice runs shared the 8 cores.
    * - lopath
      - operating point, 2-us check transient and eight .ac sweeps of 248
        points
-     - 10 s
+     - 8 s
 
