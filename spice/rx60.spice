@@ -4,7 +4,7 @@
 .subckt rx60 rfin lop lon bbip bbin bbqp bbqn en vcc vee
 
 * bias
-xref en ib_lna ib_spl ib_rfi ib_rfq ib_ifi ib_ifq ib_lo vcc vee reference
+xref en ib_lna ib_spl ib_rfi ib_rfq ib_ifi ib_ifi ib_lo vcc vee reference
 
 * rf input
 xwire_rf rfin lna_in vee wire len=40
@@ -31,8 +31,8 @@ xwire_iip if_ip ifm_ip vee wire len=120
 xwire_iin if_in ifm_in vee wire len=120
 xwire_iqp if_qp ifm_qp vee wire len=120
 xwire_iqn if_qn ifm_qn vee wire len=120
-xifi ifm_ip ifm_in lo_iip lo_iin bb_ip bb_in ib_ifi vcc vee if_mixer
-xifq ifm_qp ifm_qn lo_iqp lo_iqn bb_qp bb_qn ib_ifq vcc vee if_mixer
+xifi ifm_ip ifm_in lo_iip lo_iin bb_ip bb_in ib_ifi en vcc vee if_mixer
+xifq ifm_qp ifm_qn lo_iqp lo_iqn bb_qp bb_qn ib_ifi en vcc vee if_mixer
 xwire_bip bb_ip bbip vee wire len=40
 xwire_bin bb_in bbin vee wire len=40
 xwire_bqp bb_qp bbqp vee wire len=40
