@@ -9,9 +9,9 @@ CELLS := lna splitter ppf rf_mixer if_mixer lo_buffer reference
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 LEVELS := spice/ind_q12.spice spice/wire.spice spice/rx_core.spice spice/rx60.spice
 
-.PHONY: all netlist probes sim check signoff pending results clean
+.PHONY: all netlist probes layout sim check signoff pending results clean
 
-all: netlist probes
+all: netlist probes layout build/cells/rx_core.spice
 
 netlist: $(NETLISTS)
 
@@ -24,6 +24,15 @@ build/cells/%.spice: cells/%.sch cells/ind_q12.sym
 	  -o $(CURDIR)/build/cells -N $*.spice $(CURDIR)/$<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { rm -f $@; echo "$*: a symbol is missing"; exit 1; }
+
+# drawn core: lvs schematic from the hand-written level and its leaf netlists
+build/cells/rx_core.spice: spice/rx_core.spice build/cells/ppf.spice build/cells/rf_mixer.spice
+	cat $^ > $@
+
+layout: build/layout/rx_core.gds
+
+build/layout/rx_core.gds: layout/rx_core.py
+	KLAYOUT_PATH=$${KLAYOUT_PATH:-$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout} $${PYTHON_EXE:-python3} layout/rx_core.py
 
 probes: build/probes/hbt.json
 

@@ -1,0 +1,787 @@
+#!/usr/bin/env python3
+"""Draws rx_core (polyphase filter and both RF mixers) from the SG13G2 PCells."""
+
+import os
+import sys
+
+import klayout.db as db
+
+# device sizes, um (w, l) for rppd and MOS, side for cap_cmim, as in the schematics
+FILTER = {
+    "r1": (8.0, 1.89),
+    "r2": (8.0, 2.96),
+    "c1": 5.45,
+    "c2": 3.69,
+}
+MIXER = {
+    "r1": (0.5, 5.77),
+    "r2": (0.5, 5.77),
+    "r3": (0.5, 7.0),
+    "r4": (0.5, 3.85),
+    "r5": (0.5, 3.85),
+    "r6": (0.5, 4.63),
+    "r7": (4.0, 0.5),
+    "r8": (4.0, 0.5),
+    "r9": (6.0, 0.4),
+    "r10": (6.0, 0.4),
+    "c1": 14.0,
+    "c2": 14.0,
+    "c3": 14.0,
+    "c4": 12.0,
+    # name: (type, w, l, fingers)
+    "m1": ("nmosHV", 10.0, 0.45, 1),
+    "m2": ("nmosHV", 290.0, 0.45, 29),
+    "m3": ("nmosHV", 3.7, 0.45, 1),
+    "m4": ("nmosHV", 4.4, 0.45, 1),
+    "m5": ("nmosHV", 20.0, 0.45, 2),
+    "m6": ("pmosHV", 4.0, 0.45, 1),
+    "m7": ("pmosHV", 16.0, 0.45, 2),
+    "m8": ("pmosHV", 6.0, 0.45, 1),
+    "m9": ("nmosHV", 0.3, 3.0, 1),
+    "m10": ("pmosHV", 2.0, 0.45, 1),
+    "m11": ("pmosHV", 20.0, 0.45, 2),
+}
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+KLAYOUT_TECH = os.environ.get("KLAYOUT_PATH", os.path.join(PDK, "libs.tech", "klayout"))
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0),
+    "nwell": (31, 0), "tgo": (44, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
+    "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0),
+    "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
+PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "tm1": (126, 2)}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "tm1": (126, 25)}
+
+WIRE = 0.4
+
+
+def load_pcells():
+    base = os.path.join(KLAYOUT_TECH, "python")
+    sys.path[:0] = [base, os.path.join(base, "pycell4klayout-api", "source", "python")]
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+
+class Sheet:
+    """One cell with drawing helpers in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {k: layout.layer(*v) for k, v in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.index[layer]).insert(
+            db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def wire(self, layer, points, width=WIRE):
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if xa != xb and ya != yb:
+                raise ValueError(f"diagonal {layer} segment {xa},{ya} {xb},{yb}")
+            self.box(layer, min(xa, xb) - half, min(ya, yb) - half,
+                     max(xa, xb) + half, max(ya, yb) + half)
+
+    def via(self, x, y, low, high):
+        """Via stack from metal low to metal high with minimum pads."""
+        first, last = METALS.index(low), METALS.index(high)
+        for level in range(first, last + 1):
+            metal = METALS[level]
+            if metal == "tm1":
+                self.box("tm1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+            elif metal == "m5" and last == METALS.index("tm1"):
+                self.box("m5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+            else:
+                self.box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        for level in range(first, last):
+            if VIAS[level] == "topvia1":
+                self.box("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+            else:
+                self.box(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def place(self, child, x, y, rotation=0, mirror=False):
+        trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
+        self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
+        return trans
+
+    def label(self, layer, name, x, y):
+        self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(name, x, y))
+        self.cell.shapes(self.layout.layer(*PIN[layer])).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+
+
+class Devices:
+    """PCell and fixed-cell variants, made once each."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.cache = {}
+        kit = db.Layout()
+        kit.read(os.path.join(PDK, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds"))
+        npn = layout.create_cell("npn13G2")
+        npn.copy_tree(kit.cell("npn13G2"))
+        self.npn = npn
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cache:
+            self.cache[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cache[key]
+
+    def rppd(self, w, l):
+        return self.pcell("rppd", w=f"{w}u", l=f"{l}u", b=0)
+
+    def cmim(self, side):
+        return self.pcell("cmim", w=f"{side}u", l=f"{side}u")
+
+    def mos(self, kind, w, l, fingers):
+        return self.pcell(kind, w=f"{w}u", l=f"{l}u", ng=fingers)
+
+
+# resistor: body w along x, l along y in the PCell, heads below and above
+def resistor(sheet, devices, size, x, y, rotation=0, mirror=False):
+    """Places an rppd with its body centred at x, y; returns the two head centres (a below, b above unrotated)."""
+    w, l = size
+    cell = devices.rppd(w, l)
+    drawn_l = max(l, 0.5)
+    trans = db.DCplxTrans(1.0, rotation, mirror, 0, 0)
+    centre = trans * db.DPoint(w / 2, drawn_l / 2)
+    trans = db.DCplxTrans(1.0, rotation, mirror, x - centre.x, y - centre.y)
+    sheet.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+    head_a = trans * db.DPoint(w / 2, -0.28)
+    head_b = trans * db.DPoint(w / 2, drawn_l + 0.28)
+    return (head_a.x, head_a.y), (head_b.x, head_b.y)
+
+
+def capacitor(sheet, devices, side, x0, y0):
+    """Places a cap_cmim with its MIM from x0, y0; M5 bottom plate reaches 0.6 um past the MIM."""
+    sheet.place(devices.cmim(side), x0, y0)
+    return (x0, y0, x0 + side, y0 + side)
+
+
+def top_plate(sheet, mim, direction, at):
+    """TopMetal1 tab out of a MIM top plate to a TopVia1 landing; returns the landing centre on Metal5."""
+    x0, y0, x1, y1 = mim
+    reach = 0.6 + 0.21 + 0.31
+    if direction == "up":
+        x, y = at, y1 + reach
+        sheet.box("tm1", x - 0.82, y1 - 1.0, x + 0.82, y + 0.63)
+    elif direction == "down":
+        x, y = at, y0 - reach
+        sheet.box("tm1", x - 0.82, y - 0.63, x + 0.82, y0 + 1.0)
+    elif direction == "right":
+        x, y = x1 + reach, at
+        sheet.box("tm1", x1 - 1.0, y - 0.82, x + 0.63, y + 0.82)
+    else:
+        x, y = x0 - reach, at
+        sheet.box("tm1", x - 0.63, y - 0.82, x0 + 1.0, y + 0.82)
+    sheet.via(x, y, "m5", "tm1")
+    return x, y
+
+
+def bottom_plate(sheet, mim, direction, at, low):
+    """Metal5 tab out of a MIM bottom plate with a via stack down to metal low; returns its centre."""
+    x0, y0, x1, y1 = mim
+    reach = 0.6 + 0.5
+    if direction == "up":
+        x, y = at, y1 + reach
+        sheet.box("m5", x - 0.2, y1, x + 0.2, y + 0.2)
+    elif direction == "down":
+        x, y = at, y0 - reach
+        sheet.box("m5", x - 0.2, y - 0.2, x + 0.2, y0)
+    elif direction == "right":
+        x, y = x1 + reach, at
+        sheet.box("m5", x1, y - 0.2, x + 0.2, y + 0.2)
+    else:
+        x, y = x0 - reach, at
+        sheet.box("m5", x - 0.2, y - 0.2, x0, y + 0.2)
+    sheet.via(x, y, low, "m5")
+    return x, y
+
+
+
+def strips(cell, layout):
+    """Centres of the source and drain Metal1 strips of a MOS PCell, left to right."""
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["m1"]))).merged()
+    return sorted((box.center().x * layout.dbu) for box in (p.bbox() for p in region.each()))
+
+
+def mos(sheet, devices, spec, x, gate_y, rail_y, flip=False):
+    """Places a MOS with its active edge at gate_y and the gate bar beyond it.
+
+    Sources (even strips) run to Metal1 at rail_y, drains (odd strips) join on a Metal2 bar.
+    flip puts the gate below the active area (PMOS row)."""
+    kind, w, l, fingers = spec
+    single = w / fingers
+    cell = devices.mos(kind, w, l, fingers)
+    xs = strips(cell, sheet.layout)
+    sign = -1 if flip else 1
+    trans = db.DCplxTrans(1.0, 0, flip, x, gate_y - sign * single)
+    sheet.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+    def at(u, v):
+        point = trans * db.DPoint(u, v)
+        return point.x, point.y
+
+    def rect(layer, u0, v0, u1, v1):
+        xa, ya = at(u0, v0)
+        xb, yb = at(u1, v1)
+        sheet.box(layer, xa, ya, xb, yb)
+
+    # gate bar beyond the active edge
+    gates = xs[0] + 0.19, xs[-1] - 0.19
+    rect("gatpoly", gates[0], single + 0.10, gates[1], single + 0.80)
+    rect("m1", gates[0] - 0.2, single + 0.20, gates[1] + 0.2, single + 0.75)
+    pitch = xs[1] - xs[0]
+    for k in range(fingers):
+        u = xs[k] + pitch / 2
+        rect("cont", u - 0.08, single + 0.25, u + 0.08, single + 0.41)
+
+    # sources to the rail
+    rail_v = (rail_y - trans.disp.y) * sign
+    for u in xs[0::2]:
+        rect("m1", u - 0.08, 0.0, u + 0.08, rail_v)
+
+    # drains on a Metal2 bar, inside the active area when there is room
+    drain_v = single / 2 if single >= 1.0 else -0.6
+    for u in xs[1::2]:
+        if drain_v < 0:
+            rect("m1", u - 0.08, drain_v - 0.2, u + 0.08, 0.0)
+        rect("m1", u - 0.145, drain_v - 0.2, u + 0.145, drain_v + 0.2)
+        sheet.via(*at(u, drain_v), "m1", "m2")
+    drains = xs[1::2]
+    rect("m2", drains[0] - 0.2, drain_v - 0.2, drains[-1] + 0.2, drain_v + 0.2)
+
+    return {
+        "gate": at((gates[0] + gates[1]) / 2, single + 0.55),
+        "gate_span": (at(gates[0] - 0.2, 0)[0], at(gates[1] + 0.2, 0)[0]),
+        "drain": [at(u, drain_v) for u in drains],
+        "source": [at(u, rail_v) for u in xs[0::2]],
+        "strips": [at(u, 0)[0] for u in xs],
+        "active": (at(0, 0), at(xs[-1] + 0.07 + 0.08, single)),
+        "diode": lambda: [rect("m1", u - 0.08, single, u + 0.08, single + 0.3) for u in drains],
+    }
+
+
+def npn(sheet, devices, x, y, mirror=False):
+    """Places the kit's npn13G2 with its emitter at x, y; returns pin points (base, collector strips)."""
+    sheet.place(devices.npn, x, y, mirror=mirror)
+    sign = -1 if mirror else 1
+    return {"emitter": (x, y), "base_y": y - sign * 1.14, "collector_y": y + sign * 1.13}
+
+
+def pin_out(sheet, hbt, terminal, side, low, high):
+    """Extends a base or collector strip sideways to a via stack 1.6 um off the emitter axis."""
+    x, _ = hbt["emitter"]
+    y = hbt[f"{terminal}_y"]
+    reach = 1.6 if side == "right" else -1.6
+    sheet.box("m1", x, y - 0.12, x + reach + (0.2 if reach > 0 else -0.2), y + 0.12)
+    sheet.via(x + reach, y, low, high)
+    return x + reach, y
+
+
+# filter rows: output, branch k, resistor input, capacitor input, centre height
+ROWS = [
+    ("ip", 0, "inp", "inn", 22.5),
+    ("in", 2, "inn", "inp", 7.5),
+    ("qn", 1, "inp", "inp", -7.5),
+    ("qp", 3, "inn", "inn", -22.5),
+]
+DUMMY_ROWS = [37.5, -37.5]
+TRACK = 0.3
+PITCH = 1.2
+
+# every signal track sits between two grounded shields
+BUS = ["shield", "inp", "shield", "inn", "shield"]
+BRANCH = ["shield", "m0", "shield", "m2", "shield", "m1", "shield", "m3", "shield"]
+
+
+def filter_plan():
+    r1_w, r1_l = FILTER["r1"]
+    r2_w, r2_l = FILTER["r2"]
+    plan = {"bus": {}, "branch": {}, "shields": []}
+    x = 0.6
+    for name in BUS:
+        if name == "shield":
+            plan["shields"].append(x)
+        else:
+            plan["bus"][name] = x
+        x += PITCH
+    plan["r1_left"] = x + 0.4
+    plan["c1_x"] = plan["r1_left"] + r1_l + 2.0
+    x = plan["c1_x"] + FILTER["c1"] + 1.45
+    for name in BRANCH:
+        if name == "shield":
+            plan["shields"].append(x)
+        else:
+            plan["branch"][name] = x
+        x += PITCH
+    plan["r2_left"] = x - PITCH + 1.4
+    plan["c2_x"] = plan["r2_left"] + r2_l + 2.0
+    plan["out_x"] = plan["c2_x"] + FILTER["c2"] + 1.1 + 0.5
+    return plan
+
+
+def draw_filter(layout, devices):
+    sheet = Sheet(layout, "ppf")
+    plan = filter_plan()
+    r1_w, r1_l = FILTER["r1"]
+    r2_w, r2_l = FILTER["r2"]
+    c1, c2 = FILTER["c1"], FILTER["c2"]
+    r1_x = plan["r1_left"] + r1_l / 2
+    r2_x = plan["r2_left"] + r2_l / 2
+    c1_x, c2_x = plan["c1_x"], plan["c2_x"]
+
+    # tracks: signal tracks just cover their taps, so all four branches have one length
+    top = max(y for *_, y in ROWS)
+    bottom = min(y for *_, y in ROWS)
+    bus_span = (bottom - 0.2, top + c1 / 2 + 1.12 + 0.2)
+    branch_span = (bottom - 0.2, top + c2 / 2 + 1.12 + 0.2)
+    for x in plan["bus"].values():
+        sheet.wire("m3", [(x, bus_span[0]), (x, bus_span[1])], TRACK)
+    for x in plan["branch"].values():
+        sheet.wire("m3", [(x, branch_span[0]), (x, branch_span[1])], TRACK)
+    for x in plan["shields"]:
+        sheet.wire("m3", [(x, DUMMY_ROWS[1]), (x, DUMMY_ROWS[0])], TRACK)
+
+    for output, k, r_input, c_input, y in ROWS:
+        branch = f"m{k}"
+        previous = f"m{(k - 1) % 4}"
+
+        # stage 1
+        head_in, head_branch = sorted(resistor(sheet, devices, FILTER["r1"], r1_x, y, rotation=90))
+        sheet.via(*head_in, "m1", "m2")
+        sheet.wire("m2", [(plan["bus"][r_input], y), head_in])
+        sheet.via(plan["bus"][r_input], y, "m2", "m3")
+        sheet.via(*head_branch, "m1", "m2")
+        mim = capacitor(sheet, devices, c1, c1_x, y - c1 / 2)
+        landing = top_plate(sheet, mim, "up", c1_x + c1 / 2)
+        sheet.via(*landing, "m4", "m5")
+        sheet.wire("m4", [landing, (plan["bus"][c_input], landing[1])])
+        sheet.via(plan["bus"][c_input], landing[1], "m3", "m4")
+        tab = bottom_plate(sheet, mim, "down", c1_x + c1 / 2, "m2")
+        sheet.wire("m2", [tab, (tab[0], y)])
+
+        # branch node
+        sheet.wire("m2", [head_branch, (r2_x - r2_l / 2 - 0.28, y)])
+        sheet.via(plan["branch"][branch], y, "m2", "m3")
+
+        # stage 2
+        head_branch, head_out = sorted(resistor(sheet, devices, FILTER["r2"], r2_x, y, rotation=90))
+        sheet.via(*head_branch, "m1", "m2")
+        sheet.via(*head_out, "m1", "m2")
+        mim = capacitor(sheet, devices, c2, c2_x, y - c2 / 2)
+        landing = top_plate(sheet, mim, "up", c2_x + c2 / 2)
+        sheet.via(*landing, "m4", "m5")
+        sheet.wire("m4", [landing, (plan["branch"][previous], landing[1])])
+        sheet.via(plan["branch"][previous], landing[1], "m3", "m4")
+        tab = bottom_plate(sheet, mim, "right", y, "m2")
+        sheet.wire("m2", [head_out, tab])
+        sheet.wire("m4", [tab, (plan["out_x"], y)])
+
+    # dummy rows, every terminal on the shields
+    for y in DUMMY_ROWS:
+        heads = []
+        heads += resistor(sheet, devices, FILTER["r1"], r1_x, y, rotation=90)
+        heads += resistor(sheet, devices, FILTER["r2"], r2_x, y, rotation=90)
+        for head in heads:
+            sheet.via(*head, "m1", "m2")
+        for x0, side in ((c1_x, c1), (c2_x, c2)):
+            mim = capacitor(sheet, devices, side, x0, y - side / 2)
+            direction = "up" if y > 0 else "down"
+            landing = top_plate(sheet, mim, direction, x0 + side / 2)
+            sheet.via(*landing, "m2", "m5")
+            sheet.wire("m2", [landing, (landing[0], y)])
+            bottom_plate(sheet, mim, "left", y, "m2")
+        sheet.wire("m2", [(plan["shields"][0], y), (c2_x + c2 + 0.6, y)])
+        for x in plan["shields"]:
+            sheet.via(x, y, "m2", "m3")
+    return sheet, plan
+
+
+# mixer heights: gm bases on the filter rows, p half above the mixer centre line
+ROW_P, ROW_N, MID = 22.5, 7.5, 15.0
+TOP = 38.0
+RAIL = 1.3
+
+
+def draw_mixer(layout, devices):
+    sheet = Sheet(layout, "rf_mixer")
+    m = MIXER
+    ports = {}
+    cx = 5.0
+    qx1, qx2 = cx + 10.0, cx + 18.0
+    xr = qx2 + 7.0
+    gm_p, gm_n = ROW_P - 1.14, ROW_N + 1.14
+
+    # gm pair, p device mirrored so both collectors face the centre line
+    q1 = npn(sheet, devices, cx, gm_p, mirror=True)
+    q2 = npn(sheet, devices, cx, gm_n)
+    ports["inp"] = (2.6, ROW_P)
+    ports["inn"] = (2.6, ROW_N)
+    for hbt, row, size, mirror in ((q1, ROW_P, m["r1"], False), (q2, ROW_N, m["r2"], True)):
+        sheet.box("m1", 0.55, row - 0.2, cx - 0.9, row + 0.2)
+        sheet.via(2.6, row, "m1", "m4")
+        # base feed resistor, its outer head on the base line
+        w, l = size
+        centre = row - 0.28 - l / 2 if not mirror else row + 0.28 + l / 2
+        heads = resistor(sheet, devices, size, 0.75, centre)
+        inner = max(heads, key=lambda h: -abs(h[1] - MID))
+        sheet.via(*inner, "m1", "m2")
+        sheet.wire("m2", [inner, (0.75, MID)])
+    sheet.via(0.75, MID, "m2", "m4")
+    sheet.wire("m4", [(0.75, MID), (xr + 36.0, MID)])
+
+    # degeneration and tail line
+    tail_x = None
+    for hbt, size in ((q1, m["r9"]), (q2, m["r10"])):
+        x, y = hbt["emitter"]
+        left, right = sorted(resistor(sheet, devices, size, x + 4.9, y, rotation=90))
+        sheet.via(*left, "m1", "m2")
+        sheet.wire("m2", [(x + 0.9, y), left])
+        sheet.via(*right, "m1", "m3")
+        tail_x = right[0]
+    sheet.wire("m3", [(tail_x, gm_p), (tail_x, 3.0)])
+    sheet.via(tail_x, 3.0, "m3", "m4")
+
+    # quad, top row mirrored like q1
+    q3 = npn(sheet, devices, qx1, gm_p, mirror=True)
+    q4 = npn(sheet, devices, qx2, gm_p, mirror=True)
+    q5 = npn(sheet, devices, qx1, gm_n)
+    q6 = npn(sheet, devices, qx2, gm_n)
+    for gm, quads, track in ((q1, (q3, q4), 16.5), (q2, (q5, q6), 13.5)):
+        collector = pin_out(sheet, gm, "collector", "right", "m1", "m3")
+        sheet.wire("m3", [collector, (collector[0], track)])
+        sheet.via(collector[0], track, "m3", "m4")
+        for quad in quads:
+            x, y = quad["emitter"]
+            sheet.via(x, y, "m2", "m3")
+            sheet.wire("m3", [(x, y), (x, track)])
+            sheet.via(x, track, "m3", "m4")
+        sheet.wire("m4", [(collector[0], track), (quads[1]["emitter"][0], track)])
+
+    # outputs leave upwards, one column each
+    for upper, lower, name in ((q3, q5, "outp"), (q4, q6, "outn")):
+        a = pin_out(sheet, upper, "collector", "right", "m1", "m3")
+        b = pin_out(sheet, lower, "collector", "right", "m1", "m3")
+        sheet.wire("m3", [b, (a[0], TOP)])
+        ports[name] = (a[0], TOP)
+
+    # lo lines: lo_p to q3 and q6, lo_n to q4 and q5
+    lo_p_x, lo_n_x = qx1 + 3.0, qx1 + 5.0
+    a = pin_out(sheet, q3, "base", "right", "m1", "m2")
+    b = pin_out(sheet, q6, "base", "left", "m1", "m2")
+    sheet.wire("m2", [a, (lo_p_x, a[1])])
+    sheet.wire("m2", [b, (lo_p_x, b[1])])
+    sheet.via(lo_p_x, a[1], "m2", "m3")
+    sheet.via(lo_p_x, b[1], "m2", "m3")
+    sheet.wire("m3", [(lo_p_x, a[1]), (lo_p_x, b[1])])
+    a = pin_out(sheet, q4, "base", "left", "m1", "m4")
+    b = pin_out(sheet, q5, "base", "right", "m1", "m4")
+    sheet.wire("m4", [a, (lo_n_x, a[1])])
+    sheet.wire("m4", [b, (lo_n_x, b[1])])
+    sheet.via(lo_n_x, a[1], "m3", "m4")
+    sheet.via(lo_n_x, b[1], "m3", "m4")
+    sheet.wire("m3", [(lo_n_x, a[1]), (lo_n_x, b[1])])
+
+    # lo feeds: stopper to the coupling cap, bias resistor to the quad line
+    bias_quad_x = xr - 1.9
+    for line_x, line_y, stop_y, size_stop, size_bias, upper in (
+            (lo_p_x, 19.0, 22.0, m["r7"], m["r4"], True),
+            (lo_n_x, 11.0, 8.0, m["r8"], m["r5"], False)):
+        sheet.via(line_x, line_y, "m3", "m4")
+        sheet.wire("m4", [(line_x, line_y), (xr - 1.0, line_y)])
+        sheet.via(xr - 1.0, line_y, "m3", "m4")
+        sheet.wire("m3", [(xr - 1.0, line_y), (xr - 1.0, stop_y)])
+        sheet.via(xr - 1.0, stop_y, "m2", "m3")
+        left, right = sorted(resistor(sheet, devices, size_stop, xr + 0.55, stop_y, rotation=90))
+        sheet.via(*left, "m1", "m2")
+        sheet.wire("m2", [(xr - 1.0, stop_y), left])
+        w, l = size_bias
+        centre = line_y + 0.28 + l / 2 if upper else line_y - 0.28 - l / 2
+        heads = sorted(resistor(sheet, devices, size_bias, xr - 2.75, centre), key=lambda h: h[1])
+        near, far = (heads[0], heads[1]) if upper else (heads[1], heads[0])
+        sheet.via(*near, "m1", "m4")
+        sheet.via(*far, "m1", "m2")
+        sheet.wire("m2", [far, (bias_quad_x, far[1])])
+        sheet.via(bias_quad_x, far[1], "m2", "m3")
+        if upper:
+            top_far = far[1]
+            stop_p = right
+        else:
+            bottom_far = far[1]
+            stop_n = right
+    sheet.wire("m3", [(bias_quad_x, top_far), (bias_quad_x, 5.0)])
+    sheet.via(bias_quad_x, 5.0, "m3", "m4")
+
+    # coupling and bypass capacitors
+    c1 = capacitor(sheet, devices, m["c1"], xr + 3.0, 17.4)
+    c2 = capacitor(sheet, devices, m["c2"], xr + 21.0, 17.4)
+    c3 = capacitor(sheet, devices, m["c3"], xr + 3.0, 1.2)
+    c4 = capacitor(sheet, devices, m["c4"], xr + 21.0, 2.2)
+    sheet.via(*stop_p, "m1", "m5")
+    sheet.wire("m5", [stop_p, (c1[0], stop_p[1])])
+    sheet.via(*stop_n, "m1", "m4")
+    couple_x = c2[0] - 1.1
+    sheet.wire("m4", [stop_n, (couple_x, stop_n[1])])
+    sheet.via(couple_x, stop_n[1], "m4", "m5")
+    sheet.wire("m5", [(couple_x, stop_n[1]), (couple_x, 20.0), (c2[0], 20.0)])
+
+    # lo inputs on TopMetal1, to the right edge
+    right_edge = xr + 92.0
+    x = (c1[0] + c1[2]) / 2
+    sheet.box("tm1", x - 0.82, c1[3] - 1.0, x + 0.82, 37.4 + 0.82)
+    sheet.wire("tm1", [(x, 37.4), (right_edge, 37.4)], 1.64)
+    ports["lop"] = (right_edge - 1.0, 37.4)
+    x = (c2[0] + c2[2]) / 2
+    sheet.box("tm1", x - 0.82, c2[3] - 1.0, x + 0.82, 33.8 + 0.82)
+    sheet.wire("tm1", [(x, 33.8), (right_edge, 33.8)], 1.64)
+    ports["lon"] = (right_edge - 1.0, 33.8)
+
+    # quad line bypass to vcc, gm line bypass to vee
+    landing = top_plate(sheet, c3, "right", 5.0)
+    sheet.via(*landing, "m4", "m5")
+    # the tab reaches the axis, where the mirrored mixer draws the same via
+    x = (c3[0] + c3[2]) / 2
+    sheet.box("m5", x - 0.2, -0.2, x + 0.2, c3[1])
+    sheet.via(x, 0.0, "m4", "m5")
+    landing = top_plate(sheet, c4, "right", c4[3] - 1.4)
+    sheet.via(*landing, "m4", "m5")
+    sheet.wire("m4", [landing, (landing[0], MID)])
+    tab = bottom_plate(sheet, c4, "down", (c4[0] + c4[2]) / 2 + 3.0, "m5")
+    sheet.via(tab[0], 1.1, "m1", "m5")
+    sheet.box("m5", tab[0] - 0.2, 1.1, tab[0] + 0.2, tab[1])
+
+    # rails: vee on Metal1 and vcc on Metal4 along the axis, shared with the mirrored mixer
+    sheet.box("m1", -0.5, -RAIL, right_edge, RAIL)
+    sheet.wire("m4", [(c3[0], 0.0), (right_edge, 0.0)], 1.0)
+    ports["vee"] = (right_edge - 1.0, 0.0)
+    ports["vcc"] = (right_edge - 3.0, 0.0)
+
+    # nmos row near the axis, gates up
+    x = xr + 38.0
+    nmos = {}
+    for name, gap in (("m2", 2.0), ("m1", 2.2), ("m3", 2.2), ("m4", 2.2), ("m5", 2.2), ("m9", 2.2)):
+        nmos[name] = mos(sheet, devices, m[name], x, 12.0, 0.0)
+        x = nmos[name]["active"][1][0] + gap
+    nmos_end = x
+    sheet.box("tgo", xr + 37.5, 1.3, nmos_end - 1.7, 13.3)
+    nmos["m1"]["diode"]()
+    sheet.box("m1", nmos["m2"]["gate_span"][0], 12.2, nmos["m4"]["gate_span"][1], 12.75)
+    for x in range(int(xr + 39), int(nmos_end), 6):
+        sheet.place(devices.pcell("ptap1", w="0.78u", l="0.78u"), x, 0.2)
+
+    # ibias crosses the axis to the mirrored mixer
+    ibias_x = nmos["m2"]["active"][1][0] + 1.1
+    sheet.via(ibias_x, 12.55, "m1", "m3")
+    sheet.wire("m3", [(ibias_x, 12.55), (ibias_x, -0.6)])
+    ports["ibias"] = (ibias_x, 0.0)
+
+    # tail, quad line sink
+    drain = nmos["m2"]["drain"][len(nmos["m2"]["drain"]) // 2]
+    sheet.wire("m4", [(tail_x, 3.0), (drain[0], 3.0)])
+    sheet.via(drain[0], 3.0, "m3", "m4")
+    sheet.wire("m3", [(drain[0], 3.0), drain])
+    sheet.via(*drain, "m2", "m3")
+    drain = nmos["m3"]["drain"][0]
+    sheet.wire("m4", [(bias_quad_x, 5.0), (drain[0], 5.0)])
+    sheet.via(drain[0], 5.0, "m3", "m4")
+    sheet.wire("m3", [(drain[0], 5.0), (drain[0], 27.3)])
+    sheet.via(*drain, "m2", "m3")
+    bias_quad_column = drain[0]
+
+    # pmos row, gates down
+    x = xr + 38.5
+    pmos = {}
+    for name in ("m6", "m7", "m8", "m10"):
+        pmos[name] = mos(sheet, devices, m[name], x, 16.0, 27.3, flip=True)
+        x = pmos[name]["active"][1][0] + 2.3
+    vcc_tap = x
+    sheet.place(devices.pcell("ntap1", w="1u", l="1u"), vcc_tap, 24.5)
+    sheet.box("m1", vcc_tap + 0.3, 25.0, vcc_tap + 0.7, 27.3)
+    sheet.box("nwell", xr + 37.85, 15.38, vcc_tap + 1.65, 26.7)
+    sheet.box("m1", xr + 37.0, 27.0, vcc_tap + 1.0, 27.6)
+    sheet.box("tgo", xr + 37.6, 14.6, vcc_tap + 1.9, 26.95)
+    pmos["m6"]["diode"]()
+    sheet.box("m1", pmos["m6"]["gate_span"][0], 15.25, pmos["m8"]["gate_span"][1], 15.8)
+
+    # vcc rail down to the axis
+    sheet.via(xr + 37.2, 27.3, "m1", "m3")
+    sheet.wire("m3", [(xr + 37.2, 27.3), (xr + 37.2, 0.0)])
+    sheet.via(xr + 37.2, 0.0, "m3", "m4")
+
+    # quad line feed
+    r3_x = vcc_tap + 4.5
+    low, high = sorted(resistor(sheet, devices, m["r3"], r3_x, 16.8 + m["r3"][1] / 2), key=lambda h: h[1])
+    sheet.box("m1", r3_x - 0.2, high[1], r3_x + 0.2, 27.6)
+    sheet.box("m1", vcc_tap + 0.5, 27.0, r3_x + 0.2, 27.6)
+    sheet.via(*low, "m1", "m3")
+    sheet.wire("m3", [low, (low[0], 5.0)])
+    sheet.via(low[0], 5.0, "m3", "m4")
+
+    # gm line clamp in its own well, on the quad line
+    x = r3_x + 3.5
+    pmos["m11"] = mos(sheet, devices, m["m11"], x, 16.0, 27.3, flip=True)
+    tap = pmos["m11"]["active"][1][0] + 1.3
+    sheet.place(devices.pcell("ntap1", w="1u", l="1u"), tap, 24.5)
+    sheet.box("m1", tap + 0.3, 25.0, tap + 0.7, 27.3)
+    sheet.box("nwell", x - 0.62, 15.38, tap + 1.65, 26.7)
+    sheet.box("tgo", x - 0.9, 14.6, tap + 1.9, 26.95)
+    sheet.box("m1", x - 0.2, 27.0, bias_quad_column + 0.2, 27.6)
+    sheet.via(bias_quad_column, 27.3, "m1", "m3")
+    gm_clamp = pmos["m11"]["drain"][0]
+    sheet.wire("m3", [(gm_clamp[0], 30.0), (gm_clamp[0], pmos["m11"]["gate"][1])])
+    sheet.via(*gm_clamp, "m2", "m3")
+    sheet.via(gm_clamp[0], pmos["m11"]["gate"][1], "m1", "m3")
+
+    # gm line over the pmos row
+    sheet.via(xr + 36.0, MID, "m3", "m4")
+    sheet.wire("m3", [(xr + 36.0, MID), (xr + 36.0, 30.0)])
+    sheet.via(xr + 36.0, 30.0, "m3", "m4")
+    for name in ("m7", "m10"):
+        drain = pmos[name]["drain"][0]
+        column = drain[0] + (0.9 if name == "m10" else 0.0)
+        sheet.wire("m2", [drain, (column, drain[1])])
+        sheet.via(column, drain[1], "m2", "m3")
+        sheet.wire("m3", [(column, drain[1]), (column, 30.0)])
+        sheet.via(column, 30.0, "m3", "m4")
+    sheet.via(gm_clamp[0], 30.0, "m3", "m4")
+
+    # gate_p: sink drain to the pmos mirror gates
+    drain = nmos["m4"]["drain"][0]
+    sheet.via(*drain, "m2", "m3")
+    sheet.wire("m3", [drain, (drain[0], 14.0)])
+    sheet.via(drain[0], 14.0, "m3", "m4")
+    gate_x = (pmos["m7"]["active"][1][0] + pmos["m8"]["active"][0][0]) / 2
+    sheet.wire("m4", [(drain[0], 14.0), (gate_x, 14.0), (gate_x, pmos["m8"]["gate"][1])])
+    sheet.via(gate_x, pmos["m8"]["gate"][1], "m1", "m4")
+
+    # enable: detector drain, pull-down, foot switch gate, pull-up gate
+    drain = nmos["m9"]["drain"][0]
+    sheet.via(*drain, "m2", "m3")
+    sheet.wire("m3", [drain, (drain[0], 13.2)])
+    sheet.via(drain[0], 13.2, "m3", "m4")
+    enable_drain = pmos["m8"]["drain"][0]
+    sheet.wire("m4", [(drain[0], 13.2), (enable_drain[0], 13.2)])
+    sheet.via(enable_drain[0], 13.2, "m3", "m4")
+    sheet.wire("m3", [(enable_drain[0], 13.2), enable_drain])
+    sheet.via(*enable_drain, "m2", "m3")
+    for device in (nmos["m5"], pmos["m10"]):
+        gate = device["gate"]
+        sheet.via(*gate, "m1", "m3")
+        sheet.wire("m3", [gate, (gate[0], 13.2)])
+        sheet.via(gate[0], 13.2, "m3", "m4")
+
+    # detector gate on vcc
+    gate = nmos["m9"]["gate"]
+    sheet.via(*gate, "m1", "m3")
+    sheet.wire("m3", [gate, (gate[0], 0.0)])
+    sheet.via(gate[0], 0.0, "m3", "m4")
+
+    # replica: foot switch, resistor, diode
+    foot = nmos["m5"]["drain"][0]
+    r6_x = nmos_end + 1.0
+    low, high = sorted(resistor(sheet, devices, m["r6"], r6_x, 7.0 + 0.28 + m["r6"][1] / 2), key=lambda h: h[1])
+    sheet.wire("m2", [foot, (r6_x, foot[1])])
+    sheet.via(*low, "m1", "m2")
+    q7 = npn(sheet, devices, r6_x + 4.5, 18.0)
+    sheet.via(*high, "m1", "m2")
+    sheet.wire("m2", [high, (high[0], 18.0), (r6_x + 4.5 - 0.9, 18.0)])
+    base = pin_out(sheet, q7, "base", "right", "m1", "m1")
+    collector = pin_out(sheet, q7, "collector", "right", "m1", "m4")
+    sheet.box("m1", base[0] - 0.2, base[1], collector[0] + 0.2, collector[1])
+    sheet.wire("m4", [collector, (collector[0], 30.0), (xr + 36.0, 30.0)])
+    return sheet, ports
+
+
+# core ports of each mixer copy: mixer port, I name, Q name, layer
+MIXER_PORTS = [
+    ("lop", "loip", "loqp", "tm1"),
+    ("lon", "loin", "loqn", "tm1"),
+    ("outp", "ifip", "ifqp", "m3"),
+    ("outn", "ifin", "ifqn", "m3"),
+]
+
+
+def draw_core(layout, devices):
+    top = Sheet(layout, "rx_core")
+    ppf, plan = draw_filter(layout, devices)
+    mixer, ports = draw_mixer(layout, devices)
+    top.place(ppf.cell, 0, 0)
+    origin = plan["out_x"] + 0.3
+    top.place(mixer.cell, origin, 0)
+    top.place(mixer.cell, origin, 0, mirror=True)
+
+    # filter outputs straight onto the gm bases, all four alike
+    for output, k, r_input, c_input, y in ROWS:
+        top.wire("m4", [(plan["out_x"], y), (origin + ports["inp"][0], y)])
+        top.label("m4", "p" + output, plan["out_x"], y)
+    for name in ("inp", "inn"):
+        top.label("m3", name, plan["bus"][name], 0.0)
+
+    # filter shields and dummies on vee
+    top.box("m1", 0.0, -RAIL, origin, RAIL)
+    for x in plan["shields"]:
+        top.via(x, 0.0, "m1", "m3")
+    for x in (plan["c1_x"] - 1.0, plan["c2_x"] + 1.5):
+        top.place(devices.pcell("ptap1", w="0.78u", l="0.78u"), x, -0.39)
+
+    for port, i_name, q_name, layer in MIXER_PORTS:
+        x, y = ports[port]
+        top.label(layer, i_name, origin + x, y)
+        top.label(layer, q_name, origin + x, -y)
+    for name, layer in (("ibias", "m3"), ("vcc", "m4"), ("vee", "m1")):
+        x, y = ports[name]
+        top.label(layer, name, origin + x, y)
+    return top
+
+
+# picture layers: name, colour
+PICTURE = [
+    ("activ", 0x3cb371), ("gatpoly", 0xd62728), ("m1", 0x1f77b4), ("m2", 0x9467bd),
+    ("m3", 0xff7f0e), ("m4", 0x17becf), ("m5", 0x8c564b), ("tm1", 0x7f7f7f),
+]
+
+
+def picture(layout, cell, path):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.show_layout(layout, False)
+    view.active_cellview().cell = cell
+    view.clear_layers()
+    for name, colour in PICTURE:
+        props = lay.LayerProperties()
+        props.source = "%d/%d@1" % LAYERS[name]
+        props.fill_color = colour
+        props.frame_color = colour
+        props.dither_pattern = 5
+        view.insert_layer(view.end_layers(), props)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(path, 1100, 600, 0, 0, 0, db.DBox(), True)
+
+
+def main():
+    load_pcells()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    devices = Devices(layout)
+    core = draw_core(layout, devices)
+    out = os.path.join(ROOT, "build", "layout", "rx_core.gds")
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    layout.write(out)
+    print(f"wrote {out}, {core.cell.dbbox().width():.1f} x {core.cell.dbbox().height():.1f} um")
+    png = os.path.join(ROOT, "doc", "rx_core_layout.png")
+    picture(layout, core.cell, png)
+    print(f"wrote {png}")
+
+
+if __name__ == "__main__":
+    main()
