@@ -22,8 +22,9 @@ MIXER = {
     "r6": (0.5, 4.63),
     "r7": (4.0, 0.5),
     "r8": (4.0, 0.5),
-    "r9": (6.0, 0.4),
-    "r10": (6.0, 0.4),
+    # 29 ohm at the PCell's shortest length (rule Rppd.e)
+    "r9": (6.9, 0.5),
+    "r10": (6.9, 0.5),
     "c1": 14.0,
     "c2": 14.0,
     "c3": 14.0,
@@ -284,123 +285,110 @@ def pin_out(sheet, hbt, terminal, side, low, high):
     return x + reach, y
 
 
-# filter rows: output, branch k, resistor input, capacitor input, centre height
-ROWS = [
-    ("ip", 0, "inp", "inn", 22.5),
-    ("in", 2, "inn", "inp", 7.5),
-    ("qn", 1, "inp", "inp", -7.5),
-    ("qp", 3, "inn", "inn", -22.5),
-]
-DUMMY_ROWS = [37.5, -37.5]
-TRACK = 0.3
-PITCH = 1.2
-
-# every signal track sits between two grounded shields
-BUS = ["shield", "inp", "shield", "inn", "shield"]
-BRANCH = ["shield", "m0", "shield", "m2", "shield", "m1", "shield", "m3", "shield"]
+# filter: four slices in a pinwheel, slice k turned by -90k degrees about the centre
+# slice k holds r1k, c1k, r2k, c2k; its c2 reaches across a channel to the branch of slice k-1
+OUTPUTS = ["ip", "qn", "in", "qp"]
+R_INPUT = ["inp", "inp", "inn", "inn"]
+C_INPUT = ["inn", "inp", "inp", "inn"]
+CHANNEL = 2.5
+HALF = 1.2
+ARM = 15.5
+LINE = 0.3
+# both feed lines run stacked on the channel centre, so a tap to either is drawn alike
+FEED = {"inp": ("m4", CHANNEL), "inn": ("m2", CHANNEL)}
 
 
-def filter_plan():
-    r1_w, r1_l = FILTER["r1"]
-    r2_w, r2_l = FILTER["r2"]
-    plan = {"bus": {}, "branch": {}, "shields": []}
-    x = 0.6
-    for name in BUS:
-        if name == "shield":
-            plan["shields"].append(x)
-        else:
-            plan["bus"][name] = x
-        x += PITCH
-    plan["r1_left"] = x + 0.4
-    plan["c1_x"] = plan["r1_left"] + r1_l + 2.0
-    x = plan["c1_x"] + FILTER["c1"] + 1.45
-    for name in BRANCH:
-        if name == "shield":
-            plan["shields"].append(x)
-        else:
-            plan["branch"][name] = x
-        x += PITCH
-    plan["r2_left"] = x - PITCH + 1.4
-    plan["c2_x"] = plan["r2_left"] + r2_l + 2.0
-    plan["out_x"] = plan["c2_x"] + FILTER["c2"] + 1.1 + 0.5
-    return plan
+def turn(k, point):
+    x, y = point
+    for _ in range(k % 4):
+        x, y = y, -x
+    return x, y
+
+
+def draw_slice(layout, devices):
+    sheet = Sheet(layout, "ppf_slice")
+    w1, l1 = FILTER["r1"]
+    w2, l2 = FILTER["r2"]
+    s1, s2 = FILTER["c1"], FILTER["c2"]
+    bottom = CHANNEL + HALF
+    right = CHANNEL - HALF - 0.2
+    cap_edge = -7.8
+    geometry = {}
+
+    # capacitor column, stage 1 below stage 2
+    c1 = capacitor(sheet, devices, s1, cap_edge - 0.6 - s1, bottom + 0.6)
+    c2 = capacitor(sheet, devices, s2, cap_edge - 0.6 - s2, c1[3] + 1.8)
+    link = top_plate(sheet, c2, "right", (c2[1] + c2[3]) / 2)
+    branch_y = -link[0]
+
+    # resistor column, stage 1 below stage 2, joined by the branch bridge
+    head = branch_y - 0.3
+    r1 = resistor(sheet, devices, FILTER["r1"], right - w1 / 2, head - 0.28 - l1 / 2)
+    head = branch_y + 0.3
+    r2 = resistor(sheet, devices, FILTER["r2"], right - w2 / 2, head + 0.28 + l2 / 2)
+    r1_in, r1_branch = sorted(r1, key=lambda h: h[1])
+    r2_branch, r2_out = sorted(r2, key=lambda h: h[1])
+    left = right - min(w1, w2) + 0.02
+    sheet.box("m1", left, r1_branch[1] - 0.15, right - 0.02, r2_branch[1] + 0.15)
+    geometry["bridge"] = (left, right - 0.02)
+
+    # branch: stage 1 capacitor bottom plate onto the bridge
+    sheet.box("m5", cap_edge - 0.2, branch_y - 0.2, -6.3, branch_y + 0.2)
+    sheet.via(-6.5, branch_y, "m1", "m5")
+
+    # output: stage 2 capacitor bottom plate onto the resistor head, the output where the
+    # diagonal meets its outer edge, so every turned copy leads out alike
+    out_y = r2_out[1]
+    sheet.box("m5", cap_edge - 0.2, out_y - 0.2, -6.3, out_y + 0.2)
+    sheet.via(-6.5, out_y, "m1", "m5")
+    corner = c2[0] - 0.35
+    sheet.via(corner, -corner, "m4", "m5")
+    geometry["output"] = (corner, -corner)
+
+    # stage 2 capacitor top plate across the channel to the branch bridge of slice k-1
+    sheet.via(*link, "m3", "m5")
+    land = (link[0], 0.6)
+    sheet.wire("m3", [link, land])
+    sheet.via(*land, "m1", "m3")
+
+    # input taps start here; each slice picks its own feed line
+    geometry["r_tap"] = (-5.0, r1_in[1])
+    sheet.via(*geometry["r_tap"], "m1", "m3")
+    landing = top_plate(sheet, c1, "left", (c1[1] + c1[3]) / 2)
+    sheet.via(*landing, "m3", "m5")
+    geometry["c_tap"] = landing
+
+    # dummy at the outer end of the resistor column, both heads on a substrate tie
+    dummy = resistor(sheet, devices, FILTER["r2"], right - w2 / 2, out_y + 0.6 + 0.28 + l2 / 2)
+    low, high = sorted(dummy, key=lambda h: h[1])
+    edge = right - w2 + 0.02
+    sheet.box("m1", edge, low[1] - 0.15, edge + 0.3, high[1] + 0.15)
+    tie = edge - 0.2 - 0.31 - 0.05 - 0.78
+    sheet.place(devices.pcell("ptap1", w="0.78u", l="0.78u"), tie, high[1] - 0.39)
+    sheet.box("m1", tie + 0.14, high[1] - 0.15, edge + 0.3, high[1] + 0.15)
+
+    # feed lines: with the turned copies they close into two square rings with four arms
+    for name, (layer, y) in FEED.items():
+        sheet.wire(layer, [(-ARM, y), (y, y)], LINE)
+    return sheet, geometry
 
 
 def draw_filter(layout, devices):
     sheet = Sheet(layout, "ppf")
-    plan = filter_plan()
-    r1_w, r1_l = FILTER["r1"]
-    r2_w, r2_l = FILTER["r2"]
-    c1, c2 = FILTER["c1"], FILTER["c2"]
-    r1_x = plan["r1_left"] + r1_l / 2
-    r2_x = plan["r2_left"] + r2_l / 2
-    c1_x, c2_x = plan["c1_x"], plan["c2_x"]
+    piece, geometry = draw_slice(layout, devices)
+    for k in range(4):
+        sheet.place(piece.cell, 0, 0, rotation=-90 * k)
 
-    # tracks: signal tracks just cover their taps, so all four branches have one length
-    top = max(y for *_, y in ROWS)
-    bottom = min(y for *_, y in ROWS)
-    bus_span = (bottom - 0.2, top + c1 / 2 + 1.12 + 0.2)
-    branch_span = (bottom - 0.2, top + c2 / 2 + 1.12 + 0.2)
-    for x in plan["bus"].values():
-        sheet.wire("m3", [(x, bus_span[0]), (x, bus_span[1])], TRACK)
-    for x in plan["branch"].values():
-        sheet.wire("m3", [(x, branch_span[0]), (x, branch_span[1])], TRACK)
-    for x in plan["shields"]:
-        sheet.wire("m3", [(x, DUMMY_ROWS[1]), (x, DUMMY_ROWS[0])], TRACK)
-
-    for output, k, r_input, c_input, y in ROWS:
-        branch = f"m{k}"
-        previous = f"m{(k - 1) % 4}"
-
-        # stage 1
-        head_in, head_branch = sorted(resistor(sheet, devices, FILTER["r1"], r1_x, y, rotation=90))
-        sheet.via(*head_in, "m1", "m2")
-        sheet.wire("m2", [(plan["bus"][r_input], y), head_in])
-        sheet.via(plan["bus"][r_input], y, "m2", "m3")
-        sheet.via(*head_branch, "m1", "m2")
-        mim = capacitor(sheet, devices, c1, c1_x, y - c1 / 2)
-        landing = top_plate(sheet, mim, "up", c1_x + c1 / 2)
-        sheet.via(*landing, "m4", "m5")
-        sheet.wire("m4", [landing, (plan["bus"][c_input], landing[1])])
-        sheet.via(plan["bus"][c_input], landing[1], "m3", "m4")
-        tab = bottom_plate(sheet, mim, "down", c1_x + c1 / 2, "m2")
-        sheet.wire("m2", [tab, (tab[0], y)])
-
-        # branch node
-        sheet.wire("m2", [head_branch, (r2_x - r2_l / 2 - 0.28, y)])
-        sheet.via(plan["branch"][branch], y, "m2", "m3")
-
-        # stage 2
-        head_branch, head_out = sorted(resistor(sheet, devices, FILTER["r2"], r2_x, y, rotation=90))
-        sheet.via(*head_branch, "m1", "m2")
-        sheet.via(*head_out, "m1", "m2")
-        mim = capacitor(sheet, devices, c2, c2_x, y - c2 / 2)
-        landing = top_plate(sheet, mim, "up", c2_x + c2 / 2)
-        sheet.via(*landing, "m4", "m5")
-        sheet.wire("m4", [landing, (plan["branch"][previous], landing[1])])
-        sheet.via(plan["branch"][previous], landing[1], "m3", "m4")
-        tab = bottom_plate(sheet, mim, "right", y, "m2")
-        sheet.wire("m2", [head_out, tab])
-        sheet.wire("m4", [tab, (plan["out_x"], y)])
-
-    # dummy rows, every terminal on the shields
-    for y in DUMMY_ROWS:
-        heads = []
-        heads += resistor(sheet, devices, FILTER["r1"], r1_x, y, rotation=90)
-        heads += resistor(sheet, devices, FILTER["r2"], r2_x, y, rotation=90)
-        for head in heads:
-            sheet.via(*head, "m1", "m2")
-        for x0, side in ((c1_x, c1), (c2_x, c2)):
-            mim = capacitor(sheet, devices, side, x0, y - side / 2)
-            direction = "up" if y > 0 else "down"
-            landing = top_plate(sheet, mim, direction, x0 + side / 2)
-            sheet.via(*landing, "m2", "m5")
-            sheet.wire("m2", [landing, (landing[0], y)])
-            bottom_plate(sheet, mim, "left", y, "m2")
-        sheet.wire("m2", [(plan["shields"][0], y), (c2_x + c2 + 0.6, y)])
-        for x in plan["shields"]:
-            sheet.via(x, y, "m2", "m3")
-    return sheet, plan
+    # input taps, straight across to the chosen feed line
+    for k in range(4):
+        for tap, net in ((geometry["r_tap"], R_INPUT[k]), (geometry["c_tap"], C_INPUT[k])):
+            layer, y = FEED[net]
+            end = (tap[0], y)
+            sheet.wire("m3", [turn(k, tap), turn(k, end)])
+            sheet.via(*turn(k, end), *sorted(("m3", layer), key=METALS.index))
+    outputs = {OUTPUTS[k]: turn(k, geometry["output"]) for k in range(4)}
+    ports = {net: (-ARM + 0.3, y) for net, (layer, y) in FEED.items()}
+    return sheet, outputs, ports
 
 
 # mixer heights: gm bases on the filter rows, p half above the mixer centre line
@@ -421,11 +409,11 @@ def draw_mixer(layout, devices):
     # gm pair, p device mirrored so both collectors face the centre line
     q1 = npn(sheet, devices, cx, gm_p, mirror=True)
     q2 = npn(sheet, devices, cx, gm_n)
-    ports["inp"] = (2.6, ROW_P)
-    ports["inn"] = (2.6, ROW_N)
+    ports["inp"] = (0.75, ROW_P)
+    ports["inn"] = (0.75, ROW_N)
     for hbt, row, size, mirror in ((q1, ROW_P, m["r1"], False), (q2, ROW_N, m["r2"], True)):
         sheet.box("m1", 0.55, row - 0.2, cx - 0.9, row + 0.2)
-        sheet.via(2.6, row, "m1", "m4")
+        sheet.via(0.75, row, "m1", "m4")
         # base feed resistor, its outer head on the base line
         w, l = size
         centre = row - 0.28 - l / 2 if not mirror else row + 0.28 + l / 2
@@ -709,26 +697,48 @@ MIXER_PORTS = [
 
 def draw_core(layout, devices):
     top = Sheet(layout, "rx_core")
-    ppf, plan = draw_filter(layout, devices)
+    ppf, outputs, feed = draw_filter(layout, devices)
     mixer, ports = draw_mixer(layout, devices)
     top.place(ppf.cell, 0, 0)
-    origin = plan["out_x"] + 0.3
+    legs = ARM + 2.0
+    origin = legs + 6.0 + 0.6
     top.place(mixer.cell, origin, 0)
     top.place(mixer.cell, origin, 0, mirror=True)
+    base_x = origin + ports["inp"][0]
 
-    # filter outputs straight onto the gm bases, all four alike
-    for output, k, r_input, c_input, y in ROWS:
-        top.wire("m4", [(plan["out_x"], y), (origin + ports["inp"][0], y)])
-        top.label("m4", "p" + output, plan["out_x"], y)
-    for name in ("inp", "inn"):
-        top.label("m3", name, plan["bus"][name], 0.0)
-
-    # filter shields and dummies on vee
-    top.box("m1", 0.0, -RAIL, origin, RAIL)
-    for x in plan["shields"]:
-        top.via(x, 0.0, "m1", "m3")
-    for x in (plan["c1_x"] - 1.0, plan["c2_x"] + 1.5):
-        top.place(devices.pcell("ptap1", w="0.78u", l="0.78u"), x, -0.39)
+    # filter outputs to the gm bases, all four of one length: ip and qp straight,
+    # in and qn turn up and back (one row pitch) because their rows lie nearer the axis
+    x, y = outputs["ip"]
+    top.via(x, y, "m3", "m4")
+    top.wire("m3", [(x, y), (x, ROW_P)])
+    top.via(x, ROW_P, "m3", "m4")
+    top.wire("m4", [(x, ROW_P), (base_x, ROW_P)])
+    x, y = outputs["qp"]
+    top.via(x, y, "m3", "m4")
+    top.wire("m3", [(x, y), (x, -ROW_P)])
+    top.via(x, -ROW_P, "m3", "m4")
+    top.wire("m4", [(x, -ROW_P), (base_x, -ROW_P)])
+    # in and qn cross once, with a vee shield where they run side by side
+    detour = (ROW_P - ROW_N) / 2
+    for name, sign, first in (("in", 1, legs), ("qn", -1, legs + 3.6)):
+        x, y = outputs[name]
+        second = first + 1.2
+        low = y - sign * detour
+        path = [(x, y), (first, y), (first, low), (second, low),
+                (second, sign * ROW_N), (base_x, sign * ROW_N)]
+        for (xa, ya), (xb, yb) in zip(path, path[1:]):
+            layer = "m4" if ya == yb else "m3"
+            top.wire(layer, [(xa, ya), (xb, yb)])
+        for point in path[1:-1]:
+            top.via(*point, "m3", "m4")
+    for shield in (legs - 1.2, legs + 2.4, legs + 6.0):
+        top.wire("m3", [(shield, -ROW_P + 1.0), (shield, ROW_P - 1.0)])
+        top.via(shield, 0.0, "m1", "m3")
+    top.box("m1", legs - 1.4, -RAIL, origin, RAIL)
+    for name, y in (("ip", ROW_P), ("in", ROW_N), ("qn", -ROW_N), ("qp", -ROW_P)):
+        top.label("m4", "p" + name, base_x - 1.0, y)
+    for name, (x, y) in feed.items():
+        top.label(FEED[name][0], name, x, y)
 
     for port, i_name, q_name, layer in MIXER_PORTS:
         x, y = ports[port]

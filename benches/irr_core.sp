@@ -1,0 +1,46 @@
+rx_core irr: filter image rejection of the drawn core at 60 GHz
+.option num_threads=1
+
+vcc vcc 0 {vdd}
+
+* splitter outputs as seen from the core: 10.2 + j57.1 ohm per side at 60 GHz, tt
+* (.ac of the splitter cell with a 1-A probe on one output), here 10.2 ohm and 151 pH
+vdrive_p src_p 0 dc 0 ac 0.5
+vdrive_n src_n 0 dc 0 ac -0.5
+rsrc_p src_p src_p1 10.2
+lsrc_p src_p1 spl_p 151p
+rsrc_n src_n src_n1 10.2
+lsrc_n src_n1 spl_n 151p
+xwire_p spl_p core_p 0 wire len=60
+xwire_n spl_n core_n 0 wire len=60
+
+* lo ports at their dc level, the coupling capacitors block it
+rlo_ip lo_ip vcc 50
+rlo_in lo_in vcc 50
+rlo_qp lo_qp vcc 50
+rlo_qn lo_qn vcc 50
+
+* reference output for both mixers
+ibias vcc ib_rf dc 200u
+
+xcore core_p core_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn
++ ppf_ip ppf_in ppf_qp ppf_qn ib_rf vcc 0 rx_core
+
+* if loads as in the receiver
+xtank_ip vcc if_ip ind_q12 l=800p f0=30g
+xtank_in vcc if_in ind_q12 l=800p f0=30g
+xshunt_i if_ip if_in 0 rppd w=1u l=3u m=1 b=0
+xtank_qp vcc if_qp ind_q12 l=800p f0=30g
+xtank_qn vcc if_qn ind_q12 l=800p f0=30g
+xshunt_q if_qp if_qn 0 rppd w=1u l=3u m=1 b=0
+
+.control
+ac lin 1 60g 60g
+let i_in = v(ppf_ip) - v(ppf_in)
+let q_in = v(ppf_qp) - v(ppf_qn)
+let wanted = sqrt((real(i_in) - imag(q_in))^2 + (imag(i_in) + real(q_in))^2)
+let image = sqrt((real(i_in) + imag(q_in))^2 + (imag(i_in) - real(q_in))^2)
+let irr_db = db(wanted / image)
+print irr_db
+.endc
+.end
