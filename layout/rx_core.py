@@ -336,14 +336,12 @@ def draw_slice(layout, devices):
     sheet.box("m5", cap_edge - 0.2, branch_y - 0.2, -6.3, branch_y + 0.2)
     sheet.via(-6.5, branch_y, "m1", "m5")
 
-    # output: stage 2 capacitor bottom plate onto the resistor head, the output where the
-    # diagonal meets its outer edge, so every turned copy leads out alike
+    # output: stage 2 capacitor bottom plate onto the resistor head, the output on the diagonal
     out_y = r2_out[1]
     sheet.box("m5", cap_edge - 0.2, out_y - 0.2, -6.3, out_y + 0.2)
     sheet.via(-6.5, out_y, "m1", "m5")
-    corner = c2[0] - 0.35
-    sheet.via(corner, -corner, "m4", "m5")
-    geometry["output"] = (corner, -corner)
+    sheet.via(-out_y, out_y, "m4", "m5")
+    geometry["output"] = (-out_y, out_y)
 
     # stage 2 capacitor top plate across the channel to the branch bridge of slice k-1
     sheet.via(*link, "m3", "m5")
@@ -700,41 +698,35 @@ def draw_core(layout, devices):
     ppf, outputs, feed = draw_filter(layout, devices)
     mixer, ports = draw_mixer(layout, devices)
     top.place(ppf.cell, 0, 0)
-    legs = ARM + 2.0
-    origin = legs + 6.0 + 0.6
+    lane = ARM + 0.9
+    origin = lane + 4.8 + 0.6
     top.place(mixer.cell, origin, 0)
     top.place(mixer.cell, origin, 0, mirror=True)
     base_x = origin + ports["inp"][0]
 
-    # filter outputs to the gm bases, all four of one length: ip and qp straight,
-    # in and qn turn up and back (one row pitch) because their rows lie nearer the axis
-    x, y = outputs["ip"]
-    top.via(x, y, "m3", "m4")
-    top.wire("m3", [(x, y), (x, ROW_P)])
-    top.via(x, ROW_P, "m3", "m4")
-    top.wire("m4", [(x, ROW_P), (base_x, ROW_P)])
-    x, y = outputs["qp"]
-    top.via(x, y, "m3", "m4")
-    top.wire("m3", [(x, y), (x, -ROW_P)])
-    top.via(x, -ROW_P, "m3", "m4")
-    top.wire("m4", [(x, -ROW_P), (base_x, -ROW_P)])
-    # in and qn cross once, with a vee shield where they run side by side
-    detour = (ROW_P - ROW_N) / 2
-    for name, sign, first in (("in", 1, legs), ("qn", -1, legs + 3.6)):
+    # filter outputs to the gm bases, all four of one length: ip and qp go straight, in and qn
+    # turn out and back by half the gm row pitch because their rows lie nearer the axis
+    # every output leaves the filter on Metal4
+    for name, row in (("ip", ROW_P), ("qp", -ROW_P)):
         x, y = outputs[name]
-        second = first + 1.2
+        top.wire("m4", [(x, y), (x, row), (base_x, row)])
+
+    # in and qn cross once, each in its own lane between vee shields
+    detour = (ROW_P - ROW_N) / 2
+    for name, sign, column in (("in", 1, lane + 1.2), ("qn", -1, lane + 3.6)):
+        x, y = outputs[name]
         low = y - sign * detour
-        path = [(x, y), (first, y), (first, low), (second, low),
-                (second, sign * ROW_N), (base_x, sign * ROW_N)]
+        path = [(x, y), (ARM - 1.5, y), (ARM - 1.5, low), (column, low),
+                (column, sign * ROW_N), (base_x, sign * ROW_N)]
         for (xa, ya), (xb, yb) in zip(path, path[1:]):
             layer = "m4" if ya == yb else "m3"
             top.wire(layer, [(xa, ya), (xb, yb)])
         for point in path[1:-1]:
             top.via(*point, "m3", "m4")
-    for shield in (legs - 1.2, legs + 2.4, legs + 6.0):
-        top.wire("m3", [(shield, -ROW_P + 1.0), (shield, ROW_P - 1.0)])
+    for shield in (lane, lane + 2.4, lane + 4.8):
+        top.wire("m3", [(shield, -ROW_N - 1.0), (shield, ROW_N + 1.0)])
         top.via(shield, 0.0, "m1", "m3")
-    top.box("m1", legs - 1.4, -RAIL, origin, RAIL)
+    top.box("m1", lane - 0.2, -RAIL, origin, RAIL)
     for name, y in (("ip", ROW_P), ("in", ROW_N), ("qn", -ROW_N), ("qp", -ROW_P)):
         top.label("m4", "p" + name, base_x - 1.0, y)
     for name, (x, y) in feed.items():
