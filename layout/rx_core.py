@@ -292,7 +292,7 @@ R_INPUT = ["inp", "inp", "inn", "inn"]
 C_INPUT = ["inn", "inp", "inp", "inn"]
 CHANNEL = 2.5
 HALF = 1.2
-ARM = 15.5
+ARM = 15.2
 LINE = 0.3
 # both feed lines run stacked on the channel centre, so a tap to either is drawn alike
 FEED = {"inp": ("m4", CHANNEL), "inn": ("m2", CHANNEL)}
@@ -698,8 +698,8 @@ def draw_core(layout, devices):
     ppf, outputs, feed = draw_filter(layout, devices)
     mixer, ports = draw_mixer(layout, devices)
     top.place(ppf.cell, 0, 0)
-    lane = ARM + 0.9
-    origin = lane + 4.8 + 0.6
+    lane = ARM + 0.7
+    origin = lane + 3.9
     top.place(mixer.cell, origin, 0)
     top.place(mixer.cell, origin, 0, mirror=True)
     base_x = origin + ports["inp"][0]
@@ -713,7 +713,7 @@ def draw_core(layout, devices):
 
     # in and qn cross once, each in its own lane between vee shields
     detour = (ROW_P - ROW_N) / 2
-    for name, sign, column in (("in", 1, lane + 1.2), ("qn", -1, lane + 3.6)):
+    for name, sign, column in (("in", 1, lane + 1.0), ("qn", -1, lane + 3.0)):
         x, y = outputs[name]
         low = y - sign * detour
         path = [(x, y), (ARM - 1.5, y), (ARM - 1.5, low), (column, low),
@@ -723,7 +723,7 @@ def draw_core(layout, devices):
             top.wire(layer, [(xa, ya), (xb, yb)])
         for point in path[1:-1]:
             top.via(*point, "m3", "m4")
-    for shield in (lane, lane + 2.4, lane + 4.8):
+    for shield in (lane, lane + 2.0, lane + 4.0):
         top.wire("m3", [(shield, -ROW_N - 1.0), (shield, ROW_N + 1.0)])
         top.via(shield, 0.0, "m1", "m3")
     top.box("m1", lane - 0.2, -RAIL, origin, RAIL)
