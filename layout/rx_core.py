@@ -420,7 +420,7 @@ def draw_mixer(layout, devices):
         sheet.via(*inner, "m1", "m2")
         sheet.wire("m2", [inner, (0.75, MID)])
     sheet.via(0.75, MID, "m2", "m4")
-    sheet.wire("m4", [(0.75, MID), (xr + 36.0, MID)])
+    sheet.wire("m4", [(0.75, MID), (xr + 2.2, MID)])
 
     # degeneration and tail line
     tail_x = None
@@ -504,61 +504,23 @@ def draw_mixer(layout, devices):
     sheet.wire("m3", [(bias_quad_x, top_far), (bias_quad_x, 5.0)])
     sheet.via(bias_quad_x, 5.0, "m3", "m4")
 
-    # coupling and bypass capacitors
-    c1 = capacitor(sheet, devices, m["c1"], xr + 3.0, 17.4)
-    c2 = capacitor(sheet, devices, m["c2"], xr + 21.0, 17.4)
-    c3 = capacitor(sheet, devices, m["c3"], xr + 3.0, 1.2)
-    c4 = capacitor(sheet, devices, m["c4"], xr + 21.0, 2.2)
-    sheet.via(*stop_p, "m1", "m5")
-    sheet.wire("m5", [stop_p, (c1[0], stop_p[1])])
-    sheet.via(*stop_n, "m1", "m4")
-    couple_x = c2[0] - 1.1
-    sheet.wire("m4", [stop_n, (couple_x, stop_n[1])])
-    sheet.via(couple_x, stop_n[1], "m4", "m5")
-    sheet.wire("m5", [(couple_x, stop_n[1]), (couple_x, 20.0), (c2[0], 20.0)])
+    # bias rows start right after the lo feeds, so the tail device sits close to the gm pair
+    region = xr + 4.0
+    riser = xr + 2.2
+    supply = xr + 3.2
+    sheet.box("m1", -0.5, -RAIL, region, RAIL)
 
-    # lo inputs on TopMetal1, to the right edge
-    right_edge = xr + 92.0
-    x = (c1[0] + c1[2]) / 2
-    sheet.box("tm1", x - 0.82, c1[3] - 1.0, x + 0.82, 37.4 + 0.82)
-    sheet.wire("tm1", [(x, 37.4), (right_edge, 37.4)], 1.64)
-    ports["lop"] = (right_edge - 1.0, 37.4)
-    x = (c2[0] + c2[2]) / 2
-    sheet.box("tm1", x - 0.82, c2[3] - 1.0, x + 0.82, 33.8 + 0.82)
-    sheet.wire("tm1", [(x, 33.8), (right_edge, 33.8)], 1.64)
-    ports["lon"] = (right_edge - 1.0, 33.8)
-
-    # quad line bypass to vcc, gm line bypass to vee
-    landing = top_plate(sheet, c3, "right", 5.0)
-    sheet.via(*landing, "m4", "m5")
-    # the tab reaches the axis, where the mirrored mixer draws the same via
-    x = (c3[0] + c3[2]) / 2
-    sheet.box("m5", x - 0.2, -0.2, x + 0.2, c3[1])
-    sheet.via(x, 0.0, "m4", "m5")
-    landing = top_plate(sheet, c4, "right", c4[3] - 1.4)
-    sheet.via(*landing, "m4", "m5")
-    sheet.wire("m4", [landing, (landing[0], MID)])
-    tab = bottom_plate(sheet, c4, "down", (c4[0] + c4[2]) / 2 + 3.0, "m5")
-    sheet.via(tab[0], 1.1, "m1", "m5")
-    sheet.box("m5", tab[0] - 0.2, 1.1, tab[0] + 0.2, tab[1])
-
-    # rails: vee on Metal1 and vcc on Metal4 along the axis, shared with the mirrored mixer
-    sheet.box("m1", -0.5, -RAIL, right_edge, RAIL)
-    sheet.wire("m4", [(c3[0], 0.0), (right_edge, 0.0)], 1.0)
-    ports["vee"] = (right_edge - 1.0, 0.0)
-    ports["vcc"] = (right_edge - 3.0, 0.0)
-
-    # nmos row near the axis, gates up
-    x = xr + 38.0
+    # nmos row near the axis, gates up, tail first
+    x = region
     nmos = {}
     for name, gap in (("m2", 2.0), ("m1", 2.2), ("m3", 2.2), ("m4", 2.2), ("m5", 2.2), ("m9", 2.2)):
         nmos[name] = mos(sheet, devices, m[name], x, 12.0, 0.0)
         x = nmos[name]["active"][1][0] + gap
     nmos_end = x
-    sheet.box("tgo", xr + 37.5, 1.3, nmos_end - 1.7, 13.3)
+    sheet.box("tgo", region - 0.5, 1.3, nmos_end - 1.7, 13.3)
     nmos["m1"]["diode"]()
     sheet.box("m1", nmos["m2"]["gate_span"][0], 12.2, nmos["m4"]["gate_span"][1], 12.75)
-    for x in range(int(xr + 39), int(nmos_end), 6):
+    for x in range(int(region + 1), int(nmos_end), 6):
         sheet.place(devices.pcell("ptap1", w="0.78u", l="0.78u"), x, 0.2)
 
     # ibias crosses the axis to the mirrored mixer
@@ -567,21 +529,20 @@ def draw_mixer(layout, devices):
     sheet.wire("m3", [(ibias_x, 12.55), (ibias_x, -0.6)])
     ports["ibias"] = (ibias_x, 0.0)
 
-    # tail, quad line sink
-    drain = nmos["m2"]["drain"][len(nmos["m2"]["drain"]) // 2]
+    # tail from its nearest drain, quad line sink
+    drain = nmos["m2"]["drain"][0]
     sheet.wire("m4", [(tail_x, 3.0), (drain[0], 3.0)])
     sheet.via(drain[0], 3.0, "m3", "m4")
     sheet.wire("m3", [(drain[0], 3.0), drain])
     sheet.via(*drain, "m2", "m3")
     drain = nmos["m3"]["drain"][0]
-    sheet.wire("m4", [(bias_quad_x, 5.0), (drain[0], 5.0)])
     sheet.via(drain[0], 5.0, "m3", "m4")
     sheet.wire("m3", [(drain[0], 5.0), (drain[0], 27.3)])
     sheet.via(*drain, "m2", "m3")
     bias_quad_column = drain[0]
 
     # pmos row, gates down
-    x = xr + 38.5
+    x = region + 0.5
     pmos = {}
     for name in ("m6", "m7", "m8", "m10"):
         pmos[name] = mos(sheet, devices, m[name], x, 16.0, 27.3, flip=True)
@@ -589,16 +550,16 @@ def draw_mixer(layout, devices):
     vcc_tap = x
     sheet.place(devices.pcell("ntap1", w="1u", l="1u"), vcc_tap, 24.5)
     sheet.box("m1", vcc_tap + 0.3, 25.0, vcc_tap + 0.7, 27.3)
-    sheet.box("nwell", xr + 37.85, 15.38, vcc_tap + 1.65, 26.7)
-    sheet.box("m1", xr + 37.0, 27.0, vcc_tap + 1.0, 27.6)
-    sheet.box("tgo", xr + 37.6, 14.6, vcc_tap + 1.9, 26.95)
+    sheet.box("nwell", region - 0.15, 15.38, vcc_tap + 1.65, 26.7)
+    sheet.box("m1", supply - 0.2, 27.0, vcc_tap + 1.0, 27.6)
+    sheet.box("tgo", region - 0.4, 14.6, vcc_tap + 1.9, 26.95)
     pmos["m6"]["diode"]()
     sheet.box("m1", pmos["m6"]["gate_span"][0], 15.25, pmos["m8"]["gate_span"][1], 15.8)
 
     # vcc rail down to the axis
-    sheet.via(xr + 37.2, 27.3, "m1", "m3")
-    sheet.wire("m3", [(xr + 37.2, 27.3), (xr + 37.2, 0.0)])
-    sheet.via(xr + 37.2, 0.0, "m3", "m4")
+    sheet.via(supply, 27.3, "m1", "m3")
+    sheet.wire("m3", [(supply, 27.3), (supply, 0.0)])
+    sheet.via(supply, 0.0, "m3", "m4")
 
     # quad line feed
     r3_x = vcc_tap + 4.5
@@ -624,10 +585,10 @@ def draw_mixer(layout, devices):
     sheet.via(*gm_clamp, "m2", "m3")
     sheet.via(gm_clamp[0], pmos["m11"]["gate"][1], "m1", "m3")
 
-    # gm line over the pmos row
-    sheet.via(xr + 36.0, MID, "m3", "m4")
-    sheet.wire("m3", [(xr + 36.0, MID), (xr + 36.0, 30.0)])
-    sheet.via(xr + 36.0, 30.0, "m3", "m4")
+    # gm line rises over the pmos row
+    sheet.via(riser, MID, "m3", "m4")
+    sheet.wire("m3", [(riser, MID), (riser, 30.0)])
+    sheet.via(riser, 30.0, "m3", "m4")
     for name in ("m7", "m10"):
         drain = pmos[name]["drain"][0]
         column = drain[0] + (0.9 if name == "m10" else 0.0)
@@ -680,7 +641,57 @@ def draw_mixer(layout, devices):
     base = pin_out(sheet, q7, "base", "right", "m1", "m1")
     collector = pin_out(sheet, q7, "collector", "right", "m1", "m4")
     sheet.box("m1", base[0] - 0.2, base[1], collector[0] + 0.2, collector[1])
-    sheet.wire("m4", [collector, (collector[0], 30.0), (xr + 36.0, 30.0)])
+    sheet.wire("m4", [collector, (collector[0], 30.0)])
+
+    # coupling and bypass capacitors at the far end
+    caps = r6_x + 4.5 + 3.35 + 1.5
+    c1 = capacitor(sheet, devices, m["c1"], caps + 0.6, 17.4)
+    c2 = capacitor(sheet, devices, m["c2"], caps + 18.6, 17.4)
+    c3 = capacitor(sheet, devices, m["c3"], caps + 0.6, 1.2)
+    c4 = capacitor(sheet, devices, m["c4"], caps + 18.6, 2.2)
+    sheet.via(*stop_p, "m1", "m5")
+    sheet.wire("m5", [stop_p, (c1[0], stop_p[1])])
+    sheet.via(*stop_n, "m1", "m4")
+    couple_x = c2[0] - 1.1
+    sheet.wire("m4", [stop_n, (couple_x, stop_n[1])])
+    sheet.via(couple_x, stop_n[1], "m4", "m5")
+    sheet.wire("m5", [(couple_x, stop_n[1]), (couple_x, 20.0), (c2[0], 20.0)])
+
+    # lo inputs on TopMetal1, to the right edge
+    right_edge = c2[2] + 2.5
+    x = (c1[0] + c1[2]) / 2
+    sheet.box("tm1", x - 0.82, c1[3] - 1.0, x + 0.82, 37.4 + 0.82)
+    sheet.wire("tm1", [(x, 37.4), (right_edge, 37.4)], 1.64)
+    ports["lop"] = (right_edge - 1.0, 37.4)
+    x = (c2[0] + c2[2]) / 2
+    sheet.box("tm1", x - 0.82, c2[3] - 1.0, x + 0.82, 33.8 + 0.82)
+    sheet.wire("tm1", [(x, 33.8), (right_edge, 33.8)], 1.64)
+    ports["lon"] = (right_edge - 1.0, 33.8)
+
+    # quad line bypass to vcc
+    landing = top_plate(sheet, c3, "right", 5.0)
+    sheet.via(*landing, "m4", "m5")
+    sheet.wire("m4", [(bias_quad_x, 5.0), (landing[0], 5.0)])
+    # the tab reaches the axis, where the mirrored mixer draws the same via
+    x = (c3[0] + c3[2]) / 2
+    sheet.box("m5", x - 0.2, -0.2, x + 0.2, c3[1])
+    sheet.via(x, 0.0, "m4", "m5")
+
+    # gm line bypass to vee, its line comes down from the top
+    landing = top_plate(sheet, c4, "right", c4[3] - 1.4)
+    sheet.via(*landing, "m3", "m5")
+    sheet.wire("m3", [landing, (landing[0], 30.0)])
+    sheet.via(landing[0], 30.0, "m3", "m4")
+    sheet.wire("m4", [(riser, 30.0), (landing[0], 30.0)])
+    tab = bottom_plate(sheet, c4, "down", (c4[0] + c4[2]) / 2 + 3.0, "m5")
+    sheet.via(tab[0], 1.1, "m1", "m5")
+    sheet.box("m5", tab[0] - 0.2, 1.1, tab[0] + 0.2, tab[1])
+
+    # rails: vee on Metal1 and vcc on Metal4 along the axis, shared with the mirrored mixer
+    sheet.box("m1", region, -RAIL, right_edge, RAIL)
+    sheet.wire("m4", [(supply - 0.5, 0.0), (right_edge, 0.0)], 1.0)
+    ports["vee"] = (right_edge - 1.0, 0.0)
+    ports["vcc"] = (right_edge - 3.0, 0.0)
     return sheet, ports
 
 
