@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Draws rx_core (polyphase filter and both RF mixers) from the SG13G2 PCells."""
-
 import os
 import sys
 
@@ -68,9 +66,8 @@ def load_pcells():
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 
+# one cell, drawn in um
 class Sheet:
-    """One cell with drawing helpers in um."""
-
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
@@ -88,8 +85,8 @@ class Sheet:
             self.box(layer, min(xa, xb) - half, min(ya, yb) - half,
                      max(xa, xb) + half, max(ya, yb) + half)
 
+    # via stack from metal low to metal high, with minimum pads
     def via(self, x, y, low, high):
-        """Via stack from metal low to metal high with minimum pads."""
         first, last = METALS.index(low), METALS.index(high)
         for level in range(first, last + 1):
             metal = METALS[level]
@@ -115,9 +112,8 @@ class Sheet:
         self.cell.shapes(self.layout.layer(*PIN[layer])).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
 
 
+# each PCell variant is made once
 class Devices:
-    """PCell and fixed-cell variants, made once each."""
-
     def __init__(self, layout):
         self.layout = layout
         self.cache = {}
@@ -143,79 +139,47 @@ class Devices:
         return self.pcell(kind, w=f"{w}u", l=f"{l}u", ng=fingers)
 
 
-# resistor: body w along x, l along y in the PCell, heads below and above
-def resistor(sheet, devices, size, x, y, rotation=0, mirror=False):
-    """Places an rppd with its body centred at x, y; returns the two head centres (a below, b above unrotated)."""
+# rppd: body w along x and l along y in the PCell, heads below and above; returns the head centres
+def resistor(sheet, devices, size, x, y, rotation=0):
     w, l = size
     cell = devices.rppd(w, l)
-    drawn_l = max(l, 0.5)
-    trans = db.DCplxTrans(1.0, rotation, mirror, 0, 0)
-    centre = trans * db.DPoint(w / 2, drawn_l / 2)
-    trans = db.DCplxTrans(1.0, rotation, mirror, x - centre.x, y - centre.y)
+    drawn = max(l, 0.5)
+    trans = db.DCplxTrans(1.0, rotation, False, 0, 0)
+    centre = trans * db.DPoint(w / 2, drawn / 2)
+    trans = db.DCplxTrans(1.0, rotation, False, x - centre.x, y - centre.y)
     sheet.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
-    head_a = trans * db.DPoint(w / 2, -0.28)
-    head_b = trans * db.DPoint(w / 2, drawn_l + 0.28)
-    return (head_a.x, head_a.y), (head_b.x, head_b.y)
+    heads = (trans * db.DPoint(w / 2, -0.28), trans * db.DPoint(w / 2, drawn + 0.28))
+    return [(head.x, head.y) for head in heads]
 
 
+# cap_cmim with its MIM from x0, y0; the Metal5 bottom plate reaches 0.6 um past the MIM
 def capacitor(sheet, devices, side, x0, y0):
-    """Places a cap_cmim with its MIM from x0, y0; M5 bottom plate reaches 0.6 um past the MIM."""
     sheet.place(devices.cmim(side), x0, y0)
     return (x0, y0, x0 + side, y0 + side)
 
 
-def top_plate(sheet, mim, direction, at):
-    """TopMetal1 tab out of a MIM top plate to a TopVia1 landing; returns the landing centre on Metal5."""
+# TopMetal1 tab out of the top plate to a TopVia1 landing clear of the bottom plate
+def top_plate(sheet, mim, side, y):
     x0, y0, x1, y1 = mim
     reach = 0.6 + 0.21 + 0.31
-    if direction == "up":
-        x, y = at, y1 + reach
-        sheet.box("tm1", x - 0.82, y1 - 1.0, x + 0.82, y + 0.63)
-    elif direction == "down":
-        x, y = at, y0 - reach
-        sheet.box("tm1", x - 0.82, y - 0.63, x + 0.82, y0 + 1.0)
-    elif direction == "right":
-        x, y = x1 + reach, at
+    if side == "right":
+        x = x1 + reach
         sheet.box("tm1", x1 - 1.0, y - 0.82, x + 0.63, y + 0.82)
     else:
-        x, y = x0 - reach, at
+        x = x0 - reach
         sheet.box("tm1", x - 0.63, y - 0.82, x0 + 1.0, y + 0.82)
     sheet.via(x, y, "m5", "tm1")
     return x, y
 
 
-def bottom_plate(sheet, mim, direction, at, low):
-    """Metal5 tab out of a MIM bottom plate with a via stack down to metal low; returns its centre."""
-    x0, y0, x1, y1 = mim
-    reach = 0.6 + 0.5
-    if direction == "up":
-        x, y = at, y1 + reach
-        sheet.box("m5", x - 0.2, y1, x + 0.2, y + 0.2)
-    elif direction == "down":
-        x, y = at, y0 - reach
-        sheet.box("m5", x - 0.2, y - 0.2, x + 0.2, y0)
-    elif direction == "right":
-        x, y = x1 + reach, at
-        sheet.box("m5", x1, y - 0.2, x + 0.2, y + 0.2)
-    else:
-        x, y = x0 - reach, at
-        sheet.box("m5", x - 0.2, y - 0.2, x0, y + 0.2)
-    sheet.via(x, y, low, "m5")
-    return x, y
-
-
-
 def strips(cell, layout):
-    """Centres of the source and drain Metal1 strips of a MOS PCell, left to right."""
     region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["m1"]))).merged()
-    return sorted((box.center().x * layout.dbu) for box in (p.bbox() for p in region.each()))
+    return sorted(shape.bbox().center().x * layout.dbu for shape in region.each())
 
 
+# MOS with its active edge at gate_y and the gate bar beyond it; sources (even strips) run to
+# Metal1 at rail_y, drains (odd strips) join on a Metal2 bar; flip puts the gate below
 def mos(sheet, devices, spec, x, gate_y, rail_y, flip=False):
-    """Places a MOS with its active edge at gate_y and the gate bar beyond it.
-
-    Sources (even strips) run to Metal1 at rail_y, drains (odd strips) join on a Metal2 bar.
-    flip puts the gate below the active area (PMOS row)."""
     kind, w, l, fingers = spec
     single = w / fingers
     cell = devices.mos(kind, w, l, fingers)
@@ -229,11 +193,9 @@ def mos(sheet, devices, spec, x, gate_y, rail_y, flip=False):
         return point.x, point.y
 
     def rect(layer, u0, v0, u1, v1):
-        xa, ya = at(u0, v0)
-        xb, yb = at(u1, v1)
-        sheet.box(layer, xa, ya, xb, yb)
+        sheet.box(layer, *at(u0, v0), *at(u1, v1))
 
-    # gate bar beyond the active edge
+    # gate bar
     gates = xs[0] + 0.19, xs[-1] - 0.19
     rect("gatpoly", gates[0], single + 0.10, gates[1], single + 0.80)
     rect("m1", gates[0] - 0.2, single + 0.20, gates[1] + 0.2, single + 0.75)
@@ -242,41 +204,39 @@ def mos(sheet, devices, spec, x, gate_y, rail_y, flip=False):
         u = xs[k] + pitch / 2
         rect("cont", u - 0.08, single + 0.25, u + 0.08, single + 0.41)
 
-    # sources to the rail
+    # sources
     rail_v = (rail_y - trans.disp.y) * sign
     for u in xs[0::2]:
         rect("m1", u - 0.08, 0.0, u + 0.08, rail_v)
 
-    # drains on a Metal2 bar, inside the active area when there is room
+    # drains; a short finger takes its via outside the active area, on the rail side
     drain_v = single / 2 if single >= 1.0 else -0.6
-    for u in xs[1::2]:
+    drains = xs[1::2]
+    for u in drains:
         if drain_v < 0:
             rect("m1", u - 0.08, drain_v - 0.2, u + 0.08, 0.0)
         rect("m1", u - 0.145, drain_v - 0.2, u + 0.145, drain_v + 0.2)
         sheet.via(*at(u, drain_v), "m1", "m2")
-    drains = xs[1::2]
     rect("m2", drains[0] - 0.2, drain_v - 0.2, drains[-1] + 0.2, drain_v + 0.2)
 
     return {
         "gate": at((gates[0] + gates[1]) / 2, single + 0.55),
         "gate_span": (at(gates[0] - 0.2, 0)[0], at(gates[1] + 0.2, 0)[0]),
         "drain": [at(u, drain_v) for u in drains],
-        "source": [at(u, rail_v) for u in xs[0::2]],
-        "strips": [at(u, 0)[0] for u in xs],
-        "active": (at(0, 0), at(xs[-1] + 0.07 + 0.08, single)),
+        "active": (at(0, 0), at(xs[-1] + 0.15, single)),
         "diode": lambda: [rect("m1", u - 0.08, single, u + 0.08, single + 0.3) for u in drains],
     }
 
 
+# the kit's fixed npn13G2, emitter at x, y; mirror turns base and collector strips over
 def npn(sheet, devices, x, y, mirror=False):
-    """Places the kit's npn13G2 with its emitter at x, y; returns pin points (base, collector strips)."""
     sheet.place(devices.npn, x, y, mirror=mirror)
     sign = -1 if mirror else 1
     return {"emitter": (x, y), "base_y": y - sign * 1.14, "collector_y": y + sign * 1.13}
 
 
+# base or collector strip extended sideways to a via stack 1.6 um off the emitter
 def pin_out(sheet, hbt, terminal, side, low, high):
-    """Extends a base or collector strip sideways to a via stack 1.6 um off the emitter axis."""
     x, _ = hbt["emitter"]
     y = hbt[f"{terminal}_y"]
     reach = 1.6 if side == "right" else -1.6
@@ -319,6 +279,8 @@ def draw_slice(layout, devices):
     c1 = capacitor(sheet, devices, s1, cap_edge - 0.6 - s1, bottom + 0.6)
     c2 = capacitor(sheet, devices, s2, cap_edge - 0.6 - s2, c1[3] + 1.8)
     link = top_plate(sheet, c2, "right", (c2[1] + c2[3]) / 2)
+    # the link lands on the bridge of the next slice, which is this bridge turned by 90 degrees,
+    # so the bridge sits as high as the link lies left of the centre
     branch_y = -link[0]
 
     # resistor column, stage 1 below stage 2, joined by the branch bridge
@@ -330,16 +292,16 @@ def draw_slice(layout, devices):
     r2_branch, r2_out = sorted(r2, key=lambda h: h[1])
     left = right - min(w1, w2) + 0.02
     sheet.box("m1", left, r1_branch[1] - 0.15, right - 0.02, r2_branch[1] + 0.15)
-    geometry["bridge"] = (left, right - 0.02)
+    drop = left + 0.4
 
     # branch: stage 1 capacitor bottom plate onto the bridge
-    sheet.box("m5", cap_edge - 0.2, branch_y - 0.2, -6.3, branch_y + 0.2)
-    sheet.via(-6.5, branch_y, "m1", "m5")
+    sheet.box("m5", cap_edge - 0.2, branch_y - 0.2, drop + 0.2, branch_y + 0.2)
+    sheet.via(drop, branch_y, "m1", "m5")
 
     # output: stage 2 capacitor bottom plate onto the resistor head, the output on the diagonal
     out_y = r2_out[1]
-    sheet.box("m5", cap_edge - 0.2, out_y - 0.2, -6.3, out_y + 0.2)
-    sheet.via(-6.5, out_y, "m1", "m5")
+    sheet.box("m5", cap_edge - 0.2, out_y - 0.2, drop + 0.2, out_y + 0.2)
+    sheet.via(drop, out_y, "m1", "m5")
     sheet.via(-out_y, out_y, "m4", "m5")
     geometry["output"] = (-out_y, out_y)
 
@@ -350,7 +312,7 @@ def draw_slice(layout, devices):
     sheet.via(*land, "m1", "m3")
 
     # input taps start here; each slice picks its own feed line
-    geometry["r_tap"] = (-5.0, r1_in[1])
+    geometry["r_tap"] = (left + 1.9, r1_in[1])
     sheet.via(*geometry["r_tap"], "m1", "m3")
     landing = top_plate(sheet, c1, "left", (c1[1] + c1[3]) / 2)
     sheet.via(*landing, "m3", "m5")
@@ -361,6 +323,7 @@ def draw_slice(layout, devices):
     low, high = sorted(dummy, key=lambda h: h[1])
     edge = right - w2 + 0.02
     sheet.box("m1", edge, low[1] - 0.15, edge + 0.3, high[1] + 0.15)
+    # tie diffusion and its pSD keep 0.31 um from the dummy's EXTBlock (EXTB.c)
     tie = edge - 0.2 - 0.31 - 0.05 - 0.78
     sheet.place(devices.pcell("ptap1", w="0.78u", l="0.78u"), tie, high[1] - 0.39)
     sheet.box("m1", tie + 0.14, high[1] - 0.15, edge + 0.3, high[1] + 0.15)
@@ -683,9 +646,9 @@ def draw_mixer(layout, devices):
     sheet.wire("m3", [landing, (landing[0], 30.0)])
     sheet.via(landing[0], 30.0, "m3", "m4")
     sheet.wire("m4", [(riser, 30.0), (landing[0], 30.0)])
-    tab = bottom_plate(sheet, c4, "down", (c4[0] + c4[2]) / 2 + 3.0, "m5")
-    sheet.via(tab[0], 1.1, "m1", "m5")
-    sheet.box("m5", tab[0] - 0.2, 1.1, tab[0] + 0.2, tab[1])
+    x = (c4[0] + c4[2]) / 2 + 3.0
+    sheet.box("m5", x - 0.2, 1.1, x + 0.2, c4[1])
+    sheet.via(x, 1.1, "m1", "m5")
 
     # rails: vee on Metal1 and vcc on Metal4 along the axis, shared with the mirrored mixer
     sheet.box("m1", region, -RAIL, right_edge, RAIL)
@@ -774,11 +737,11 @@ def picture(layout, cell, path):
         props.source = "%d/%d@1" % LAYERS[name]
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 5
+        props.dither_pattern = 0 if name in ("m3", "m4") else 5
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(path, 1100, 600, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(path, 1100, 600, 0, 0, 0, db.DBox(), False)
 
 
 def main():
