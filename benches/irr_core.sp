@@ -3,8 +3,10 @@ rx_core irr: filter image rejection of the drawn core at 60 GHz
 
 vcc vcc 0 {vdd}
 
-* splitter outputs as seen from the core: 10.2 + j57.1 ohm per side at 60 GHz, tt
-* (.ac of the splitter cell with a 1-A probe on one output), here 10.2 ohm and 151 pH
+* splitter outputs as seen from the core: 10.2 + j57.1 ohm per side at 60 GHz, from an .ac run
+* of the splitter schematic at tt (input on 50 ohm, 100 ua bias, 1 a into one output); the other
+* output then shows 2.3 ohm, so the sides are taken apart, each as 10.2 ohm and 151 pH
+* (an equivalent for 60 GHz only)
 vdrive_p src_p 0 dc 0 ac 0.5
 vdrive_n src_n 0 dc 0 ac -0.5
 rsrc_p src_p src_p1 10.2
