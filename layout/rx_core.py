@@ -372,21 +372,20 @@ def draw_mixer(layout, devices):
     q2 = npn(sheet, devices, cx, gm_n)
     ports["inp"] = (0.75, ROW_P)
     ports["inn"] = (0.75, ROW_N)
-    for hbt, row, size, mirror in ((q1, ROW_P, m["r1"], False), (q2, ROW_N, m["r2"], True)):
+    for row, size in ((ROW_P, m["r1"]), (ROW_N, m["r2"])):
         sheet.box("m1", 0.55, row - 0.2, cx - 0.9, row + 0.2)
         sheet.via(0.75, row, "m1", "m4")
         # base feed resistor, its outer head on the base line
-        w, l = size
-        centre = row - 0.28 - l / 2 if not mirror else row + 0.28 + l / 2
+        reach = 0.28 + size[1] / 2
+        centre = row - reach if row > MID else row + reach
         heads = resistor(sheet, devices, size, 0.75, centre)
-        inner = max(heads, key=lambda h: -abs(h[1] - MID))
+        inner = min(heads, key=lambda h: abs(h[1] - MID))
         sheet.via(*inner, "m1", "m2")
         sheet.wire("m2", [inner, (0.75, MID)])
     sheet.via(0.75, MID, "m2", "m4")
     sheet.wire("m4", [(0.75, MID), (xr + 2.2, MID)])
 
     # degeneration and tail line
-    tail_x = None
     for hbt, size in ((q1, m["r9"]), (q2, m["r10"])):
         x, y = hbt["emitter"]
         left, right = sorted(resistor(sheet, devices, size, x + 4.9, y, rotation=90))
@@ -450,7 +449,7 @@ def draw_mixer(layout, devices):
         left, right = sorted(resistor(sheet, devices, size_stop, xr + 0.55, stop_y, rotation=90))
         sheet.via(*left, "m1", "m2")
         sheet.wire("m2", [(xr - 1.0, stop_y), left])
-        w, l = size_bias
+        l = size_bias[1]
         centre = line_y + 0.28 + l / 2 if upper else line_y - 0.28 - l / 2
         heads = sorted(resistor(sheet, devices, size_bias, xr - 2.75, centre), key=lambda h: h[1])
         near, far = (heads[0], heads[1]) if upper else (heads[1], heads[0])
@@ -462,7 +461,6 @@ def draw_mixer(layout, devices):
             top_far = far[1]
             stop_p = right
         else:
-            bottom_far = far[1]
             stop_n = right
     sheet.wire("m3", [(bias_quad_x, top_far), (bias_quad_x, 5.0)])
     sheet.via(bias_quad_x, 5.0, "m3", "m4")
