@@ -3,12 +3,13 @@ rx_core irr: filter image rejection of the drawn core at 60 GHz
 
 vcc vcc 0 {vdd}
 
-* splitter outputs as seen from the core: 10.2 + j57.1 ohm per side at 60 GHz, from an .ac run
-* of the splitter schematic at tt (input on 50 ohm, 100 ua bias, 1 a into one output); the other
-* output then shows 2.3 ohm, so the sides are taken apart, each as 10.2 ohm and 151 pH
-* (an equivalent for 60 GHz only)
-vdrive_p src_p 0 dc 0 ac 0.5
-vdrive_n src_n 0 dc 0 ac -0.5
+* splitter outputs as seen from the core, from .ac runs of the splitter schematic at tt with its
+* input on 50 ohm and 100 ua bias: 10.2 + j57.1 ohm per side at 60 GHz (1 a into one output; the
+* other output then shows 2.3 ohm, so the sides are taken apart), here 10.2 ohm and 151 pH, and
+* open-circuit outputs of 1.435 at 30.1 degrees and 1.770 at -149.6 degrees, whose common-mode
+* part (-19.6 dB) the core must not turn into image; an equivalent for 60 GHz only
+vdrive_p src_p 0 dc 0 ac 1.435 30.1
+vdrive_n src_n 0 dc 0 ac 1.770 -149.6
 rsrc_p src_p src_p1 10.2
 lsrc_p src_p1 spl_p 151p
 rsrc_n src_n src_n1 10.2

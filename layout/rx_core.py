@@ -696,9 +696,16 @@ def draw_core(layout, devices):
         for point in path[1:-1]:
             top.via(*point, "m3", "m4")
     for shield in (lane, lane + 2.0, lane + 4.0):
-        top.wire("m3", [(shield, -ROW_N - 1.0), (shield, ROW_N + 1.0)])
+        top.wire("m3", [(shield, -ROW_P - 1.0), (shield, ROW_P + 1.0)])
         top.via(shield, 0.0, "m1", "m3")
     top.box("m1", lane - 0.2, -RAIL, origin, RAIL)
+
+    # ip and qp get shields of their own, so all four outputs carry one load: a common-mode
+    # drive from the splitter turns any difference between them into image
+    for row in (ROW_P, -ROW_P):
+        for side in (-1.0, 1.0):
+            top.wire("m4", [(outputs["ip"][0] + 4.1, row + side), (lane, row + side)])
+            top.via(lane, row + side, "m3", "m4")
     for name, y in (("ip", ROW_P), ("in", ROW_N), ("qn", -ROW_N), ("qp", -ROW_P)):
         top.label("m4", "p" + name, base_x - 1.0, y)
     for name, (x, y) in feed.items():
