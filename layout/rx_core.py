@@ -20,7 +20,6 @@ MIXER = {
     "r6": (0.5, 4.63),
     "r7": (4.0, 0.5),
     "r8": (4.0, 0.5),
-    # the schematic's 6 x 0.4 um is under the rppd minimum length (Rppd.e): 6.9 x 0.5 um keeps 29 ohm
     "r9": (6.9, 0.5),
     "r10": (6.9, 0.5),
     "c1": 14.0,
