@@ -21,10 +21,10 @@ xrx rfin lop lon bbip bbin bbqp bbqn en vcc 0 rx60
 ikick xrx.xref.pgate 0 pwl(0 0 200n 0 210n 100u 700n 100u 800n 0)
 
 * test currents into the quad bases, after the stoppers
-irip 0 xrx.xcore.xmixi.lo_p dc 0 ac 0
-irin 0 xrx.xcore.xmixi.lo_n dc 0 ac 0
-irqp 0 xrx.xcore.xmixq.lo_p dc 0 ac 0
-irqn 0 xrx.xcore.xmixq.lo_n dc 0 ac 0
+irip 0 xrx.xcore.xmixi_lo_p dc 0 ac 0
+irin 0 xrx.xcore.xmixi_lo_n dc 0 ac 0
+irqp 0 xrx.xcore.xmixq_lo_p dc 0 ac 0
+irqn 0 xrx.xcore.xmixq_lo_n dc 0 ac 0
 iiip 0 xrx.xifi.lo_p dc 0 ac 0
 iiin 0 xrx.xifi.lo_n dc 0 ac 0
 iiqp 0 xrx.xifq.lo_p dc 0 ac 0
@@ -40,7 +40,7 @@ tran 2n 2u 0 20n
 write started.raw
 
 * one column of the impedance matrix for each injected net
-save v(xrx.xcore.xmixi.lo_p) v(xrx.xcore.xmixi.lo_n) v(xrx.xcore.xmixq.lo_p) v(xrx.xcore.xmixq.lo_n) v(xrx.xifi.lo_p) v(xrx.xifi.lo_n) v(xrx.xifq.lo_p) v(xrx.xifq.lo_n)
+save v(xrx.xcore.xmixi_lo_p) v(xrx.xcore.xmixi_lo_n) v(xrx.xcore.xmixq_lo_p) v(xrx.xcore.xmixq_lo_n) v(xrx.xifi.lo_p) v(xrx.xifi.lo_n) v(xrx.xifq.lo_p) v(xrx.xifq.lo_n)
 foreach source irip irin irqp irqn iiip iiin iiqp iiqn
   alter $source ac = 1
   ac dec 100 1g 300g

@@ -85,13 +85,13 @@ N -210 140 200 140 {}
 N 200 140 200 60 {}
 T {lo coupling, 0.3 pf} -400 -120 0 0 0.2 0.2 {}
 T {50 ohm base stops, damp the lo port near 220 ghz} -300 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 -120 0 0 {name=R4 w=0.5e-6 l=3.85e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 -120 0 0 {name=R4 w=0.7e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 N -100 -90 -100 -60 {}
 C {devices/lab_pin.sym} -100 -150 0 1 {name=l17 lab=bias_quad}
-C {sg13g2_pr/rppd.sym} -140 80 0 0 {name=R5 w=0.5e-6 l=3.85e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -140 80 0 0 {name=R5 w=0.7e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 N -140 110 -140 140 {}
 C {devices/lab_pin.sym} -140 50 0 1 {name=l18 lab=bias_quad}
-T {2 kohm lo bias feeds} -90 -180 0 0 0.2 0.2 {}
+T {280 ohm lo bias feeds, they damp the quad bases from 160 to 270 ghz} -90 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 400 0 0 {name=M1 w=10u l=0.45u ng=1 m=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 640 370 640 340 {}
 N 640 340 600 340 {}

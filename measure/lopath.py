@@ -18,10 +18,10 @@ STARTED_TOLERANCE = 0.01
 
 # test source and the quad-base net it drives, in the deck's order
 NETS = [
-    ("irip", "xrx.xcore.xmixi.lo_p"),
-    ("irin", "xrx.xcore.xmixi.lo_n"),
-    ("irqp", "xrx.xcore.xmixq.lo_p"),
-    ("irqn", "xrx.xcore.xmixq.lo_n"),
+    ("irip", "xrx.xcore.xmixi_lo_p"),
+    ("irin", "xrx.xcore.xmixi_lo_n"),
+    ("irqp", "xrx.xcore.xmixq_lo_p"),
+    ("irqn", "xrx.xcore.xmixq_lo_n"),
     ("iiip", "xrx.xifi.lo_p"),
     ("iiin", "xrx.xifi.lo_n"),
     ("iiqp", "xrx.xifq.lo_p"),

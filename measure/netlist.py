@@ -50,8 +50,12 @@ def _joined_lines(path):
     return lines
 
 
-def hbts(cells, top, instance, nodes=None):
-    """Every HBT below an instance of top, as (path, collector, base, emitter) node names."""
+def hbts(cells, top, instance, nodes=None, drawn=()):
+    """Every HBT below an instance of top, as (path, collector, base, emitter) node names.
+
+    A cell in drawn is simulated from its flat extraction, where the net n of its child x1
+    is named x1_n, so nets below it are named that way too.
+    """
     top = top.lower()
     if top not in cells:
         raise NetlistError(f"no subcircuit {top}")
@@ -59,16 +63,16 @@ def hbts(cells, top, instance, nodes=None):
     nodes = nodes or ports
     mapping = dict(zip(ports, nodes))
     found = []
-    _walk(cells, top, instance.lower(), mapping, found)
+    _walk(cells, top, instance.lower(), mapping, found, {cell.lower() for cell in drawn})
     if not found:
         raise NetlistError(f"no HBT below {top}")
     return found
 
 
-def _walk(cells, name, path, mapping, found):
+def _walk(cells, name, path, mapping, found, drawn, flat=None):
     ports, instances = cells[name]
     for instance, nodes, model in instances:
-        full = [_node(node, path, mapping) for node in nodes]
+        full = [_node(node, path, mapping, flat) for node in nodes]
         if model in HBT_MODELS:
             if len(full) < 3:
                 raise NetlistError(f"{path}.{instance}: HBT with {len(full)} nodes")
@@ -77,14 +81,22 @@ def _walk(cells, name, path, mapping, found):
             inner_ports, _ = cells[model]
             if len(inner_ports) != len(full):
                 raise NetlistError(f"{path}.{instance}: {len(full)} nodes for {model}'s {len(inner_ports)} ports")
-            _walk(cells, model, f"{path}.{instance}", dict(zip(inner_ports, full)), found)
+            if flat is not None:
+                inner = (flat[0], f"{flat[1]}{instance}_")
+            elif model in drawn:
+                inner = (f"{path}.{instance}", "")
+            else:
+                inner = None
+            _walk(cells, model, f"{path}.{instance}", dict(zip(inner_ports, full)), found, drawn, inner)
 
 
-def _node(node, path, mapping):
+def _node(node, path, mapping, flat=None):
     if node in mapping:
         return mapping[node]
     if node in ("0", "gnd") or node.endswith("!"):
         return node
+    if flat is not None:
+        return f"{flat[0]}.{flat[1]}{node}"
     return f"{path}.{node}"
 
 

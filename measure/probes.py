@@ -11,6 +11,7 @@ from .netlist import NetlistError, hbts, read_subcircuits, save_list
 
 TOP = "rx60"
 INSTANCE = "xrx"
+DRAWN = ["rx_core"]
 TOP_NODES = ["rfin", "lop", "lon", "bbip", "bbin", "bbqp", "bbqn", "en", "vcc", "0"]
 
 
@@ -21,7 +22,7 @@ def main(arguments):
     folder, paths = arguments[0], arguments[1:]
     try:
         cells = read_subcircuits(paths)
-        devices = hbts(cells, TOP, INSTANCE, TOP_NODES)
+        devices = hbts(cells, TOP, INSTANCE, TOP_NODES, DRAWN)
     except NetlistError as error:
         print(f"probes: {error}", file=sys.stderr)
         return 1

@@ -69,3 +69,16 @@ def test_unknown_top_fails():
     cells = netlist.read_subcircuits([os.path.join(CASES, "hierarchy.spice")])
     with pytest.raises(netlist.NetlistError):
         netlist.hbts(cells, "nocell", "x")
+
+
+def test_nets_below_a_drawn_cell_take_their_extracted_names():
+    cells = netlist.read_subcircuits([os.path.join(CASES, "hierarchy.spice")])
+    devices = netlist.hbts(cells, "top", "xt", ["in", "0"], drawn=["core"])
+    assert devices == [
+        ("xt.xc.xp.xq1", "in", "xt.xc.xp_in1", "xt.xc.mid"),
+        ("xt.xc.xp.xq2", "xt.out", "xt.xc.xp_in2", "xt.xc.mid"),
+        ("xt.xc.xq4", "in", "xt.xc.mid", "0"),
+        ("xt.xq5", "xt.out", "in", "0"),
+    ]
+    schematic = netlist.hbts(cells, "top", "xt", ["in", "0"])
+    assert schematic[0] == ("xt.xc.xp.xq1", "in", "xt.xc.xp.in1", "xt.xc.mid")

@@ -93,7 +93,7 @@ def test_main_reads_the_injections(tmp_path, monkeypatch, capsys):
     lopath.main()
     out = capsys.readouterr().out
     assert "re_min_ohm = -3" in out
-    assert "xrx.xcore.xmixq.lo_p alone" in out
+    assert "xrx.xcore.xmixq_lo_p alone" in out
 
 
 def test_a_missing_injection_fails(tmp_path, monkeypatch):

@@ -10,3 +10,13 @@ xp bbip bbin mid vee pair
 xq3 mid en vee vee npn13G2
 + Nx=1
 .ends
+
+.subckt core a b vee
+xp a b mid vee pair
+xq4 a mid vee vee npn13G2
+.ends
+
+.subckt top in vee
+xc in out vee core
+xq5 out in vee vee npn13G2
+.ends
