@@ -1,5 +1,5 @@
 rx60 startup: supply ramp from zero with enable high, an enable toggle, then a reference state reached from above
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 method=gear reltol=1e-4 rshunt=1e12
 .include ../spice/rx_core.spice
 .include ../spice/rx60.spice
 

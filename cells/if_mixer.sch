@@ -131,18 +131,18 @@ C {sg13g2_pr/cap_cmim.sym} 900 750 0 0 {name=C14 w=18e-6 l=18e-6 model=cap_cmim 
 C {devices/lab_pin.sym} 900 720 0 0 {name=p80 lab=bias_gm}
 C {devices/lab_pin.sym} 900 780 0 0 {name=p81 lab=vcc}
 T {gm line bypass, 0.5 pf} 860 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 750 0 0 {name=M1 w=40u l=1u ng=4 m=1 as=19.2p ad=19.2p ps=80.96u pd=80.96u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 750 0 0 {name=M1 w=160u l=1u ng=16 m=1 as=76.8p ad=76.8p ps=320.96u pd=320.96u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1220 720 0 0 {name=p82 lab=ibias}
 C {devices/lab_pin.sym} 1180 750 0 0 {name=p83 lab=ibias}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=p84 lab=vee}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=p85 lab=vee}
-T {bias diode, 0.1 ma, in parallel with the other if mixer} 1160 810 0 0 0.2 0.2 {}
+T {bias diode, 0.4 ma, so the 5-pf gate line charges in a few ns; in parallel with the other if mixer} 1160 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 750 0 0 {name=M2 w=880u l=1u ng=88 m=1 as=422.4p ad=422.4p ps=1760.96u pd=1760.96u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1520 720 0 0 {name=p86 lab=tail}
 C {devices/lab_pin.sym} 1480 750 0 0 {name=p87 lab=ibias}
 C {devices/lab_pin.sym} 1520 780 0 0 {name=p88 lab=vee}
 C {devices/lab_pin.sym} 1520 750 0 0 {name=p89 lab=vee}
-T {tail, 22 diodes, 1-um gates for 0.5% i/q match} 1460 810 0 0 0.2 0.2 {}
+T {tail, 5.5 diodes, 1-um gates for 0.5% i/q match} 1460 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 750 0 0 {name=M4 w=40u l=1u ng=4 m=1 as=19.2p ad=19.2p ps=80.96u pd=80.96u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1820 720 0 0 {name=p90 lab=gate_p}
 C {devices/lab_pin.sym} 1780 750 0 0 {name=p91 lab=ibias}

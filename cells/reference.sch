@@ -94,12 +94,14 @@ C {devices/lab_pin.sym} 1820 220 0 0 {name=p62 lab=vcc}
 C {devices/lab_pin.sym} 1780 250 0 0 {name=p63 lab=ogate}
 C {devices/lab_pin.sym} 1820 280 0 0 {name=p64 lab=ib_rfq}
 C {devices/lab_pin.sym} 1820 250 0 0 {name=p65 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 250 0 0 {name=M14 w=12.5u l=0.5u m=1 as=6p ad=6p ps=25.96u pd=25.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 250 0 0 {name=M14 w=12.5u l=0.5u m=4 as=6p ad=6p ps=25.96u pd=25.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {400 ua, four outputs, charges the if tail gates fast} 2060 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2120 220 0 0 {name=p66 lab=vcc}
 C {devices/lab_pin.sym} 2080 250 0 0 {name=p67 lab=ogate}
 C {devices/lab_pin.sym} 2120 280 0 0 {name=p68 lab=ib_ifi}
 C {devices/lab_pin.sym} 2120 250 0 0 {name=p69 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=M15 w=12.5u l=0.5u m=1 as=6p ad=6p ps=25.96u pd=25.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=M15 w=12.5u l=0.5u m=4 as=6p ad=6p ps=25.96u pd=25.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {400 ua, as m14} -40 560 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 470 0 0 {name=p70 lab=vcc}
 C {devices/lab_pin.sym} -20 500 0 0 {name=p71 lab=ogate}
 C {devices/lab_pin.sym} 20 530 0 0 {name=p72 lab=ib_ifq}

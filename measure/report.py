@@ -11,6 +11,7 @@ CONFIG = "signoff/rx60.toml"
 VALUES = "build/signoff/rx60/spec/values.csv"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 SOURCES = {"schematic": "schematic", "extracted": "extracted", "model": "model"}
+DRAWN_SOURCE = "extracted core"
 
 
 def rows(config=CONFIG):
@@ -34,7 +35,14 @@ def meets(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
+def drawn_cells(config=CONFIG):
+    with open(config, "rb") as handle:
+        own = tomllib.load(handle)
+    return [cell["name"] for cell in own.get("cell", []) if cell.get("layout")]
+
+
 def table(values_path=VALUES, config=CONFIG):
+    drawn = drawn_cells(config)
     values = {}
     sources = {}
     with open(values_path) as handle:
@@ -44,7 +52,10 @@ def table(values_path=VALUES, config=CONFIG):
             value = float(record["value"])
             key = (record["row"], corner)
             values.setdefault(key, []).append(value)
-            sources.setdefault(record["row"], set()).add(SOURCES.get(record["netlist"], record["netlist"]))
+            source = SOURCES.get(record["netlist"], record["netlist"])
+            if source == "schematic" and drawn:
+                source = DRAWN_SOURCE
+            sources.setdefault(record["row"], set()).add(source)
 
     lines = [
         "| row | limit | " + " | ".join(CORNERS) + " | from | status |",

@@ -35,3 +35,8 @@ def test_the_worst_sample_is_shown_in_either_order(tmp_path):
 
 def test_a_row_without_values_is_not_counted_as_met():
     assert rows_by_name()["wake_up"].rstrip().endswith("| no figure |")
+
+
+def test_rows_of_a_receiver_with_a_drawn_core_name_the_extracted_core():
+    line = rows_by_name()["gain"]
+    assert "| extracted core |" in line
