@@ -1,5 +1,5 @@
 rx60 band63: 63.25-GHz tone at -40 dBm to baseband I and Q
-.option num_threads=1
+.option num_threads=1 klu
 .include ../spice/rx_core.spice
 .include ../spice/rx60.spice
 .param tone=63.25g lo=31.5g emf=6.3246m
@@ -25,7 +25,7 @@ xrx rfin lop lon bbip bbin bbqp bbqn en vcc 0 rx60
 .control
 set filetype=binary
 save `cat $ROOT/build/probes/hbt_nodes.txt` v(bbip) v(bbin) v(bbqp) v(bbqn) i(vcc)
-tran 1p 24n 8n 1p
+tran 1p 20n 4n 1p
 linearize
 write wave.raw
 .endc

@@ -1,5 +1,5 @@
 rx60 compress: gain at -40 dBm and at -30 dBm input
-.option num_threads=1
+.option num_threads=1 klu
 .include ../spice/rx_core.spice
 .include ../spice/rx60.spice
 .param tone=60.25g lo=30g
@@ -7,9 +7,9 @@ rx60 compress: gain at -40 dBm and at -30 dBm input
 vcc vcc 0 {vdd}
 ven en 0 {vdd}
 
-* -40 dbm, then -30 dbm from 12 ns, which is a whole number of rf cycles
+* -40 dbm, then -30 dbm from 8 ns, which is a whole number of rf cycles
 vrf_low rf_mid 0 sin(0 6.3246m {tone})
-vrf_step rf_src rf_mid sin(0 13.675m {tone} 12n)
+vrf_step rf_src rf_mid sin(0 13.675m {tone} 8n)
 rrf rf_src rfin 50
 
 vlop lop_src 0 sin(0 0.4472 {lo} 0 0 0)
@@ -24,7 +24,7 @@ xrx rfin lop lon bbip bbin bbqp bbqn en vcc 0 rx60
 .control
 set filetype=binary
 save v(bbip) v(bbin) v(bbqp) v(bbqn)
-tran 1p 24n 8n 1p
+tran 1p 16n 4n 1p
 linearize
 write wave.raw
 .endc

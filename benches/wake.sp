@@ -1,5 +1,5 @@
 rx60 wake: enable edges from a long sleep and from the on state, lo and rf running
-.option num_threads=1 rshunt=1e12
+.option num_threads=1 rshunt=1e12 klu
 .include ../spice/rx_core.spice
 .include ../spice/rx60.spice
 .param tone=60.25g lo=30g emf=6.3246m

@@ -20,8 +20,8 @@ stalls an HBT at near-zero current during the supply ramp.
      - Analysis
      - Figures
    * - chain
-     - Transient from the operating point to 24 ns with a 60.25-GHz tone at
-       -40 dBm and a 30-GHz LO. The window from 8 to 24 ns is linearised at
+     - Transient from the operating point to 20 ns with a 60.25-GHz tone at
+       -40 dBm and a 30-GHz LO. The window from 4 to 20 ns is linearised at
        1 ps.
      - suppression_db, gain_db, tone_mhz, floor_db, power_mw, vce_max_v,
        vce_min_v, vbc_max_v, and notes naming the device behind each
@@ -31,8 +31,8 @@ stalls an HBT at near-zero current during the supply ramp.
      - As chain with 57.25 and 63.25 GHz and LOs of 28.5 and 31.5 GHz
      - as chain
    * - compress
-     - As chain, -40 dBm until 12 ns and -30 dBm after, one 4-ns window at
-       each level (8 to 12 ns and 20 to 24 ns)
+     - As chain, -40 dBm until 8 ns and -30 dBm after, one 4-ns window at
+       each level (4 to 8 ns and 12 to 16 ns)
      - gain_low_db, gain_high_db, drop_db
    * - irr
      - .ac at 60 GHz, LO ports terminated at their DC bias, filter outputs
@@ -73,6 +73,14 @@ stalls an HBT at near-zero current during the supply ramp.
 
 Measurement rules
 -----------------
+
+The transient testbenches settle 4 ns before their first window. A chain run
+at tt from 0 to 24 ns, read from 4 to 20 ns and from 8 to 24 ns, gave 39.85
+and 39.83 dB of suppression and 20.47 dB of gain in both windows (extracted
+core, commit a37df3b). The transient testbenches use ngspice's KLU solver,
+which gave the same figures to 0.01 dB for about a quarter less CPU time in
+the chain run. The noise testbench keeps the default solver, because KLU
+breaks .noise.
 
 The complex spectrum is the FFT of I + jQ over a window that holds whole
 cycles of every tone, with I = bbip - bbin and Q = bbqp - bbqn. A line must

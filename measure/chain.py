@@ -51,7 +51,7 @@ def print_headroom(waves, mask=None, on_state=True):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--start", type=float, default=8e-9)
+    parser.add_argument("--start", type=float, default=4e-9)
     parser.add_argument("--length", type=float, default=16e-9)
     parser.add_argument("--tone", type=float, default=250e6)
     arguments = parser.parse_args()
