@@ -1,9 +1,12 @@
 Design failures and fixes
 =========================
 
-Each entry records a failure met while the first cut was designed, its cause
+Each entry records a failure met while the receiver was designed, its cause
 and its fix. Figures come from block testbenches on the schematic unless an
-entry says otherwise.
+entry says otherwise. The sections up to Tools cover the first cut. The
+section on mismatch and the drawn core covers the second cut, whose figures
+come from single-corner runs of the sign-off testbenches
+(``signoff sim signoff/rx60.toml BENCH``) on the commit named in each entry.
 
 LNA
 ---
@@ -132,6 +135,138 @@ Wake-up of 24 ns
    A weak start-up pull-down, large gate lines and 1-um PMOS gates were the
    cause. The start-up is now armed while off, the core PMOS use 0.5-um gates
    and the core runs at 64 uA.
+
+Mismatch, crossed corners and the drawn core
+--------------------------------------------
+
+Replica suppression of 16.6 dB under mismatch
+   The chain at tt with the kit's mismatch models gave 16.6 to 34.9 dB over
+   seeds 1 to 5 (schematic, commit 45946f4). With the mismatch of one group
+   switched off at a time (instances given mm_ok=0), seed 1 gave 24.9 dB
+   without the IF mixers, 28.4 dB without the RF mixers, 28.6 dB without the
+   filter and no change without the reference. Each RF mixer mirrored its tail
+   from its own reference output through a 4.5-um2 diode, and each IF mixer
+   set its Gm current with an HBT replica, whose 10% area spread reaches the
+   current. Both RF mixers now take one bias input, so their diodes sit in
+   parallel and only the tails differ, and the IF mixers draw their Gm current
+   from one shared long-gate NMOS tail with 20-ohm emitter resistors.
+
+Gate-length spread of the MOS mismatch model
+   The IF tails, at 0.45 um, still spread 0.94 to 1.04 in I/Q current over 12
+   seeds. The kit draws each device length with a fixed 3-nm sigma that does
+   not shrink with area, which gives about 3.3% of current sigma at 0.45 um.
+   The IF tails and their mirrors use 1-um gates (0.5%). The RF tails were
+   tried at 1 um too, which left the worst of five seeds unchanged (13.1 dB
+   in that state of the design) and broke the drawn MOS rows, so they stay at
+   0.45 um. Their extraction holds 29 separate 10-um fingers, each with its
+   own draw.
+
+Filter load spread
+   With the RF transconductor's mismatch switched off, the worst of 20 seeds
+   of image rejection rose from 25.9 to 40.8 dB: its base resistance and
+   junction capacitances scale with the HBT's area. A 29-ohm emitter resistor
+   on each transconductor, the filter at 0.7 times its impedance and 8-um-wide
+   filter resistors give 33.5 dB worst of 20 (schematic, commit 8665046).
+   Poles moved toward 60 GHz raised the nominal figure from 41.5 to 63.6 dB but
+   left the worst seed at 32.4 dB, so the poles stay at 50 and 72 GHz.
+
+RF transconductor degeneration below the minimum rppd length
+   The 29-ohm emitter resistors were first 6 x 0.4 um, which LVS and rule
+   Rppd.e refuse. They are 6.9 x 0.5 um for the same resistance.
+
+LNA cascode at 1.53 V at a crossed corner
+   With fast MOS against slow HBTs and resistors at 2.63 V and 85 C, Q2 sat at
+   1.53 V in the on state. The pg pull-up resistor took 200 of the 300 uA
+   mirror input, so the PMOS mirror outputs, the cascode drop among them, moved
+   by about a fifth with the PMOS threshold. A first fix mirrored the cascode
+   sink straight from the ibias diode, but at power-up the sink then came on
+   before the PMOS switch and pulled Q2 to 1.83 V at the slow-MOS corners, so
+   it was taken back. The pull-up is now 36 kohm on a 134-uA mirror input, and
+   the LNA stays under 1.45 V at all twelve crossed corners.
+
+Negative resistance at the RF quad bases after extraction
+   With the extracted core the RF quad bases read -22.7 ohm near 165 GHz at
+   ff_cold (common mode, I and Q opposed). A 100-ohm base stopper made it worse
+   (-18.9 ohm), because the stopper lies in parallel with the quads as seen from
+   the base net. Lower bias feeds from the bypassed quad line damp it: 816 ohm
+   gave -10.6 ohm and 284 ohm gives +1.37 ohm at ff_cold and more elsewhere. A
+   1-um-wide feed broke the pSD spacing, so the feeds are 0.7 x 0.5 um. The
+   damping also lifted the five-seed suppression from 13.1 to 22.6 dB to 19.0
+   to 36.4 dB, so the lightly damped LO path had been amplifying mismatch.
+
+Five-seed suppression still under 20 dB
+   After the fixes above, seeds 1 to 5 give 30.0, 28.6, 24.8, 36.4 and 19.0 dB
+   (extracted core, commit 46addef). Seed 5 leaves the RF stage with 1.05 dB
+   of I/Q gain error, and switching off the mismatch of the eight RF quad HBTs
+   alone gives 34.9 dB. Attempts that did not help are recorded here. Each was
+   run on seed 1 of the state before the LO-path damping, which read 13.0 dB.
+   A 105-ohm or 140-ohm splitter tail resistor gave 13.4 and 13.8 dB. The
+   estimated wire loads put back on the RF mixer gave 12.2 dB. The first-cut IF
+   mixer in place of the new one gave 16.6 dB. The RF tails at 1 um gave 13.1
+   dB. On seed 5 of the extracted core, 20-um LO coupling capacitors gave 19.2 dB
+   and 25-ohm stoppers 18.4 dB, with the RF stage's 1.05-dB gain error
+   unchanged, so the LO drive does not set it. In the sign-off run of commit
+   1db0bd6, with wider IF tank shunts and the faster IF bias line, the seeds
+   read 31.6, 30.2, 25.5, 40.2 and 19.9 dB. The row stays open in
+   signoff/pending.
+
+IF mixer bias detector never asserted
+   Widening the PMOS mirror diode lowered the detector PMOS current below the
+   hysteresis pull-down, so the bias lines stayed pulled up. The detector PMOS
+   is 35 um wide instead of 7 um.
+
+IF mixer tail in triode
+   The replica resistor left about 0.15 V for the tail, which then gave
+   0.73 mA per side. The resistor was lengthened and the tail widened.
+
+IF quad line over corners
+   A purely resistive step between the Gm and quad lines moved from 0.82 to
+   1.04 V over corners, because the reference current moves about 1.5 times
+   from ss to ff while the resistors move 1.25 times. At ff_cold the IF quads
+   reached 0.35 V VCE and +0.50 V VBC. The step is now one VBE (Q8) plus 40 mV.
+
+IF Gm VBC of +0.316 V at ff_cold
+   The Gm base carries 63 mV of IF and 55 mV of 60-GHz common mode there. Q8
+   has one emitter instead of two, R10 raises the step, and the 450-ohm load
+   with a lower tail voltage keeps the quad VCE.
+
+IF quad VCE of 1.54 V on the falling enable edge
+   The tail current decays over about 7 ns while the quad line stays put, so
+   the quad emitters sit low while the outputs return to vcc. The mixer takes
+   en directly, and two PMOS pull-ups raise both bias lines while en is low,
+   so the lines rise before the tail current falls. The start-up peak at
+   ff_cold fell from 1.553 to 1.389 V.
+
+Wake run would not start from the off state
+   The operating point with en low failed in gmin stepping, source stepping
+   and the transient operating point, with NaN at every node, because several
+   high-impedance nodes sit behind HBTs at zero current. The wake deck sets
+   rshunt=1e12, which adds under 3 pA.
+
+Start-up run short of its averaging span
+   The run ended at 18.99999 us against a span that ends at 19 us. It runs to
+   19.1 us.
+
+Filter route over 50 um
+   A filter drawn in one row needed a 74-um link from branch m3 to C20, whose
+   inductance a capacitance-only extraction cannot see. The filter is drawn as
+   a four-fold pinwheel, each slice a quarter turn of the previous one.
+
+Filter outputs loaded unequally
+   The in and qn leads coupled by 1.05 fF, which cost 3.4 dB of image
+   rejection, and the splitter's common mode then met in/qn loads 1.7 fF heavier
+   than ip/qp. The leads cross once, in separate lanes between vee shields, and
+   ip and qp carry matching shields, so the four outputs differ by under 0.1 fF.
+
+Mismatch runs that did not converge
+   Five of 20 seeds stopped on a singular matrix at floating dummy resistors.
+   The dummies are tied to the substrate.
+
+Kit PCells outside KLayout's application
+   The kit's PCells need its python and pycell4klayout-api folders on the
+   module path when the layout script runs in plain Python. The MOS PCells
+   come without wiring, so the script draws the gate bar, contacts, source
+   rail and drain bar.
 
 Tools
 -----

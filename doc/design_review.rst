@@ -2,12 +2,13 @@ Design review record
 ====================
 
 The plan was reviewed twice before and during circuit work by readers who
-had only the specification and the plan. Each finding below is a failing
-case that they worked through by hand. The table gives its severity, the fix
-or the reason for none, the testbench or run that covers it, and the result
-where that run has been made. Every result comes from the schematic (no
-block is drawn yet) in the sign-off run of the five corners on commit
-00e1b09, unless it names an operating-point run.
+had only the specification and the plan, and the first cut was reviewed once
+more as a whole. Each finding below is a failing case that the reviewers
+worked through. The tables give its severity, the fix or the reason for none,
+the testbench or run that covers it, and the result where that run has been
+made. Results in the first two tables come from the schematic in the sign-off
+run of the five corners on commit 00e1b09, unless an entry names another run.
+The third table names its own run.
 
 Severity is high where the receiver would miss a binding row or break the
 1.5-V collector-emitter rule, and medium where a testbench or budget would
@@ -142,5 +143,108 @@ Second review
      - A configuration of kind analog for rx_core with DRC, LVS and
        extraction, and receiver testbenches that include that extraction and
        fail without it.
-     - Not built yet. The drawn core, its configuration and its layout fault
-       are listed in signoff/pending.
+     - signoff/rx_core.toml checks DRC, LVS and the extraction of the drawn
+       core, and signoff/rx60.toml simulates every receiver testbench with that
+       extraction, with no schematic fallback. Results are under DR15 below.
+
+Review of the first cut
+-----------------------
+
+The whole first cut was reviewed by reading its netlists, testbenches, logs and
+results, with short runs of the sign-off decks (one mismatch seed or one extra
+capacitor changed at a time). Results below come from the sign-off run named
+in the README unless an entry names another run, with the core extracted from
+its layout and the other blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - DR14
+     - With the kit's mismatch models the chain at tt gave 16.6 dB (seed 1)
+       and 20.3 dB (seed 2) of replica suppression, against 41.0 dB without
+       mismatch. The I and Q tails were mirrored separately and the IF Gm
+       current was set by an HBT replica.
+     - high
+     - Both RF mixers take one bias input with their diodes in parallel. The
+       RF transconductors carry 29-ohm emitter resistors. The IF mixers draw
+       their Gm current from one shared 1-um-gate tail with 20-ohm emitter
+       resistors. The IF tank shunts are 3 um wide. Which devices set the worst
+       seed is recorded in the design failure notes.
+     - Project row suppression_mismatch, chain at tt over seeds 1 to 5:
+       31.6, 30.2, 25.5, 40.2 and 19.9 dB (limit 20 dB). Missed at seed 5 and listed in signoff/pending with its
+       figure and the attempts made.
+   * - DR15
+     - Image rejection had 0.93 dB of margin (25.9 dB worst of 20), set by
+       the spread of the RF transconductor's input, not by the filter.
+     - high
+     - The degenerated transconductor and a filter at 0.7 times its former
+       impedance with 8-um-wide resistors (33.5 dB worst of 20 on the
+       schematic before drawing). The drawn filter is a four-fold pinwheel
+       whose outputs differ by under 0.1 fF.
+     - image_rejection worst of 20 at tt on the extracted core: 35.1 dB (limit 25 dB). The
+       core's own row core_image_rejection in rx_core.toml at every corner:
+       41.4 dB at tt to 58.4 dB at ff_cold. The planted layout fault output_probe_landing, a probe
+       landing left on one filter output, drops the core row to 18.7 to
+       19.0 dB and is caught.
+   * - DR16
+     - The wake testbench slept 16 ns, a warm restart, and read I only.
+     - high
+     - The waking run starts from the en-low operating point with LO and RF
+       running, the falling edge has a run of its own, and wake time is the
+       later of I and Q.
+     - wake at every corner: wake_up 12 to 16 ns (limit 100 ns), hbt_vce_wake 1.285 to 1.418 V.
+   * - DR17
+     - Headroom followed vcc and the HBT corner, so crossed corners broke the
+       1.5-V rule: LNA Q2 at 1.53 V and the IF quads at 1.62 V with fast MOS
+       against slow HBTs and passives (start-up run, commit 6ab58dd).
+     - high
+     - The IF bias lines follow the transistor stack (a VBE replica and one
+       VBE step). The LNA mirror no longer loses two thirds of its input to the
+       switch pull-up, so its cascode drop holds over the MOS corner.
+     - rx60_crossed.toml, twelve crossed corners: hbt_vce_startup_crossed
+       1.228 to 1.443 V and lo_path_resistance_crossed 0.31 ohm or more. The other
+       short testbenches were run once at the same corners (commit 6ab58dd):
+       image rejection 58.2 to 67.6 dB, noise figure 3.0 to 6.8 dB, return
+       loss 13.5 to 19.6 dB, all within their limits.
+   * - DR18
+     - The start-up row needed only 10 mA, so a state at 66% of the current
+       would pass.
+     - medium
+     - The start-up run ends with a kick of the reference core from above and
+       compares both started currents with the state it settles to.
+     - Project row startup_current_ratio (0.95 to 1.05): 1.000 at every corner, with 26.8 to 38.7 mA started.
+   * - DR19
+     - floor_db was printed but held by no row.
+     - medium
+     - Project row replica_floor: every line within 2 GHz other than DC and
+       the two tones at least 10 dB under the replica.
+     - -7.8 dB at tt to +6.1 dB at ss_cold, against -10 dB. The baseband harmonics of the wanted tone (+500 and
+       -750 MHz) exceed the limit, so the row stands in signoff/pending; they
+       need the IF linearity of DR21.
+   * - DR20
+     - The LO path had no stability check.
+     - high
+     - An .ac testbench injects at every quad-base net in common and
+       differential modes, I/Q alike and opposed, RF/IF alike and opposed, from
+       1 to 300 GHz. With the extracted core the RF quad bases read -22.7 ohm
+       at ff_cold, and 280-ohm quad bias feeds damp them.
+     - Project row lo_path_resistance at every corner: 1.48 ohm at ff_cold to 12.8 ohm at ss_hot.
+   * - DR21
+     - Bias currents are temperature-flat everywhere, so gain spans a wide
+       range over the corners and input P1dB misses at the fast corners.
+     - medium
+     - PTAT currents for the transconductors. Open, and taken up with the
+       model and the datasheet.
+     - chain gain_db 12.1 dB (ss_hot) to 27.4 dB (ff_cold), compress drop_db 0.14 to 1.53 dB, missed at ff_cold (stretch row).
+   * - DR22
+     - The whole sign-off cost 184 CPU minutes, 57% of it in the wake
+       testbench.
+     - medium
+     - Wake runs of 14 and 28 ns in place of 24 and 128 ns.
+     - The whole sign-off run took 153.7 CPU minutes and 21.8 minutes of wall time on 8 cores (README), over the 120-minute budget. Wake fell from 1252 to 438 CPU s a corner, the chain and band-edge runs lost 4 ns of settling and compress 8 ns, and KLU took about a quarter off every transient, but the extracted core, the five chain seeds and the crossed corners added more. Open.

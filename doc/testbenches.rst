@@ -183,29 +183,8 @@ and fails.
 Run time
 --------
 
-The table gives the CPU time of the testbenches whose decks or measurements
-changed with the long-sleep wake run, as the user time of ``signoff sim
-signoff/rx60.toml BENCH --corner tt``. Each was run on the schematic (cells of
-commit 45946f4) while six to eight other ngspice runs shared the 8 cores.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 15 45 20
-
-   * - Testbench
-     - Simulated
-     - CPU time
-   * - wake
-     - 14-ns and 28-ns transients
-     - 330 s
-   * - chain
-     - 24-ns transient
-     - 240 s
-   * - startup
-     - 19.1-us transient, coarse step
-     - 17 s
-   * - lopath
-     - operating point, 2-us check transient and eight .ac sweeps of 248
-       points
-     - 8 s
-
+The README gives the CPU time of each testbench on the present decks and
+netlists and of the whole sign-off run. The wake testbench, the largest
+single item, fell from 1252 CPU seconds a corner for the 16-ns warm restart
+(first cut) to 438 s for the long-sleep runs with KLU (extracted core, commit
+1db0bd6).
