@@ -61,13 +61,13 @@ C {sg13g2_pr/rppd.sym} 400 250 0 0 {name=R2 w=0.5e-6 l=5.77e-6 model=rppd body=v
 N 400 200 400 220 {}
 C {devices/lab_pin.sym} 400 280 0 0 {name=l16 lab=bias_gm}
 T {3 kohm base feeds} -140 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 180 400 0 0 {name=M2 w=290u l=0.45u ng=29 m=1 as=139.2p ad=139.2p ps=580.96u pd=580.96u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 400 0 0 {name=M2 w=290u l=0.45u ng=10 m=1 as=139.2p ad=139.2p ps=580.96u pd=580.96u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 200 430 200 520 {}
 N 200 400 230 400 {}
 N 230 400 230 520 {}
 N 160 400 140 400 {}
 N 140 400 140 460 {}
-T {tail 2.9 ma, 29 fingers of the diode} 240 420 0 0 0.2 0.2 {}
+T {tail 2.9 ma, 29 times the diode, in 10 long fingers} 240 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -340 -60 3 0 {name=C1 w=14e-6 l=14e-6 model=cap_cmim spiceprefix=X m=1}
 C {sg13g2_pr/rppd.sym} -240 -60 3 0 {name=R7 w=4e-6 l=0.5e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 N -440 -60 -370 -60 {}

@@ -28,7 +28,7 @@ MIXER = {
     "c4": 12.0,
     # name: (type, w, l, fingers)
     "m1": ("nmosHV", 10.0, 0.45, 1),
-    "m2": ("nmosHV", 290.0, 0.45, 29),
+    "m2": ("nmosHV", 290.0, 0.45, 10),
     "m3": ("nmosHV", 3.7, 0.45, 1),
     "m4": ("nmosHV", 4.4, 0.45, 1),
     "m5": ("nmosHV", 20.0, 0.45, 2),
@@ -224,6 +224,57 @@ def mos(sheet, devices, spec, x, gate_y, rail_y, flip=False):
         "drain": [at(u, drain_v) for u in drains],
         "active": (at(0, 0), at(xs[-1] + 0.15, single)),
         "diode": lambda: [rect("m1", u - 0.08, single, u + 0.08, single + 0.3) for u in drains],
+    }
+
+
+# long-finger MOS turned on its side: fingers run along x from the gate bar on the left to the
+# source rail on the right, drains meet on a Metal2 bar half way, the gate rises to gate_y
+# the extraction makes one device of each finger, so few long fingers keep the netlist short
+def mos_sideways(sheet, devices, spec, x, y, gate_y):
+    kind, w, l, fingers = spec
+    single = w / fingers
+    cell = devices.mos(kind, w, l, fingers)
+    xs = strips(cell, sheet.layout)
+    right = x + single + 1.0
+    trans = db.DCplxTrans(1.0, 90, False, right, y)
+    sheet.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+    def at(u, v):
+        point = trans * db.DPoint(u, v)
+        return point.x, point.y
+
+    def rect(layer, u0, v0, u1, v1):
+        sheet.box(layer, *at(u0, v0), *at(u1, v1))
+
+    # gate bar, carried up to the gate line
+    gates = xs[0] + 0.19, xs[-1] - 0.19
+    rect("gatpoly", gates[0], single + 0.10, gates[1], single + 0.80)
+    rect("m1", gates[0] - 0.2, single + 0.20, gates[1] + 0.2, single + 0.75)
+    pitch = xs[1] - xs[0]
+    for k in range(fingers):
+        u = xs[k] + pitch / 2
+        rect("cont", u - 0.08, single + 0.25, u + 0.08, single + 0.41)
+    rect("m1", gates[1], single + 0.20, gate_y - y + 0.2, single + 0.75)
+
+    # sources to a Metal1 rail that drops to the vee rail at y = 0
+    rail = 0.8
+    for u in xs[0::2]:
+        rect("m1", u - 0.08, 0.0, u + 0.08, -rail)
+    sheet.box("m1", right + rail - 0.2, 0.0, right + rail + 0.2, y + xs[-1] + 0.08)
+
+    # drains on one Metal2 bar half way along the fingers
+    drains = xs[1::2]
+    for u in drains:
+        rect("m1", u - 0.145, single / 2 - 0.2, u + 0.145, single / 2 + 0.2)
+        sheet.via(*at(u, single / 2), "m1", "m2")
+    rect("m2", drains[0] - 0.2, single / 2 - 0.2, drains[-1] + 0.2, single / 2 + 0.2)
+
+    left = right - single - 0.8
+    return {
+        "gate": (left + 0.35, gate_y),
+        "gate_span": (left - 0.05, right),
+        "drain": [at(u, single / 2) for u in drains],
+        "active": ((right - single, y), (right + rail + 0.2, y + xs[-1] + 0.15)),
     }
 
 
@@ -473,9 +524,11 @@ def draw_mixer(layout, devices):
     # nmos row near the axis, gates up, tail first
     x = region
     nmos = {}
-    for name, gap in (("m2", 2.0), ("m1", 2.2), ("m3", 2.2), ("m4", 2.2), ("m5", 2.2), ("m9", 2.2)):
+    nmos["m2"] = mos_sideways(sheet, devices, m["m2"], x, 2.0, 12.55)
+    x = nmos["m2"]["active"][1][0] + 2.0
+    for name in ("m1", "m3", "m4", "m5", "m9"):
         nmos[name] = mos(sheet, devices, m[name], x, 12.0, 0.0)
-        x = nmos[name]["active"][1][0] + gap
+        x = nmos[name]["active"][1][0] + 2.2
     nmos_end = x
     sheet.box("tgo", region - 0.5, 1.3, nmos_end - 1.7, 13.3)
     nmos["m1"]["diode"]()
