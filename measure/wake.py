@@ -10,10 +10,11 @@ from .raw import WaveformError, time_axis, vector
 
 WINDOW = 4e-9
 STEP = chain.STEP
-FINAL_WINDOW = (2e-9, 6e-9)
 AFTER_RISE = 24e-9
+AFTER_FALL = 6e-9
 HOLD_WINDOWS = 2
 SETTLED_DB = 1.0
+FINAL_AGREE_DB = 0.2
 OFF_BELOW_DB = 20.0
 OUTPUTS = {"I": ("v(bbip)", "v(bbin)"), "Q": ("v(bbqp)", "v(bbqn)")}
 
@@ -49,6 +50,15 @@ def wake_time(window_starts, gains, final_gain, rise):
     return window_starts[first] + WINDOW - rise
 
 
+def final_gain(gains):
+    """The last window's gain, once the window before it agrees; None while the gain still moves."""
+    if len(gains) < 2 or not all(np.isfinite(gains[-2:])):
+        return None
+    if abs(gains[-1] - gains[-2]) > FINAL_AGREE_DB:
+        return None
+    return gains[-1]
+
+
 def later(times):
     """The later of the wake times, or None if any output never settled."""
     if not times or any(value is None for value in times):
@@ -56,29 +66,18 @@ def later(times):
     return max(times)
 
 
-def single_edge(waves, rising):
-    time = time_axis(waves)
-    enable = np.real(vector(waves, "v(en)"))
-    return edges.single(time, enable, 0.5 * common.supply_volts(), rising=rising)
-
-
 def main():
-    fall_waves = common.waveform("fall.raw")
-    fall_time = time_axis(fall_waves, "fall.raw")
-    fall = single_edge(fall_waves, rising=False)
-    if fall < FINAL_WINDOW[1]:
-        raise WaveformError(f"enable falls at {1e9 * fall:.2f} ns, inside the final-gain window")
-    final = {}
-    for name, (positive, negative) in OUTPUTS.items():
-        output = differential(fall_waves, positive, negative)
-        final[name] = window_gain(fall_time, output, FINAL_WINDOW[0])
-        if not np.isfinite(final[name]):
-            raise WaveformError(f"no {name} output in the final-gain window")
-        common.emit(f"final_gain_{name.lower()}_db", final[name])
+    waves = common.waveform("wake.raw")
+    time = time_axis(waves, "wake.raw")
+    enable = np.real(vector(waves, "v(en)"))
+    level = 0.5 * common.supply_volts()
+    rise = edges.single(time, enable, level, rising=True)
+    fall = edges.single(time, enable, level, rising=False)
+    if fall < rise + AFTER_RISE:
+        raise WaveformError(f"enable falls {1e9 * (fall - rise):.2f} ns after it rises, inside the on windows")
+    if time[-1] < fall + AFTER_FALL:
+        raise WaveformError(f"the run ends {1e9 * (time[-1] - fall):.2f} ns after enable falls, too soon to watch the edge")
 
-    rise_waves = common.waveform("rise.raw")
-    time = time_axis(rise_waves, "rise.raw")
-    rise = single_edge(rise_waves, rising=True)
     off_starts = np.arange(grid_start(time[0]), rise - WINDOW + STEP / 2, WINDOW)
     if off_starts.size == 0:
         raise WaveformError("no whole off window before enable rises")
@@ -87,13 +86,17 @@ def main():
     off_margin = float("-inf")
     times = []
     for name, (positive, negative) in OUTPUTS.items():
-        output = differential(rise_waves, positive, negative)
-        off_gain = max(window_gain(time, output, start) for start in off_starts) - final[name]
-        off_margin = max(off_margin, off_gain)
+        output = differential(waves, positive, negative)
         gains = [window_gain(time, output, start) for start in on_starts]
+        final = final_gain(gains)
+        if final is None:
+            raise WaveformError(f"{name} gain not steady over the last two windows before enable falls")
+        common.emit(f"final_gain_{name.lower()}_db", final)
+        off_gain = max(window_gain(time, output, start) for start in off_starts) - final
+        off_margin = max(off_margin, off_gain)
         for start, gain in zip(on_starts, gains):
-            common.note(f"{name} window from {1e9 * (start - rise):5.1f} ns: {gain - final[name]:+7.2f} dB")
-        times.append(wake_time(list(on_starts), gains, final[name], rise))
+            common.note(f"{name} window from {1e9 * (start - rise):5.1f} ns: {gain - final:+7.2f} dB")
+        times.append(wake_time(list(on_starts), gains, final, rise))
     common.emit("off_gain_db", off_margin)
 
     if not off_margin <= -OFF_BELOW_DB:
@@ -103,18 +106,19 @@ def main():
         raise WaveformError(f"gain of I or Q not settled within 1 dB over the last {HOLD_WINDOWS} windows of the run")
     common.emit("wake_ns", 1e9 * wake)
 
-    devices = common.devices()
-    peaks = {}
-    for run, path in (("falling run", "fall_full.raw"), ("waking run", "rise_full.raw")):
-        waves = common.waveform(path)
-        (device, highest), _, _, _ = headroom.summary(waves, devices)
-        vce, _ = headroom.terminal_voltages(waves, [row for row in devices if row[0] == device])[device]
-        moment = time_axis(waves, path)[int(np.argmax(vce))]
-        peaks[f"{device}, {1e9 * moment:.2f} ns into the {run}"] = highest
-    where, highest = headroom.worst(peaks, max)
+    full = common.waveform("wake_full.raw")
+    devices = common.devices(full)
+    (device, highest), _, _, _ = headroom.summary(full, devices)
+    vce, _ = headroom.terminal_voltages(full, [row for row in devices if row[0] == device])[device]
+    moment = time_axis(full, "wake_full.raw")[int(np.argmax(vce))]
+    if moment < rise:
+        phase = "asleep"
+    elif moment < fall:
+        phase = f"{1e9 * (moment - rise):.2f} ns after enable rises"
+    else:
+        phase = f"{1e9 * (moment - fall):.2f} ns after enable falls"
     common.emit("vce_max_v", highest)
-    for where_run, value in sorted(peaks.items()):
-        common.note(f"highest vce {value:.3f} V at {where_run}")
+    common.note(f"highest vce {highest:.3f} V at {device}, {phase}")
 
 
 if __name__ == "__main__":

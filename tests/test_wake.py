@@ -83,37 +83,34 @@ def burst(time, start, phase):
     return envelope * np.cos(2 * np.pi * 250e6 * time + phase)
 
 
-def write_runs(folder, i_wakes, q_wakes, off_leak=0.0, vce=(1.2, 1.3)):
-    """Falling and waking runs as the deck writes them, with I and Q settling after given delays."""
-    fall_time = np.arange(0.0, 14.1e-9, STEP)
-    fall_enable = np.interp(fall_time, [6e-9, 6.1e-9], [SUPPLY, 0.0])
-    i_on = AMPLITUDE * np.cos(2 * np.pi * 250e6 * fall_time)
-    q_on = AMPLITUDE * np.sin(2 * np.pi * 250e6 * fall_time)
-    rawfile.write(os.path.join(folder, "fall.raw"), {
-        "time": fall_time, "v(bbip)": i_on / 2, "v(bbin)": -i_on / 2,
-        "v(bbqp)": q_on / 2, "v(bbqn)": -q_on / 2, "v(en)": fall_enable})
-    rawfile.write(os.path.join(folder, "fall_full.raw"), {
-        "time": fall_time, "v(c1)": np.full(fall_time.size, vce[0]), "v(b1)": np.full(fall_time.size, 0.8),
-        "v(c2)": np.full(fall_time.size, 1.0), "v(b2)": np.full(fall_time.size, 0.8)})
+RISE = 4.05e-9
+FALL = 28.15e-9
 
-    time = np.arange(0.0, 28.1e-9, STEP)
-    rise = 4.05e-9
-    enable = np.interp(time, [rise - 50e-12, rise + 50e-12], [0.0, SUPPLY])
-    i_out = burst(time, rise + i_wakes, 0.0) + off_leak * np.cos(2 * np.pi * 250e6 * time)
-    q_out = burst(time, rise + q_wakes, -np.pi / 2)
-    rawfile.write(os.path.join(folder, "rise.raw"), {
+
+def write_runs(folder, i_wakes, q_wakes, off_leak=0.0, vce=(1.2, 1.3), fall=FALL, stop=34.2e-9, drift=0.0):
+    """The wake run as the deck writes it, with I and Q settling after given delays."""
+    time = np.arange(0.0, stop, STEP)
+    enable = np.interp(time, [RISE - 50e-12, RISE + 50e-12, fall - 50e-12, fall + 50e-12], [0.0, SUPPLY, SUPPLY, 0.0])
+    growth = 10 ** (drift * np.clip(time - RISE, 0.0, None) / 4e-9 / 20)
+    i_out = growth * burst(time, RISE + i_wakes, 0.0) + off_leak * np.cos(2 * np.pi * 250e6 * time)
+    q_out = burst(time, RISE + q_wakes, -np.pi / 2)
+    rawfile.write(os.path.join(folder, "wake.raw"), {
         "time": time, "v(bbip)": i_out / 2, "v(bbin)": -i_out / 2,
         "v(bbqp)": q_out / 2, "v(bbqn)": -q_out / 2, "v(en)": enable})
-    rawfile.write(os.path.join(folder, "rise_full.raw"), {
-        "time": time, "v(c1)": np.full(time.size, 1.0), "v(b1)": np.full(time.size, 0.8),
-        "v(c2)": np.full(time.size, vce[1]), "v(b2)": np.full(time.size, 0.8)})
+
+    # first device peaks asleep, second after enable falls
+    first = np.where(time < 2e-9, vce[0], 1.0)
+    second = np.where(time > fall + 1e-9, vce[1], 1.0)
+    rawfile.write(os.path.join(folder, "wake_full.raw"), {
+        "time": time, "v(c1)": first, "v(b1)": np.full(time.size, 0.8),
+        "v(c2)": second, "v(b2)": np.full(time.size, 0.8)})
 
 
 @pytest.fixture
 def run_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
-    monkeypatch.setattr(wake.common, "devices", lambda: DEVICES)
+    monkeypatch.setattr(wake.common, "devices", lambda waves: DEVICES)
     return tmp_path
 
 
@@ -136,17 +133,50 @@ def test_wake_reads_the_later_output(run_folder, capsys, i_wakes, q_wakes):
     assert result["off_gain_db"] < -100
 
 
-def test_headroom_covers_both_runs(run_folder, capsys):
+def test_headroom_covers_sleep_and_both_edges(run_folder, capsys):
     write_runs(str(run_folder), 6e-9, 6e-9, vce=(1.45, 1.3))
     wake.main()
-    assert figures(capsys.readouterr().out)["vce_max_v"] == pytest.approx(1.45)
+    out = capsys.readouterr().out
+    assert figures(out)["vce_max_v"] == pytest.approx(1.45)
+    assert "asleep" in out
     write_runs(str(run_folder), 6e-9, 6e-9, vce=(1.3, 1.45))
     wake.main()
-    assert figures(capsys.readouterr().out)["vce_max_v"] == pytest.approx(1.45)
+    out = capsys.readouterr().out
+    assert figures(out)["vce_max_v"] == pytest.approx(1.45)
+    assert "after enable falls" in out
 
 
 def test_a_receiver_that_wakes_after_the_windows_fails(run_folder):
     write_runs(str(run_folder), 6e-9, 18e-9)
+    with pytest.raises(WaveformError):
+        wake.main()
+
+
+def test_a_gain_still_moving_at_the_end_fails(run_folder):
+    write_runs(str(run_folder), 6e-9, 6e-9, drift=0.3)
+    with pytest.raises(WaveformError):
+        wake.main()
+    write_runs(str(run_folder), 6e-9, 6e-9, drift=0.1)
+    wake.main()
+
+
+def test_the_final_gain_needs_two_agreeing_windows():
+    assert wake.final_gain([0.0, 12.0, 12.1]) == pytest.approx(12.1)
+    assert wake.final_gain([0.0, 12.1, 12.0]) == pytest.approx(12.0)
+    assert wake.final_gain([0.0, 11.5, 12.0]) is None
+    assert wake.final_gain([0.0, 12.5, 12.0]) is None
+    assert wake.final_gain([12.0]) is None
+    assert wake.final_gain([float("-inf"), float("-inf")]) is None
+
+
+def test_an_enable_that_falls_inside_the_windows_fails(run_folder):
+    write_runs(str(run_folder), 6e-9, 6e-9, fall=20e-9, stop=30e-9)
+    with pytest.raises(WaveformError):
+        wake.main()
+
+
+def test_a_run_that_stops_soon_after_the_fall_fails(run_folder):
+    write_runs(str(run_folder), 6e-9, 6e-9, stop=31e-9)
     with pytest.raises(WaveformError):
         wake.main()
 
@@ -159,16 +189,16 @@ def test_a_receiver_that_is_never_off_fails(run_folder):
 
 def test_a_dead_receiver_fails(run_folder):
     write_runs(str(run_folder), 6e-9, 6e-9)
-    silent = np.arange(0.0, 14.1e-9, STEP)
-    flat = np.zeros(silent.size)
-    rawfile.write(os.path.join(str(run_folder), "fall.raw"), {
-        "time": silent, "v(bbip)": flat, "v(bbin)": flat, "v(bbqp)": flat, "v(bbqn)": flat,
-        "v(en)": np.interp(silent, [6e-9, 6.1e-9], [SUPPLY, 0.0])})
+    time = np.arange(0.0, 34.2e-9, STEP)
+    flat = np.zeros(time.size)
+    enable = np.interp(time, [RISE - 50e-12, RISE + 50e-12, FALL - 50e-12, FALL + 50e-12], [0.0, SUPPLY, SUPPLY, 0.0])
+    rawfile.write(os.path.join(str(run_folder), "wake.raw"), {
+        "time": time, "v(bbip)": flat, "v(bbin)": flat, "v(bbqp)": flat, "v(bbqn)": flat, "v(en)": enable})
     with pytest.raises(WaveformError):
         wake.main()
 
 
-@pytest.mark.parametrize("name", ["rise.raw", "fall.raw", "rise_full.raw"])
+@pytest.mark.parametrize("name", ["wake.raw", "wake_full.raw"])
 def test_a_missing_run_fails(run_folder, name):
     write_runs(str(run_folder), 6e-9, 6e-9)
     os.remove(os.path.join(str(run_folder), name))
@@ -178,7 +208,7 @@ def test_a_missing_run_fails(run_folder, name):
 
 def test_a_garbled_run_fails(run_folder):
     write_runs(str(run_folder), 6e-9, 6e-9)
-    shutil.copy(os.path.join(CASES, "garbled.case"), os.path.join(str(run_folder), "rise.raw"))
+    shutil.copy(os.path.join(CASES, "garbled.case"), os.path.join(str(run_folder), "wake.raw"))
     with pytest.raises(WaveformError):
         wake.main()
 
