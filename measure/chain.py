@@ -35,7 +35,7 @@ def tone_figures(i_window, q_window, tone, incident):
 
 def print_headroom(waves, mask=None, on_state=True):
     (device, highest), (low_device, lowest), (vbc_device, vbc), blocks = \
-        headroom.summary(waves, common.devices(), mask)
+        headroom.summary(waves, common.devices(waves), mask)
     common.emit("vce_max_v", highest)
     common.note(f"highest vce {highest:.3f} V at {device}")
     if not on_state:

@@ -6,7 +6,7 @@ import sys
 
 from .raw import WaveformError, read
 
-PROBES = os.path.join("build", "probes", "hbt.json")
+PROBES = [os.path.join("build", "probes", name) for name in ("hbt.json", "hbt_schematic.json")]
 
 
 def run_folder():
@@ -27,7 +27,7 @@ def waveform(name="wave.raw", folder=None):
     return read(os.path.join(folder or run_folder(), name))
 
 
-def devices(path=PROBES):
+def device_list(path):
     if not os.path.isfile(path):
         raise WaveformError(f"{path}: no HBT list (make probes)")
     with open(path) as handle:
@@ -35,6 +35,16 @@ def devices(path=PROBES):
     if not rows or any(len(row) != 4 for row in rows):
         raise WaveformError(f"{path}: garbled HBT list")
     return [tuple(row) for row in rows]
+
+
+def devices(waves, paths=PROBES):
+    """The HBT list whose every node the run saved: extracted names first, then the schematic's."""
+    lists = [device_list(path) for path in paths]
+    for rows in lists:
+        nodes = {node for row in rows for node in row[1:] if node not in ("0", "gnd")}
+        if all(f"v({node})" in waves or node in waves for node in nodes):
+            return rows
+    raise WaveformError("the run saved the HBT nodes of neither the extracted nor the schematic netlist")
 
 
 def emit(name, value):

@@ -1,4 +1,7 @@
-"""Writes the HBT terminal list of the receiver and the nodes that a save command records.
+"""Writes the HBT terminal lists of the receiver and the nodes that a save command records.
+
+Below a drawn cell the nets carry their flat extracted names, and a --schematic run keeps the
+hierarchical ones, so both lists are written and the save command records both.
 
 usage: python3 -m measure.probes OUT_DIR NETLIST...
 """
@@ -22,16 +25,18 @@ def main(arguments):
     folder, paths = arguments[0], arguments[1:]
     try:
         cells = read_subcircuits(paths)
-        devices = hbts(cells, TOP, INSTANCE, TOP_NODES, DRAWN)
+        drawn = hbts(cells, TOP, INSTANCE, TOP_NODES, DRAWN)
+        schematic = hbts(cells, TOP, INSTANCE, TOP_NODES)
     except NetlistError as error:
         print(f"probes: {error}", file=sys.stderr)
         return 1
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "hbt.json"), "w") as handle:
-        json.dump([list(device) for device in devices], handle, indent=0)
+    for name, devices in (("hbt.json", drawn), ("hbt_schematic.json", schematic)):
+        with open(os.path.join(folder, name), "w") as handle:
+            json.dump([list(device) for device in devices], handle, indent=0)
     with open(os.path.join(folder, "hbt_nodes.txt"), "w") as handle:
-        handle.write(save_list(devices) + "\n")
-    print(f"probes: {len(devices)} HBTs")
+        handle.write(save_list(drawn + schematic) + "\n")
+    print(f"probes: {len(drawn)} HBTs")
     return 0
 
 

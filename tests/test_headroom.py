@@ -1,9 +1,10 @@
+import json
 import os
 
 import numpy as np
 import pytest
 
-from measure import headroom, netlist
+from measure import common, headroom, netlist
 from measure.raw import WaveformError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -82,3 +83,42 @@ def test_nets_below_a_drawn_cell_take_their_extracted_names():
     ]
     schematic = netlist.hbts(cells, "top", "xt", ["in", "0"])
     assert schematic[0] == ("xt.xc.xp.xq1", "in", "xt.xc.xp.in1", "xt.xc.mid")
+
+
+def write_lists(folder):
+    drawn = [("xt.xc.xq1", "xt.xc.xp_out", "xt.xc.xp_in", "0")]
+    schematic = [("xt.xc.xq1", "xt.xc.xp.out", "xt.xc.xp.in", "0")]
+    paths = []
+    for name, rows in (("hbt.json", drawn), ("hbt_schematic.json", schematic)):
+        path = os.path.join(folder, name)
+        with open(path, "w") as handle:
+            json.dump([list(row) for row in rows], handle)
+        paths.append(path)
+    return paths, drawn, schematic
+
+
+def test_the_run_picks_the_list_whose_nodes_it_saved(tmp_path):
+    paths, drawn, schematic = write_lists(str(tmp_path))
+    flat = {"v(xt.xc.xp_out)": np.ones(2), "v(xt.xc.xp_in)": np.ones(2)}
+    tree = {"v(xt.xc.xp.out)": np.ones(2), "v(xt.xc.xp.in)": np.ones(2)}
+    assert common.devices(flat, paths) == drawn
+    assert common.devices(tree, paths) == schematic
+    assert common.devices({**tree, **flat}, paths) == drawn
+
+
+def test_a_run_with_neither_list_fails(tmp_path):
+    paths, _, _ = write_lists(str(tmp_path))
+    with pytest.raises(WaveformError):
+        common.devices({"v(xt.xc.xp_out)": np.ones(2), "v(xt.xc.xp.in)": np.ones(2)}, paths)
+
+
+def test_a_missing_or_garbled_list_fails(tmp_path):
+    paths, _, _ = write_lists(str(tmp_path))
+    flat = {"v(xt.xc.xp_out)": np.ones(2), "v(xt.xc.xp_in)": np.ones(2)}
+    with open(paths[1], "w") as handle:
+        handle.write("[[1, 2]]")
+    with pytest.raises(WaveformError):
+        common.devices(flat, paths)
+    os.remove(paths[0])
+    with pytest.raises(WaveformError):
+        common.devices(flat, paths)

@@ -52,7 +52,7 @@ def write_run(folder, **currents):
 @pytest.fixture
 def run_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(startup.common, "devices", lambda: DEVICES)
+    monkeypatch.setattr(startup.common, "devices", lambda waves: DEVICES)
     return str(tmp_path)
 
 
