@@ -207,8 +207,26 @@ Five-seed suppression still under 20 dB
    and 25-ohm stoppers 18.4 dB, with the RF stage's 1.05-dB gain error
    unchanged, so the LO drive does not set it. In the sign-off run of commit
    1db0bd6, with wider IF tank shunts and the faster IF bias line, the seeds
-   read 31.6, 30.2, 25.5, 40.2 and 19.9 dB. The row stays open in
-   signoff/pending.
+   read 31.6, 30.2, 25.5, 40.2 and 19.9 dB.
+
+   Redrawing the RF tails as ten long fingers (commit 05f94c5) changed the
+   number of MOS instances in the extracted core, and with it every seed's
+   draws. Seeds 1 to 5 then read 22.3, 34.8, 23.6, 28.1 and 21.7 dB at tt
+   (chain alone). The matching itself did not change, so the ten seeds of the
+   two netlists, 19.9 to 40.2 dB, are the better guide to the spread: about
+   one seed in ten lies near or under 20 dB, and the 26-dB aim for the worst
+   of five is not reached.
+
+Transient runs slowed by the extracted tails
+   The extraction makes one PSP instance of every gate finger, so the two
+   29-finger RF tails added 56 instances to the receiver. Merged into
+   one instance each, in a scratch copy of the extracted netlist, the chain at
+   tt took 133 CPU seconds instead of 185 with the same figures to 0.14 dB. A
+   maximum step of 2 ps instead of 1 ps saved only 3%, because the truncation
+   error already holds the step near 1 ps (20,377 time points in 20 ns). The
+   tails are now drawn as ten 29-um fingers turned on their side, in the
+   footprint of the old tails and 6.6 um longer, and the chain at tt takes
+   141 CPU seconds.
 
 IF mixer bias detector never asserted
    Widening the PMOS mirror diode lowered the detector PMOS current below the
@@ -240,8 +258,11 @@ IF quad VCE of 1.54 V on the falling enable edge
 Wake run would not start from the off state
    The operating point with en low failed in gmin stepping, source stepping
    and the transient operating point, with NaN at every node, because several
-   high-impedance nodes sit behind HBTs at zero current. The wake deck sets
-   rshunt=1e12, which adds under 3 pA.
+   high-impedance nodes sit behind HBTs at zero current. The wake deck set
+   rshunt=1e12, which adds under 3 pA. With the RF tails redrawn as ten
+   fingers the en-low operating point at ss_cold failed with that rshunt (the
+   reference core's HBT stopped the step) and converged at all five corners
+   without it, so the deck has no rshunt now.
 
 Start-up run short of its averaging span
    The run ended at 18.99999 us against a span that ends at 19 us. It runs to

@@ -56,13 +56,12 @@ stalls an HBT at near-zero current during the supply ramp.
      - icc_ma (the lower of the two on-phases), ioff_ua, icc_ratio,
        vce_max_v up to 16 us
    * - wake
-     - Two runs with LO and RF running from t = 0. The falling run starts
-       from the on-state operating point and drops en at 6 ns, to 14 ns. The
-       waking run starts from the en-low operating point and raises en at
-       4 ns, to 28 ns.
+     - One run with LO and RF running from t = 0. It starts from the
+       en-low operating point, raises en at 4 ns, drops it again at
+       28.1 ns, and ends at 34.2 ns.
      - final_gain_i_db, final_gain_q_db, off_gain_db, wake_ns, vce_max_v
-       over both runs whole, and a note with the device and time of the
-       peak in each run
+       over the whole run, and a note with the device of the peak and
+       whether it came asleep or after which edge
    * - lopath
      - Operating point with en high and every port terminated, a 2-us
        check transient with the start-up kick, then eight .ac runs from 1
@@ -110,39 +109,48 @@ figures and come only from chain. Every worst-case pick is independent of the
 order of the devices, with ties going to the first name.
 
 The wake figures use 4-ns windows, each one baseband cycle, read on I and
-on Q. The final gain of each output is the window from 2 to 6 ns of the
-falling run, which starts from the on-state operating point. On the
-schematic at tt (cells of commit 45946f4), every window that starts 1 ns or
-later after the start of the run agrees within 0.01 dB with the window from
-20 to 24 ns of a run held on to 24 ns, on both outputs.
-
-The waking run starts from the en-low operating point, which stands for a
+on Q. The run starts from the en-low operating point, which stands for a
 sleep long enough for every keeper-held line to reach its off level. The
-window from 0 to 4 ns is the off window, and the run is invalid, with no
-wake_ns, unless it lies at least 20 dB under the final gain on both outputs.
-The windows after the rise start at the 50% point of the rising en edge and
-run to 24 ns after it. For each output, the wake time runs from that point
-to the end of the first window after which every window stays within 1 dB of
-that output's final gain, and the run must end on two such windows. wake_ns
-is the later of I and Q.
+window from 0 to 4 ns is the off window. The windows after the rise start at
+the 50% point of the rising en edge and run to 24 ns after it. The final gain
+of each output is its last window, from 20 to 24 ns after the rise, and the
+run has no final gain, and so no wake_ns, unless the window before it agrees
+within 0.2 dB. The run is also invalid unless the off window lies at least
+20 dB under the final gain on both outputs. For each output, the wake time
+runs from the rise to the end of the first window after which every window
+stays within 1 dB of that output's final gain, and the run must end on two
+such windows. wake_ns is the later of I and Q.
 
 The longest wake that the run can show is therefore 20 ns. A receiver that
 wakes later, or never, gives no wake_ns and fails wake_up, although the
 limit is 100 ns. The windows must then be extended to put a figure on it.
+Until commit 6cea04c the final gain came from a second run that started in
+the on state. On the extracted core at tt and ss_cold (commit 05f94c5), the
+last two windows of the one-run form agree within 0.04 dB (I) and 0.10 dB
+(Q), and the wake time is the same 16 ns as with the separate on-state run.
 
-vce_max_v is the highest collector-emitter voltage of any HBT over both runs
-whole, so it covers the falling edge with the LO running, the long-sleep
-state and the rising edge from it. The falling run watches 8 ns after the
-edge. On the schematic (cells of commit 45946f4) the falling-edge peak came
-0.9 ns (ff_hot) to 4.0 ns (tt) after the edge at tt, ss_hot, ff_cold and
-ff_hot, and runs that watched 20 ns (tt) and 52 ns (ff_hot) after the edge
-found no later peak. The keeper-held lines go on drifting
-for microseconds after that, towards the en-low operating point that starts
-the waking run.
+vce_max_v is the highest collector-emitter voltage of any HBT over the run
+whole, so it covers the long-sleep state, the rising edge from it, the on
+state and the falling edge with the LO running. The run watches 6 ns after
+the falling edge. On the schematic (cells of commit 45946f4) the
+falling-edge peak came 0.9 ns (ff_hot) to 4.0 ns (tt) after the edge at tt,
+ss_hot, ff_cold and ff_hot, and runs that watched 20 ns (tt) and 52 ns
+(ff_hot) after the edge found no later peak. The keeper-held lines go on
+drifting for microseconds after that.
 
-The wake deck sets rshunt to 1 Tohm, because without it the en-low operating
-point does not converge (gmin stepping, source stepping and the transient
-operating point all fail, with node voltages of NaN). The largest current it adds is under 3 pA.
+The wake deck has no rshunt. With the RF tails drawn as ten long fingers
+(commit 05f94c5), the en-low operating point converges at all five corners
+without it and fails at ss_cold with rshunt at 1 Tohm. Before that the
+reverse held, and the deck set rshunt to 1 Tohm.
+
+The receiver's headroom probes name the nets below the drawn core by their
+flat extracted names (x1/n becomes x1_n). measure/probes.py writes that list
+and the schematic's hierarchical one, every deck saves the nodes of both, and
+ngspice ignores the names that do not exist in the netlist it runs. The
+measurement takes the list whose every node the run saved, so the same
+testbenches serve `signoff sim ... --schematic`. The lopath deck injects its
+test currents at the quad bases by their extracted names and runs only on
+the extracted core.
 
 The start-up currents are averages over the last 0.5 us of each phase (11.5
 to 12 us and 15.5 to 16 us on, 13.5 to 14 us off). The reference current is
@@ -186,5 +194,7 @@ Run time
 The README gives the CPU time of each testbench on the present decks and
 netlists and of the whole sign-off run. The wake testbench, the largest
 single item, fell from 1252 CPU seconds a corner for the 16-ns warm restart
-(first cut) to 438 s for the long-sleep runs with KLU (extracted core, commit
-1db0bd6).
+(first cut) to 438 s for the two long-sleep runs with KLU (extracted core,
+commit 1db0bd6) and to 224 s at tt for the one 34.2-ns run with the RF
+tails drawn as ten fingers (commit 05f94c5).
+
