@@ -25,7 +25,7 @@ xrx rfin lop lon bbip bbin bbqp bbqn en vcc 0 rx60
 .control
 set filetype=binary
 save `cat $ROOT/build/probes/hbt_nodes.txt` v(bbip) v(bbin) v(bbqp) v(bbqn) i(vcc)
-tran 1p 20n 4n 1p
+tran 1p 8n 4n 1p
 linearize
 write wave.raw
 .endc

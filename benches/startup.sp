@@ -10,7 +10,7 @@ ven en 0 pwl(0 0 10u {vdd} 12u {vdd} 12.0001u 0 14u 0 14.0001u {vdd})
 
 * 100 uA pulled from the reference core's pmos gate line from 16.2 to 16.7 us, so the
 * core runs above its own state and falls back into it, never into a lower one
-ikick xrx.xref.pgate 0 pwl(0 0 16.2u 0 16.21u 100u 16.7u 100u 16.8u 0)
+ikick xrx.xref.pgate 0 pwl(0 0 16.2u 0 16.3u 100u 16.7u 100u 16.8u 0)
 
 * lo and rf ports terminated, no drive
 vrf rf_src 0 dc 0

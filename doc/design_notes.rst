@@ -264,6 +264,13 @@ Wake run would not start from the off state
    reference core's HBT stopped the step) and converged at all five corners
    without it, so the deck has no rshunt now.
 
+Start-up run stopped at the kick at a crossed corner
+   With the RF tails redrawn as ten fingers, the start-up run at
+   ffmos_cold_high stopped at 16.205 us on a time step too small at the LO
+   buffer's Q2, 5 ns into the 10-ns rise of the 100-uA kick. The kick now rises
+   and falls in 100 ns, and the run completes at all five and all twelve
+   crossed corners with the same currents at the five.
+
 Start-up run short of its averaging span
    The run ended at 18.99999 us against a span that ends at 19 us. It runs to
    19.1 us.

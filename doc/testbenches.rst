@@ -28,7 +28,8 @@ stalls an HBT at near-zero current during the supply ramp.
        headroom figure, the worst device of every block and the frequency
        of the largest other line
    * - band57, band63
-     - As chain with 57.25 and 63.25 GHz and LOs of 28.5 and 31.5 GHz
+     - As chain with 57.25 and 63.25 GHz and LOs of 28.5 and 31.5 GHz, to
+       8 ns, with one 4-ns window from 4 to 8 ns
      - as chain
    * - compress
      - As chain, -40 dBm until 8 ns and -30 dBm after, one 4-ns window at
@@ -51,7 +52,7 @@ stalls an HBT at near-zero current during the supply ramp.
    * - startup
      - 10-us supply ramp from zero with en following the supply, en low from
        12 to 14 us, then 100 uA pulled from the reference core's PMOS gate
-       line from 16.2 to 16.7 us, to 19.1 us in all. LO and RF terminated
+       line from 16.2 to 16.7 us (100-ns ramps), to 19.1 us in all. LO and RF terminated
        without drive.
      - icc_ma (the lower of the two on-phases), ioff_ua, icc_ratio,
        vce_max_v up to 16 us
@@ -80,6 +81,13 @@ core, commit a37df3b). The transient testbenches use ngspice's KLU solver,
 which gave the same figures to 0.01 dB for about a quarter less CPU time in
 the chain run. The noise testbench keeps the default solver, because KLU
 breaks .noise.
+
+The band-edge testbenches use one 4-ns window, which holds one cycle of the
+baseband tone and whole cycles of every other tone, so the lines at +250 and
+-250 MHz still fall on their own bins. On the chain waveforms of commit
+05f94c5 at tt, the 4-ns window from 4 to 8 ns gave the suppression of the
+16-ns window to 0.04 dB and the gain to 0.004 dB, nominal and for seeds 1
+and 5. The chain keeps its 16-ns window, which the suppression row names.
 
 The complex spectrum is the FFT of I + jQ over a window that holds whole
 cycles of every tone, with I = bbip - bbin and Q = bbqp - bbqn. A line must
