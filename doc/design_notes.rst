@@ -217,6 +217,21 @@ Five-seed suppression still under 20 dB
    one seed in ten lies near or under 20 dB, and the 26-dB aim for the worst
    of five is not reached.
 
+Line at +500 MHz above the replica
+   The replica_floor row misses at every corner because of one line, at
+   +500 MHz in I + jQ, which lies 41 to 54 dB under the tone while the replica
+   lies 40 to 55 dB under it (sign-off run of commit f1610e2). At ss_cold the
+   chain's own waveforms put it at -48.4 dB at baseband, against -53.8 dB for
+   the IF line at -29.5 GHz and -65.3 dB for the IF line at +30.5 GHz that
+   mix to +500 MHz, and the line at -500 MHz is 16.5 dB lower. A line at +2 w
+   with none at -2 w needs a cross term between the I and Q paths, (I + jQ)
+   squared, rather than distortion of each output alone. Shared bias lines
+   were the first suspect. Chain runs at ss_cold with the IF mixers on
+   separate reference outputs, with 20 pF on the shared IF bias line and with
+   20 pF on the RF bias line read 6.12, 6.11 and 6.18 dB over the replica,
+   against 6.14 dB, so neither line couples the paths. The shared LO lines,
+   which both IF mixers load, are the next suspect. The row stays open.
+
 Transient runs slowed by the extracted tails
    The extraction makes one PSP instance of every gate finger, so the two
    29-finger RF tails added 56 instances to the receiver. Merged into

@@ -63,6 +63,12 @@ stalls an HBT at near-zero current during the supply ramp.
      - final_gain_i_db, final_gain_q_db, off_gain_db, wake_ns, vce_max_v
        over the whole run, and a note with the device of the peak and
        whether it came asleep or after which edge
+   * - model
+     - Command testbench: the filter .ac, a 2-ns mixer transient with a
+       61-GHz tone, the noise runs, and at tt without mismatch the chain
+       (doc/model.rst)
+     - suppression_db, evm_pct, the stage errors, alpha_i and alpha_q, LO
+       skews, nf_db, snr_db, and at tt error_db
    * - lopath
      - Operating point with en high and every port terminated, a 2-us
        check transient with the start-up kick, then eight .ac runs from 1
