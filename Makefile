@@ -9,7 +9,7 @@ CELLS := lna splitter ppf rf_mixer if_mixer lo_buffer reference
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 LEVELS := spice/ind_q12.spice spice/wire.spice spice/rx_core.spice spice/rx60.spice
 
-.PHONY: all netlist probes layout sim check signoff pending results clean
+.PHONY: all netlist probes layout sim check signoff pending results linearity compare curves clean
 
 all: netlist probes layout build/cells/rx_core.spice
 
@@ -58,6 +58,18 @@ pending:
 # results table for the README, from the last sign-off run
 results:
 	@$(PYTHON) -m measure.report
+
+# outside CI: input-power sweep at tt on transistors, with the compress testbench of the last sign-off run
+linearity:
+	$(PYTHON) -m model.curves linearity
+
+# outside CI: the model against the chain at the chain row's five seeds, from the last sign-off run
+compare:
+	$(PYTHON) -m model.curves compare
+
+# outside CI: the datasheet's curves from the last sign-off run and the linearity sweep
+curves:
+	$(PYTHON) -m model.curves plots
 
 clean:
 	rm -rf build

@@ -212,10 +212,13 @@ Five-seed suppression still under 20 dB
    Redrawing the RF tails as ten long fingers (commit 05f94c5) changed the
    number of MOS instances in the extracted core, and with it every seed's
    draws. Seeds 1 to 5 then read 22.3, 34.8, 23.6, 28.1 and 21.7 dB at tt
-   (chain alone). The matching itself did not change, so the ten seeds of the
-   two netlists, 19.9 to 40.2 dB, are the better guide to the spread: about
-   one seed in ten lies near or under 20 dB, and the 26-dB aim for the worst
-   of five is not reached.
+   (chain alone). The five leaf schematics redrawn with wires changed the
+   instance and net order once more, and the sign-off run of commit 4f0d154
+   read 21.5, 29.6, 25.8, 20.6 and 29.3 dB. The matching itself did not
+   change. The model over 20 seeds of that netlist gives 15.3 dB worst, with
+   three seeds under 20 dB, so about one seed in seven misses, the 26-dB aim
+   for the worst of five is not reached, and model_suppression_mismatch
+   stands in signoff/pending.
 
 Line at +500 MHz above the replica
    The replica_floor row misses at every corner because of one line, at

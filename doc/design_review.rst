@@ -34,8 +34,10 @@ First review
      - high
      - The budget books the fold as a loss. The model will take the
        signed, complex ratio with the LO phase of each mixer pair.
-     - chain gain_db at every corner (20.9 dB at ss_hot to 37.4 dB at ff_cold, limit 10 dB). The model part waits for
-       the model, which is pending.
+     - chain gain_db at every corner (20.9 dB at ss_hot to 37.4 dB at ff_cold, limit 10 dB). The model
+       (doc/model.rst) takes alpha per path as a signed complex ratio referred to the IF quads' LO phase,
+       and prints the LO skew at each pair: alpha is 0.18 at -153 degrees at tt, and model_agreement reads
+       +0.06 dB (sign-off run of commit 4f0d154).
    * - DR2
      - The IF mixer gain left out the 1-kohm load. With 100 ohm of
        degeneration the IF mixer gave +1 dB, and the chain about +7 dB.
@@ -177,8 +179,13 @@ its layout and the other blocks on the schematic.
        resistors. The IF tank shunts are 3 um wide. Which devices set the worst
        seed is recorded in the design failure notes.
      - Project row suppression_mismatch, chain at tt over seeds 1 to 5:
-       31.6, 30.2, 25.5, 40.2 and 19.9 dB (limit 20 dB). Missed at seed 5 and listed in signoff/pending with its
-       figure and the attempts made.
+       21.5, 29.6, 25.8, 20.6 and 29.3 dB (limit 20 dB), met by 0.6 dB. The same
+       seeds gave 31.6, 30.2, 25.5, 40.2 and 19.9 dB before the RF tails and
+       five leaf schematics were redrawn, which changed every seed's draws
+       (commit 1db0bd6). The model over 20 seeds, model_suppression_mismatch,
+       reads 15.3 dB worst with three seeds under 20 dB, so the row stands in
+       signoff/pending and the 26-dB aim is not reached. Which devices set the
+       worst seed and the attempts made are in the design failure notes.
    * - DR15
      - Image rejection had 0.93 dB of margin (25.9 dB worst of 20), set by
        the spread of the RF transconductor's input, not by the filter.
@@ -195,10 +202,10 @@ its layout and the other blocks on the schematic.
    * - DR16
      - The wake testbench slept 16 ns, a warm restart, and read I only.
      - high
-     - The waking run starts from the en-low operating point with LO and RF
-       running, the falling edge has a run of its own, and wake time is the
-       later of I and Q.
-     - wake at every corner: wake_up 12 to 16 ns (limit 100 ns), hbt_vce_wake 1.285 to 1.418 V.
+     - One run starts from the en-low operating point with LO and RF
+       running, wakes, and falls again, so the long sleep, both edges and the
+       on state are in it. Wake time is the later of I and Q.
+     - wake at every corner: wake_up 12 to 16 ns (limit 100 ns), hbt_vce_wake 1.238 to 1.418 V (sign-off run of commit 4f0d154).
    * - DR17
      - Headroom followed vcc and the HBT corner, so crossed corners broke the
        1.5-V rule: LNA Q2 at 1.53 V and the IF quads at 1.62 V with fast MOS
@@ -226,9 +233,11 @@ its layout and the other blocks on the schematic.
      - medium
      - Project row replica_floor: every line within 2 GHz other than DC and
        the two tones at least 10 dB under the replica.
-     - -7.8 dB at tt to +6.1 dB at ss_cold, against -10 dB. The baseband harmonics of the wanted tone (+500 and
-       -750 MHz) exceed the limit, so the row stands in signoff/pending; they
-       need the IF linearity of DR21.
+     - -7.6 dB at tt to +6.1 dB at ss_cold, against -10 dB (sign-off run of
+       commit 4f0d154). One line, at +500 MHz, exceeds the limit. It has the
+       signature of a cross term between I and Q, and three attempts on the
+       shared bias lines left it within 0.04 dB, so the row stands in
+       signoff/pending with them.
    * - DR20
      - The LO path had no stability check.
      - high
@@ -243,10 +252,10 @@ its layout and the other blocks on the schematic.
      - medium
      - PTAT currents for the transconductors. Open, and taken up with the
        model and the datasheet.
-     - chain gain_db 12.1 dB (ss_hot) to 27.4 dB (ff_cold), compress drop_db 0.14 to 1.53 dB, missed at ff_cold (stretch row).
+     - chain gain_db 12.0 dB (ss_hot) to 27.1 dB (ff_cold), compress drop_db 0.14 to 1.49 dB, missed at ff_cold (stretch row), sign-off run of commit 4f0d154. Open.
    * - DR22
      - The whole sign-off cost 184 CPU minutes, 57% of it in the wake
        testbench.
      - medium
-     - Wake runs of 14 and 28 ns in place of 24 and 128 ns.
-     - The whole sign-off run took 153.7 CPU minutes and 21.8 minutes of wall time on 8 cores (README), over the 120-minute budget. Wake fell from 1252 to 438 CPU s a corner, the chain and band-edge runs lost 4 ns of settling and compress 8 ns, and KLU took about a quarter off every transient, but the extracted core, the five chain seeds and the crossed corners added more. Open.
+     - One 34-ns wake run in place of runs of 24 and 128 ns.
+     - The whole sign-off run, with the model at five corners and 20 seeds, took 100.2 CPU minutes and 15.1 minutes of wall time on 8 cores (sign-off run of commit 4f0d154, README), within the 120-minute budget. Wake fell from 1252 CPU s a corner to 224 s, the RF tails drawn as ten long fingers took about a quarter off every receiver transient, the band edges use one 4-ns window, and KLU took about a quarter off every transient.

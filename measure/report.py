@@ -43,6 +43,7 @@ def drawn_cells(config=CONFIG):
 
 def table(values_path=VALUES, config=CONFIG):
     drawn = drawn_cells(config)
+    figures = {row["name"]: row["figure"] for row in rows(config)}
     values = {}
     sources = {}
     with open(values_path) as handle:
@@ -55,6 +56,8 @@ def table(values_path=VALUES, config=CONFIG):
             source = SOURCES.get(record["netlist"], record["netlist"])
             if source == "schematic" and drawn:
                 source = DRAWN_SOURCE
+            if figures.get(record["row"], "").startswith("model."):
+                source = f"model ({source})"
             sources.setdefault(record["row"], set()).add(source)
 
     lines = [

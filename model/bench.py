@@ -167,7 +167,9 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED", "")
     spiceinit(folder)
 
-    ppf = filter_ratio(simulate(deck("model_ppf.sp", folder), folder))
+    filter_values = simulate(deck("model_ppf.sp", folder), folder)
+    ppf = filter_ratio(filter_values)
+    filter_gain = abs(complex(printed(filter_values, "ppf_i_re"), printed(filter_values, "ppf_i_im")))
 
     simulate(deck("model_mixers.sp", folder), folder)
     paths = mixer_figures(read(os.path.join(folder, "mixers.raw")))
@@ -188,8 +190,11 @@ def main():
     noise_figure = 10.0 * np.log10(total_factor)
     snr = receiver.noise_snr_db(INPUT_DBM, noise_figure, NOISE_BANDWIDTH)
 
+    # the .ac source is a 1-V EMF behind 50 ohm, so its incident amplitude is 0.5 V
+    gain = 20.0 * np.log10(2.0 * filter_gain * conversion)
     suppression = receiver.suppression_db(r)
     common.emit("suppression_db", suppression)
+    common.emit("gain_db", gain)
     common.emit("evm_pct", 100.0 * receiver.evm(r, snr))
     common.emit("evm_replica_pct", 100.0 * receiver.evm(r))
     for name, ratio in (("ppf", ppf), ("rf", rf), ("if", if_)):
@@ -214,9 +219,11 @@ def main():
     simulate(chain_deck(folder), folder)
     waves = read(os.path.join(folder, "wave.raw"))
     i_window, q_window = chain_measure.baseband(waves, 4e-9, 16e-9)
-    transistors = chain_measure.tone_figures(i_window, q_window, TONE, chain_measure.INCIDENT)["suppression_db"]
-    common.emit("chain_suppression_db", transistors)
-    common.emit("error_db", suppression - transistors)
+    transistors = chain_measure.tone_figures(i_window, q_window, TONE, chain_measure.INCIDENT)
+    common.emit("chain_suppression_db", transistors["suppression_db"])
+    common.emit("chain_gain_db", transistors["gain_db"])
+    common.emit("gain_error_db", gain - transistors["gain_db"])
+    common.emit("error_db", suppression - transistors["suppression_db"])
 
 
 def chain_deck(folder):

@@ -40,3 +40,8 @@ def test_a_row_without_values_is_not_counted_as_met():
 def test_rows_of_a_receiver_with_a_drawn_core_name_the_extracted_core():
     line = rows_by_name()["gain"]
     assert "| extracted core |" in line
+
+
+def test_model_rows_name_the_model():
+    line = rows_by_name()["model_agreement"]
+    assert "| model (extracted core) |" in line and line.rstrip().endswith("| met |")
