@@ -16,19 +16,19 @@ A_I and A_Q of the two filter outputs, ideally A_Q = -j A_I. Each RF mixer
 passes it to the first IF through the LO fundamental and folds its conjugate
 through the LO third harmonic, and each IF mixer brings both to baseband (A
 New Transceiver Architecture for the 60-GHz Band, Section III-A, equations 1
-to 3 and 6 to 9). A path p delivers the baseband output
+to 3 and 6 to 9). A path p delivers the baseband output::
 
     u_p = K_p A_p (1 + alpha_p)
 
 where K_p is the fundamental conversion of the two mixers, their LO phases
 included, and alpha_p the fold over the fundamental at the output. With the
 IF lines X1 (at RF - LO) and X3 (at 3 LO - RF) of a path and the LO phase
-phi_F at its IF quads,
+phi_F at its IF quads::
 
     alpha_p = exp(j 2 phi_F) conj(X3) / X1
 
 With I and Q the real outputs, I + jQ holds (u + jv) / 2 at the tone and
-conj(u - jv) / 2 at its replica, so
+conj(u - jv) / 2 at its replica, so::
 
     r = ppf x rf x if x (1 + alpha_Q) / (1 + alpha_I)
     suppression = 20 log10 |(1 + r) / (1 - r)|
@@ -104,8 +104,13 @@ switching, and the model prints it as nf_db beside front_nf_db.
 Figures
 -------
 
-model.bench prints suppression_db, evm_pct, evm_replica_pct, the gain and
-phase error of each stage (ppf, rf, if), alpha_i and alpha_q with their
-phases, the LO skews at the RF and IF quads, front_nf_db, nf_db and snr_db,
-and at tt without mismatch chain_suppression_db and error_db. A missing
+model.bench prints suppression_db, gain_db, evm_pct, evm_replica_pct, the
+gain and phase error of each stage (ppf, rf, if), alpha_i and alpha_q with
+their phases, the LO skews at the RF and IF quads, front_nf_db, nf_db and
+snr_db, and at tt without mismatch chain_suppression_db, chain_gain_db,
+error_db and gain_error_db. gain_db is the product of the block gains: the
+filter's I output per incident volt from the .ac run, times the I path's
+conversion from its filter output to baseband in the mixer run. At tt it
+reads 20.10 dB against the chain's 20.30 dB (run of commit 44b6e1f), within
+the 1 dB that the design review asks of it. A missing
 vector, an unprinted value or an ngspice error stops it with a non-zero exit.

@@ -16,7 +16,7 @@ The datasheet is doc/datasheet.rst. The 60-GHz path uses npn13G2, bias and enabl
 
 ## Results
 
-The figures below come from the sign-off run in `.ci/run` on a fresh clone of commit 4f0d154 with an empty HOME (`make signoff`, all three configurations, 15.1 minutes on 8 cores). Every receiver testbench simulates the drawn core (the filter and both RF mixers) from its capacitance-only extraction and the other blocks from their schematics, which carry estimated wire loads. The table was written by `make results` (measure/report.py) from that run's values.csv, and each cell is the worst value of the row at that corner. Corners are tt (2.5 V, 27 C), ss_hot (2.38 V, 85 C), ss_cold (2.38 V, -20 C), ff_cold (2.63 V, -20 C) and ff_hot (2.63 V, 85 C), with resistors, capacitors and HBTs at their worst case for ss and best case for ff. image_rejection is the worst of 20 fixed mismatch seeds at tt, suppression_mismatch the worst of 5 and model_suppression_mismatch the worst of 20. The rows after input_p1db are the project's own limits. "extracted core" means the row's testbench ran with rx_core from its extraction and every other block from its schematic, and "model" that the figure is the model's (doc/model.rst), fed by block testbenches on the same netlists.
+The figures below come from the sign-off run in `.ci/run` on a fresh clone of commit 44b6e1f with an empty HOME (`make signoff`, all three configurations, 15.0 minutes on 8 cores). Every receiver testbench simulates the drawn core (the filter and both RF mixers) from its capacitance-only extraction and the other blocks from their schematics, which carry estimated wire loads. The table was written by `make results` (measure/report.py) from that run's values.csv, and each cell is the worst value of the row at that corner. Corners are tt (2.5 V, 27 C), ss_hot (2.38 V, 85 C), ss_cold (2.38 V, -20 C), ff_cold (2.63 V, -20 C) and ff_hot (2.63 V, 85 C), with resistors, capacitors and HBTs at their worst case for ss and best case for ff. image_rejection is the worst of 20 fixed mismatch seeds at tt, suppression_mismatch the worst of 5 and model_suppression_mismatch the worst of 20. The rows after input_p1db are the project's own limits. "extracted core" means the row's testbench ran with rx_core from its extraction and every other block from its schematic, and "model" that the figure is the model's (doc/model.rst), fed by block testbenches on the same netlists.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 
 ## Testbench run times
 
-The whole run above took 100.2 CPU minutes (user and system time of `.ci/run`, 5965 s and 48 s) and 15.1 minutes of wall time on 8 cores, within the project's budget of 120 CPU minutes, so a 2-core machine needs about 50 minutes. With eight runs at once on this machine each run takes up to twice the CPU time it takes alone, so the figure is on the high side. The previous version took 153.7 CPU minutes (commit 1db0bd6). The savings came from the RF tails drawn as ten long fingers instead of 29 short ones (each finger is a PSP instance in the extraction, and 56 of them made every transient about 28% slower), a wake testbench of one 34-ns run instead of runs of 14 and 28 ns, and band-edge testbenches with one 4-ns window. The model added its block testbenches at five corners and 20 seeds and its planted fault.
+The whole run above took 95.1 CPU minutes (user and system time of `.ci/run`, 5659 s and 50 s) and 15.0 minutes of wall time on 8 cores, within the project's budget of 120 CPU minutes, so a 2-core machine needs about 48 minutes. The run of commit 4f0d154, with the same circuit and figures, took 100.2 CPU minutes. With eight runs at once on this machine each run takes up to twice the CPU time it takes alone, so the figure is on the high side. The previous version took 153.7 CPU minutes (commit 1db0bd6). The savings came from the RF tails drawn as ten long fingers instead of 29 short ones (each finger is a PSP instance in the extraction, and 56 of them made every transient about 28% slower), a wake testbench of one 34-ns run instead of runs of 14 and 28 ns, and band-edge testbenches with one 4-ns window. The model added its block testbenches at five corners and 20 seeds and its planted fault.
 
 CPU time of single testbench runs at tt, from `signoff sim signoff/rx60.toml BENCH --corner tt` (user time, extracted core, with other ngspice runs on the machine where noted):
 
