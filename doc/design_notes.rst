@@ -235,6 +235,21 @@ Line at +500 MHz above the replica
    against 6.14 dB, so neither line couples the paths. The shared LO lines,
    which both IF mixers load, are the next suspect. The row stays open.
 
+Gain compression at ff_cold
+   input_p1db, a stretch row, reads 1.49 dB of drop from -40 to -30 dBm at
+   ff_cold, where the gain is 27.1 dB. Stage amplitudes in the compress run
+   at ff_cold (commit 44b6e1f) show the splitter losing 0.33 dB, the RF mixer
+   0.15 dB and the IF mixer 1.0 dB, with 126 mV at the IF mixer input at
+   -30 dBm against a linear range of about 90 mV for 1 mA per side through
+   20 ohm. Three attempts, each run at ff_cold and at ss_hot, the corner with
+   the least gain (12.0 dB): 30-ohm IF emitter resistors gave 1.36 dB and
+   11.3 dB, IF tank shunts of 3 x 7 um instead of 3 x 9.5 um gave 1.25 dB and
+   10.4 dB, and IF tails 25% wider gave 1.24 dB and 12.6 dB. None brings the
+   drop under 1 dB, and the first two take the gain at ss_hot toward its
+   10-dB limit. The 15-dB gain spread over the corners is the cause, so the
+   row waits for the temperature-shaped bias currents of the design review
+   (DR21).
+
 Transient runs slowed by the extracted tails
    The extraction makes one PSP instance of every gate finger, so the two
    29-finger RF tails added 56 instances to the receiver. Merged into

@@ -49,7 +49,7 @@ The figures below come from the sign-off run in `.ci/run` on a fresh clone of co
 | model_suppression_mismatch | >= 20 dB | 15.35 (worst of 20) |  |  |  |  | model (extracted core) | missed |
 | model_evm | <= 10 % | 1.583 | 2.648 | 1.559 | 0.9843 | 1.156 | model (extracted core) | met |
 
-Three items are open in signoff/pending with their figures. replica_floor is missed because one line, at +500 MHz, lies 41 to 54 dB under the tone while the replica lies 40 to 55 dB under it. It carries the signature of a cross term between the I and Q paths, and three attempts on the shared bias lines left it unchanged (doc/design_notes.rst). model_suppression_mismatch reads 15.3 dB at seed 17 of 20, with two more seeds at 19.7 and 19.8 dB and the other 17 at 20.8 to 32.0 dB. The five-seed chain row, suppression_mismatch, is met at 21.5, 29.6, 25.8, 20.6 and 29.3 dB, but only by 0.6 dB, and the model's 20 seeds show that about one seed in seven falls under 20 dB: the I/Q gain spread set by the RF quads' 10% area spread is not yet designed out. The planted fault ppf_q_capacitor_doubled is not caught (see Planted faults). input_p1db, a stretch row, is missed at ff_cold (1.49 dB). The gain at ss_hot, 12.0 dB, has 2.0 dB of margin.
+Three items are open in signoff/pending with their figures. replica_floor is missed because one line, at +500 MHz, lies 41 to 54 dB under the tone while the replica lies 40 to 55 dB under it. It carries the signature of a cross term between the I and Q paths, and three attempts on the shared bias lines left it unchanged (doc/design_notes.rst). model_suppression_mismatch reads 15.3 dB at seed 17 of 20, with two more seeds at 19.7 and 19.8 dB and the other 17 at 20.8 to 32.0 dB. The five-seed chain row, suppression_mismatch, is met at 21.5, 29.6, 25.8, 20.6 and 29.3 dB, but only by 0.6 dB, and the model's 20 seeds show that about one seed in seven falls under 20 dB: the I/Q gain spread set by the RF quads' 10% area spread is not yet designed out. The planted fault ppf_q_capacitor_doubled is not caught (see Planted faults). input_p1db, a stretch row, is missed at ff_cold (1.49 dB), and three attempts on the IF mixer are recorded in doc/design_notes.rst; it waits for bias currents shaped in temperature, which should also narrow the gain spread of 12.0 to 27.1 dB. The gain at ss_hot, 12.0 dB, has 2.0 dB of margin.
 
 The model agrees with the chain at tt without mismatch to +0.06 dB (model_agreement). Run against the chain at the five seeds of suppression_mismatch (`make compare` on the same run) it differs by -0.50 to +0.37 dB:
 
