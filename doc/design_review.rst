@@ -218,9 +218,10 @@ its layout and the other blocks on the schematic.
        1.228 to 1.443 V and lo_path_resistance_crossed 0.31 ohm or more. The other
        short testbenches were run once at the same corners (commit 6ab58dd):
        image rejection 58.2 to 67.6 dB, noise figure 3.0 to 6.8 dB, return
-       loss 13.5 to 19.6 dB, all within their limits. The chain, run once at
-       four crossed corners with the extracted core (commit 518a670), gave
-       VCE from 0.712 to 1.377 V and VBC up to +0.195 V.
+       loss 13.5 to 19.6 dB, all within their limits. The chain and wake
+       testbenches, run once at all twelve crossed corners with the extracted
+       core (commit 47f1514), gave VCE from 0.645 to 1.431 V and VBC up to
+       +0.231 V in the chain and VCE up to 1.431 V over the wake run.
    * - DR18
      - The start-up row needed only 10 mA, so a state at 66% of the current
        would pass.

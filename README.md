@@ -63,7 +63,7 @@ The model agrees with the chain at tt without mismatch to +0.06 dB (model_agreem
 
 The drawn core has a configuration of its own, signoff/rx_core.toml, which checks DRC and LVS with the kit's decks and judges the extracted core's image rejection at 60 GHz, driven through the splitter's output impedance and loaded as in the receiver. In the same run it passed DRC and LVS and gave 41.4, 48.3, 49.5, 58.4 and 57.0 dB of core image rejection at tt, ss_hot, ss_cold, ff_cold and ff_hot (limit 25 dB), ending in SIGNOFF PASS.
 
-The crossed corners run in signoff/rx60_crossed.toml: fast MOS against slow HBTs and passives and the reverse, each at both supply ends and both temperature ends, and slow passives against fast transistors and the reverse at two of those ends (twelve corners). It holds the start-up testbench's highest VCE and the LO-path resistance there, the two figures that failed at some crossed corner while this version was designed. In the same run the highest start-up VCE was 1.443 V (ssmos_cold_high) and the lowest LO-path resistance 0.36 ohm (slowrc_cold_high), ending in SIGNOFF PASS. Image rejection, noise figure and return loss were run once at the same corners with the schematic core (commit 6ab58dd): 58.2 to 67.6 dB, 3.0 to 6.8 dB and 13.5 to 19.6 dB, all within their limits. The chain testbench was run once, outside CI, at four of the crossed corners with the extracted core (commit 518a670, before the RF tails were redrawn): the highest VCE was 1.377 V (ffmos_cold_high), the lowest 0.712 V and the highest VBC +0.195 V, with 39.4 to 55.2 dB of suppression and 17.1 to 27.1 dB of gain at ffmos_cold_high, slowrc_cold_high, ssmos_cold_low and fastrc_cold_low. The wake testbench has not been run at the crossed corners.
+The crossed corners run in signoff/rx60_crossed.toml: fast MOS against slow HBTs and passives and the reverse, each at both supply ends and both temperature ends, and slow passives against fast transistors and the reverse at two of those ends (twelve corners). It holds the start-up testbench's highest VCE and the LO-path resistance there, the two figures that failed at some crossed corner while this version was designed. In the same run the highest start-up VCE was 1.443 V (ssmos_cold_high) and the lowest LO-path resistance 0.36 ohm (slowrc_cold_high), ending in SIGNOFF PASS. Image rejection, noise figure and return loss were run once at the same corners with the schematic core (commit 6ab58dd): 58.2 to 67.6 dB, 3.0 to 6.8 dB and 13.5 to 19.6 dB, all within their limits. The chain and wake testbenches were run once, outside CI, at all twelve crossed corners with the extracted core (commit 47f1514, a scratch copy of rx60_crossed.toml with both testbenches and their headroom rows). The highest VCE was 1.431 V in the chain (ffmos_hot_high) and 1.431 V over the wake run (ffmos_cold_high), the lowest VCE in the chain 0.645 V (slowrc_hot_low) and the highest VBC +0.231 V (ffmos_cold_low), all within their limits. The same runs gave 39.5 to 57.0 dB of suppression, 13.1 to 26.9 dB of gain and wake times of 12 to 16 ns.
 
 ## Drawn core
 
