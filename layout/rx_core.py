@@ -176,15 +176,12 @@ def strips(cell, layout):
     return sorted(shape.bbox().center().x * layout.dbu for shape in region.each())
 
 
-# MOS with its active edge at gate_y and the gate bar beyond it; sources (even strips) run to
-# Metal1 at rail_y, drains (odd strips) join on a Metal2 bar; flip puts the gate below
-def mos(sheet, devices, spec, x, gate_y, rail_y, flip=False):
+# kit MOS PCell placed by trans, with its gate bar across the finger ends
+def placed_mos(sheet, devices, spec, trans):
     kind, w, l, fingers = spec
     single = w / fingers
     cell = devices.mos(kind, w, l, fingers)
     xs = strips(cell, sheet.layout)
-    sign = -1 if flip else 1
-    trans = db.DCplxTrans(1.0, 0, flip, x, gate_y - sign * single)
     sheet.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
 
     def at(u, v):
@@ -194,7 +191,6 @@ def mos(sheet, devices, spec, x, gate_y, rail_y, flip=False):
     def rect(layer, u0, v0, u1, v1):
         sheet.box(layer, *at(u0, v0), *at(u1, v1))
 
-    # gate bar
     gates = xs[0] + 0.19, xs[-1] - 0.19
     rect("gatpoly", gates[0], single + 0.10, gates[1], single + 0.80)
     rect("m1", gates[0] - 0.2, single + 0.20, gates[1] + 0.2, single + 0.75)
@@ -202,6 +198,16 @@ def mos(sheet, devices, spec, x, gate_y, rail_y, flip=False):
     for k in range(fingers):
         u = xs[k] + pitch / 2
         rect("cont", u - 0.08, single + 0.25, u + 0.08, single + 0.41)
+    return xs, single, gates, at, rect
+
+
+# MOS with its active edge at gate_y and the gate bar beyond it; sources (even strips) run to
+# Metal1 at rail_y, drains (odd strips) join on a Metal2 bar; flip puts the gate below
+def mos(sheet, devices, spec, x, gate_y, rail_y, flip=False):
+    single = spec[1] / spec[3]
+    sign = -1 if flip else 1
+    trans = db.DCplxTrans(1.0, 0, flip, x, gate_y - sign * single)
+    xs, single, gates, at, rect = placed_mos(sheet, devices, spec, trans)
 
     # sources
     rail_v = (rail_y - trans.disp.y) * sign
@@ -231,29 +237,12 @@ def mos(sheet, devices, spec, x, gate_y, rail_y, flip=False):
 # source rail on the right, drains meet on a Metal2 bar half way, the gate rises to gate_y
 # the extraction makes one device of each finger, so few long fingers keep the netlist short
 def mos_sideways(sheet, devices, spec, x, y, gate_y):
-    kind, w, l, fingers = spec
-    single = w / fingers
-    cell = devices.mos(kind, w, l, fingers)
-    xs = strips(cell, sheet.layout)
+    single = spec[1] / spec[3]
     right = x + single + 1.0
     trans = db.DCplxTrans(1.0, 90, False, right, y)
-    sheet.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+    xs, single, gates, at, rect = placed_mos(sheet, devices, spec, trans)
 
-    def at(u, v):
-        point = trans * db.DPoint(u, v)
-        return point.x, point.y
-
-    def rect(layer, u0, v0, u1, v1):
-        sheet.box(layer, *at(u0, v0), *at(u1, v1))
-
-    # gate bar, carried up to the gate line
-    gates = xs[0] + 0.19, xs[-1] - 0.19
-    rect("gatpoly", gates[0], single + 0.10, gates[1], single + 0.80)
-    rect("m1", gates[0] - 0.2, single + 0.20, gates[1] + 0.2, single + 0.75)
-    pitch = xs[1] - xs[0]
-    for k in range(fingers):
-        u = xs[k] + pitch / 2
-        rect("cont", u - 0.08, single + 0.25, u + 0.08, single + 0.41)
+    # gate bar carried up to the gate line
     rect("m1", gates[1], single + 0.20, gate_y - y + 0.2, single + 0.75)
 
     # sources to a Metal1 rail that drops to the vee rail at y = 0
