@@ -136,7 +136,7 @@ CPU time of single testbench runs at tt, from `signoff sim signoff/rx60.toml BEN
 | compress | 16-ns transient, KLU | about 115 s | estimate from chain by length |
 | wake | 34.2-ns transient, KLU | 224 s | commit fab26d4, with one other run on the machine |
 | model | .ac, .noise and a 2-ns mixer transient, and at tt the chain | about 20 s a seed or corner, plus 141 s for the chain at tt | working tree after commit 3486fc1, 21 runs at once |
-| startup | 19.1-us transient, coarse step | 22 s | commit 05f94c5, six runs at once |
-| lopath | operating point, 2-us check transient and eight .ac sweeps | 17 s | commit 05f94c5, six runs at once |
-| irr | 20 mismatch samples of one .ac point | 40 s | commit 05f94c5, six runs at once |
-| nf, s11, stability | .noise, .ac | 2 to 5 s each | commit 05f94c5 |
+| startup | 19.1-us transient, coarse step | 22 s | commit 6cea04c, six runs at once |
+| lopath | operating point, 2-us check transient and eight .ac sweeps | 17 s | commit 6cea04c, six runs at once |
+| irr | 20 mismatch samples of one .ac point | 40 s | commit 6cea04c, six runs at once |
+| nf, s11, stability | .noise, .ac | 2 to 5 s each | commit 6cea04c |
