@@ -46,8 +46,9 @@ Pins
        DC-blocked and terminated in 50 ohm per side inside
    * - bbip, bbin
      - output
-     - I baseband, differential, from 450-ohm collector loads to vcc (about
-       2.07 V common mode at tt); specified into 1 kohm differential
+     - I baseband, differential, from 450-ohm collector loads to vcc (2.07 V
+       common mode at tt, chain testbench of the sign-off run of commit
+       44b6e1f, extracted core); specified into 1 kohm differential
    * - bbqp, bbqn
      - output
      - Q baseband, as I

@@ -229,7 +229,8 @@ Line at +500 MHz above the replica
    mix to +500 MHz, and the line at -500 MHz is 16.5 dB lower. A line at +2 w
    with none at -2 w needs a cross term between the I and Q paths, (I + jQ)
    squared, rather than distortion of each output alone. Shared bias lines
-   were the first suspect. Chain runs at ss_cold with the IF mixers on
+   were the first suspect. Chain runs at ss_cold (copies of commit 893d4be,
+   extracted core) with the IF mixers on
    separate reference outputs, with 20 pF on the shared IF bias line and with
    20 pF on the RF bias line read 6.12, 6.11 and 6.18 dB over the replica,
    against 6.14 dB, so neither line couples the paths. The shared LO lines,
@@ -239,10 +240,10 @@ Gain compression at ff_cold
    input_p1db, a stretch row, reads 1.49 dB of drop from -40 to -30 dBm at
    ff_cold, where the gain is 27.1 dB. Stage amplitudes in the compress run
    at ff_cold (commit 44b6e1f) show the splitter losing 0.33 dB, the RF mixer
-   0.15 dB and the IF mixer 1.0 dB, with 126 mV at the IF mixer input at
+   0.15 dB and the IF mixer 1.0 dB (extracted core), with 126 mV at the IF mixer input at
    -30 dBm against a linear range of about 90 mV for 1 mA per side through
-   20 ohm. Three attempts, each run at ff_cold and at ss_hot, the corner with
-   the least gain (12.0 dB): 30-ohm IF emitter resistors gave 1.36 dB and
+   20 ohm. Three attempts were run from the compress decks of that run at
+   ff_cold and at ss_hot, the corner with the least gain (12.0 dB): 30-ohm IF emitter resistors gave 1.36 dB and
    11.3 dB, IF tank shunts of 3 x 7 um instead of 3 x 9.5 um gave 1.25 dB and
    10.4 dB, and IF tails 25% wider gave 1.24 dB and 12.6 dB. None brings the
    drop under 1 dB, and the first two take the gain at ss_hot toward its
@@ -253,8 +254,9 @@ Gain compression at ff_cold
 Transient runs slowed by the extracted tails
    The extraction makes one PSP instance of every gate finger, so the two
    29-finger RF tails added 56 instances to the receiver. Merged into
-   one instance each, in a scratch copy of the extracted netlist, the chain at
-   tt took 133 CPU seconds instead of 185 with the same figures to 0.14 dB. A
+   one instance each, in a scratch copy of the extracted netlist of commit
+   6cea04c, the chain at tt took 133 CPU seconds instead of 185 with the same
+   figures to 0.14 dB. A
    maximum step of 2 ps instead of 1 ps saved only 3%, because the truncation
    error already holds the step near 1 ps (20,377 time points in 20 ns). The
    tails are now drawn as ten 29-um fingers turned on their side, in the
@@ -299,10 +301,11 @@ Wake run would not start from the off state
 
 Start-up run stopped at the kick at a crossed corner
    With the RF tails redrawn as ten fingers, the start-up run at
-   ffmos_cold_high stopped at 16.205 us on a time step too small at the LO
+   ffmos_cold_high stopped in the sign-off run of commit f1610e2 at 16.205 us on a time step too small at the LO
    buffer's Q2, 5 ns into the 10-ns rise of the 100-uA kick. The kick now rises
    and falls in 100 ns, and the run completes at all five and all twelve
-   crossed corners with the same currents at the five.
+   crossed corners with the same currents at the five (extracted core,
+   working tree of commit 24afab7).
 
 Start-up run short of its averaging span
    The run ended at 18.99999 us against a span that ends at 19 us. It runs to
@@ -322,6 +325,12 @@ Filter outputs loaded unequally
 Mismatch runs that did not converge
    Five of 20 seeds stopped on a singular matrix at floating dummy resistors.
    The dummies are tied to the substrate.
+
+Layout script run three times at once
+   Three scratch copies built their layout at the same time, and one stopped
+   on a missing /tmp/via_stack_code_pre.py, because the kit's PCell library
+   writes and deletes that fixed temporary file. Layouts are built one at a
+   time.
 
 Kit PCells outside KLayout's application
    The kit's PCells need its python and pycell4klayout-api folders on the

@@ -104,8 +104,9 @@ First review
      - A 24-ns wake reference run, 4-ns windows in compress, a coarse step
        in startup, a longer run limit on wake, and the planted fault aimed at
        an .ac row.
-     - CPU time of each testbench at tt and the wall time of the whole
-       sign-off run, in the README.
+     - CPU time of each testbench at tt and the CPU and wall time of the
+       whole sign-off run, in the README (95.1 CPU minutes, sign-off run of
+       commit 44b6e1f).
 
 Second review
 -------------
@@ -194,7 +195,7 @@ its layout and the other blocks on the schematic.
        impedance with 8-um-wide resistors (33.5 dB worst of 20 on the
        schematic before drawing). The drawn filter is a four-fold pinwheel
        whose outputs differ by under 0.1 fF.
-     - image_rejection worst of 20 at tt on the extracted core: 35.1 dB (limit 25 dB). The
+     - image_rejection worst of 20 at tt on the extracted core: 34.5 dB (limit 25 dB), sign-off run of commit 44b6e1f. The
        core's own row core_image_rejection in rx_core.toml at every corner:
        41.4 dB at tt to 58.4 dB at ff_cold. The planted layout fault output_probe_landing, a probe
        landing left on one filter output, drops the core row to 18.7 to
@@ -246,7 +247,7 @@ its layout and the other blocks on the schematic.
        differential modes, I/Q alike and opposed, RF/IF alike and opposed, from
        1 to 300 GHz. With the extracted core the RF quad bases read -22.7 ohm
        at ff_cold, and 280-ohm quad bias feeds damp them.
-     - Project row lo_path_resistance at every corner: 1.48 ohm at ff_cold to 12.8 ohm at ss_hot.
+     - Project row lo_path_resistance at every corner on the extracted core: 1.87 ohm at ff_cold to 12.8 ohm at ss_hot, sign-off run of commit 44b6e1f.
    * - DR21
      - Bias currents are temperature-flat everywhere, so gain spans a wide
        range over the corners and input P1dB misses at the fast corners.

@@ -139,7 +139,7 @@ The longest wake that the run can show is therefore 20 ns. A receiver that
 wakes later, or never, gives no wake_ns and fails wake_up, although the
 limit is 100 ns. The windows must then be extended to put a figure on it.
 Until commit 6cea04c the final gain came from a second run that started in
-the on state. On the extracted core at tt and ss_cold (commit 05f94c5), the
+the on state. On the extracted core at tt and ss_cold (commit fab26d4), the
 last two windows of the one-run form agree within 0.04 dB (I) and 0.10 dB
 (Q), and the wake time is the same 16 ns as with the separate on-state run.
 
