@@ -12,6 +12,8 @@ from .raw import time_axis, vector
 
 INCIDENT = 3.1623e-3
 STEP = 1e-12
+START = 4e-9
+LENGTH = 16e-9
 
 
 def baseband(waves, start, length):
@@ -51,8 +53,8 @@ def print_headroom(waves, mask=None, on_state=True):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--start", type=float, default=4e-9)
-    parser.add_argument("--length", type=float, default=16e-9)
+    parser.add_argument("--start", type=float, default=START)
+    parser.add_argument("--length", type=float, default=LENGTH)
     parser.add_argument("--tone", type=float, default=250e6)
     arguments = parser.parse_args()
 

@@ -48,21 +48,26 @@ def environment(name):
     return value
 
 
-def deck(template, folder):
-    """A testbench from benches/ with its three includes pointed at this run's files."""
+def replaced(text, old, new, name):
+    """text with old replaced by new; a deck that lacks old fails."""
+    if old not in text:
+        raise ModelError(f"{name} has no '{old.strip()}'")
+    return text.replace(old, new)
+
+
+def deck(template, folder, changes=()):
+    """A testbench from benches/, edited by changes, with its three includes pointed at this run's files."""
     with open(os.path.join(ROOT, "benches", template)) as handle:
         text = handle.read()
-    template = os.path.basename(template)
+    for old, new in changes:
+        text = replaced(text, old, new, template)
     includes = {
         "header.spice": environment("SIGNOFF_HEADER"),
         "netlist.spice": environment("SIGNOFF_NETLIST"),
         "rx60.spice": os.path.join(ROOT, "spice", "rx60.spice"),
     }
     for name, path in includes.items():
-        line = f".include {name}\n"
-        if line not in text:
-            raise ModelError(f"{template} has no '{line.strip()}'")
-        text = text.replace(line, f'.include "{path}"\n')
+        text = replaced(text, f".include {name}\n", f'.include "{path}"\n', template)
     path = os.path.join(folder, template)
     with open(path, "w") as handle:
         handle.write(text)
@@ -82,16 +87,20 @@ def spiceinit(folder):
         handle.write("\n".join(lines) + "\n")
 
 
-def simulate(path, folder):
-    """Runs ngspice on one deck and returns its printed values; any error stops the model."""
+def ngspice(path, folder):
+    """Runs ngspice on one deck in the folder; its log text, and whether it ran without an error."""
     log = os.path.splitext(path)[0] + ".log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
                               env={**os.environ, "ROOT": ROOT})
     with open(log) as handle:
         text = handle.read()
-    if done.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "simulation(s) aborted" in text:
-        raise ModelError(f"ngspice failed on {os.path.basename(path)}; see {log}")
+    failed = done.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "simulation(s) aborted" in text
+    return text, not failed
+
+
+def printed_values(text):
+    """Every 'name = number' line of a log, names in lower case."""
     values = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -101,6 +110,14 @@ def simulate(path, folder):
             except ValueError:
                 continue
     return values
+
+
+def simulate(path, folder):
+    """Runs ngspice on one deck and returns its printed values; any error stops the model."""
+    text, ran = ngspice(path, folder)
+    if not ran:
+        raise ModelError(f"ngspice failed on {os.path.basename(path)}; see {os.path.splitext(path)[0]}.log")
+    return printed_values(text)
 
 
 def printed(values, name):
@@ -218,7 +235,7 @@ def main():
         return
     simulate(chain_deck(folder), folder)
     waves = read(os.path.join(folder, "wave.raw"))
-    i_window, q_window = chain_measure.baseband(waves, 4e-9, 16e-9)
+    i_window, q_window = chain_measure.baseband(waves, chain_measure.START, chain_measure.LENGTH)
     transistors = chain_measure.tone_figures(i_window, q_window, TONE, chain_measure.INCIDENT)
     common.emit("chain_suppression_db", transistors["suppression_db"])
     common.emit("chain_gain_db", transistors["gain_db"])
@@ -228,22 +245,12 @@ def main():
 
 def chain_deck(folder):
     """The chain testbench itself, with this run's files and the outputs alone saved."""
-    lines = {
-        ".include ../spice/rx_core.spice\n": ".include header.spice\n.include netlist.spice\n",
-        ".include ../spice/rx60.spice\n": ".include rx60.spice\n",
-        "save `cat $ROOT/build/probes/hbt_nodes.txt` v(bbip) v(bbin) v(bbqp) v(bbqn) i(vcc)":
-            "save v(bbip) v(bbin) v(bbqp) v(bbqn)",
-    }
-    with open(os.path.join(ROOT, "benches", "chain.sp")) as handle:
-        text = handle.read()
-    for old, new in lines.items():
-        if old not in text:
-            raise ModelError(f"chain.sp has no '{old.strip()}'")
-        text = text.replace(old, new)
-    path = os.path.join(folder, "chain.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    return deck(path, folder)
+    return deck("chain.sp", folder, (
+        (".include ../spice/rx_core.spice\n", ".include header.spice\n.include netlist.spice\n"),
+        (".include ../spice/rx60.spice\n", ".include rx60.spice\n"),
+        ("save `cat $ROOT/build/probes/hbt_nodes.txt` v(bbip) v(bbin) v(bbqp) v(bbqn) i(vcc)",
+         "save v(bbip) v(bbin) v(bbqp) v(bbqn)"),
+    ))
 
 
 if __name__ == "__main__":

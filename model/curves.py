@@ -13,23 +13,22 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from measure import chain, spectrum
-from measure.raw import read, time_axis, vector
+from measure.raw import read
 
-from . import receiver
+from . import bench, receiver
+from .receiver import ModelError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.path.join(ROOT, "build", "signoff", "rx60")
 CURVES = os.path.join(ROOT, "build", "curves")
 DOC = os.path.join(ROOT, "doc")
 LEVELS_DBM = [-50, -45, -40, -35, -30, -25, -20]
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 NOTE_WINDOW = re.compile(r"note: (I|Q) window from\s+([-\d.]+) ns:\s+([-+\d.]+) dB")
 
 
@@ -38,16 +37,8 @@ class CurveError(RuntimeError):
 
 
 def figures(path):
-    values = {}
     with open(path) as handle:
-        for line in handle:
-            match = FIGURE.match(line)
-            if match:
-                try:
-                    values[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    pass
-    return values
+        return bench.printed_values(handle.read())
 
 
 def incident_amplitude(dbm):
@@ -72,19 +63,17 @@ def copy_run(source, target):
 
 
 def replace(text, old, new):
-    if old not in text:
-        raise CurveError(f"the deck has no '{old}'")
-    return text.replace(old, new)
+    try:
+        return bench.replaced(text, old, new, "the deck")
+    except ModelError as error:
+        raise CurveError(str(error)) from error
 
 
 def ngspice(folder, text):
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w") as handle:
         handle.write(text)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, "run.log")) as handle:
-        log_text = handle.read()
-    return done.returncode == 0 and not re.search(r"^\s*Error", log_text, re.MULTILINE)
+    return bench.ngspice(path, folder)[1]
 
 
 def linearity_level(run, dbm):
@@ -203,8 +192,8 @@ def plots(run=RUN, label="the last sign-off run"):
 
     # gain and suppression across the band
     points = []
-    for bench, frequency in (("band57", 57.25e9), ("chain", 60.25e9), ("band63", 63.25e9)):
-        values = figures(os.path.join(spec, bench, "tt", "post.log"))
+    for testbench, frequency in (("band57", 57.25e9), ("chain", 60.25e9), ("band63", 63.25e9)):
+        values = figures(os.path.join(spec, testbench, "tt", "post.log"))
         points.append((frequency, values["gain_db"], values["suppression_db"]))
     model = figures(os.path.join(spec, "model", "tt", "command.log"))
     frequency, i_in, q_in = filter_sweep(run)

@@ -1,5 +1,3 @@
-import os
-
 import pytest
 
 from model import curves, receiver
