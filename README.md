@@ -125,7 +125,7 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 
 ## Testbench run times
 
-The whole run above took 95.1 CPU minutes (user and system time of `.ci/run`, 5659 s and 50 s) and 15.0 minutes of wall time on 8 cores, within the project's budget of 120 CPU minutes, so a 2-core machine needs about 48 minutes. The run of commit 4f0d154, with the same circuit and figures, took 100.2 CPU minutes. With eight runs at once on this machine each run takes up to twice the CPU time it takes alone, so the figure is on the high side. The previous version took 153.7 CPU minutes (commit 1db0bd6). The savings came from the RF tails drawn as ten long fingers instead of 29 short ones (each finger is a PSP instance in the extraction, and 56 of them made every transient about 28% slower), a wake testbench of one 34-ns run instead of runs of 14 and 28 ns, and band-edge testbenches with one 4-ns window. The model added its block testbenches at five corners and 20 seeds and its planted fault.
+The whole run above took 95.1 CPU minutes (user and system time of `.ci/run`, 5659 s and 50 s) and 15.0 minutes of wall time on 8 cores, within the project's budget of 120 CPU minutes, so a 2-core machine needs about 48 minutes. The runs of commits 4f0d154 and f6fb15d, with the same circuit and figures, took 100.2 and 105.5 CPU minutes (16.5 minutes of wall time for the second), so the CPU time of a whole run varies by about 10% from run to run on this machine. With eight runs at once on this machine each run takes up to twice the CPU time it takes alone, so the figure is on the high side. The previous version took 153.7 CPU minutes (commit 1db0bd6). The savings came from the RF tails drawn as ten long fingers instead of 29 short ones (each finger is a PSP instance in the extraction, and 56 of them made every transient about 28% slower), a wake testbench of one 34-ns run instead of runs of 14 and 28 ns, and band-edge testbenches with one 4-ns window. The model added its block testbenches at five corners and 20 seeds and its planted fault.
 
 CPU time of single testbench runs at tt, from `signoff sim signoff/rx60.toml BENCH --corner tt` (user time, extracted core, with other ngspice runs on the machine where noted):
 
