@@ -23,7 +23,7 @@ N -560 0 -300 0 {}
 N -300 0 -220 0 {}
 N -220 0 -120 0 {}
 N -120 0 150 0 {}
-C {sg13g2_pr/rppd.sym} -300 60 2 0 {name=R7 w=0.5e-6 l=3.85e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 60 2 0 {name=R7 w=0.5e-6 l=1.0e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 N -300 0 -300 30 {}
 C {devices/lab_pin.sym} -300 90 0 1 {name=l2 lab=bias_quad}
 C {devices/parax_cap.sym} -220 10 0 0 {name=C10 gnd=vee value=3f m=1}
@@ -34,7 +34,7 @@ N 790 130 790 0 {}
 N 790 0 750 0 {}
 T {lo coupling, 0.15 pf} -680 -200 0 0 0.2 0.2 {}
 T {50 ohm stopper, damps the quad base above 150 GHz} -530 -45 0 0 0.2 0.2 {}
-T {2 kohm lo bias feed} -285 45 0 0 0.2 0.2 {}
+T {650 ohm lo bias feed, damps the quad base near 240 GHz} -285 45 0 0 0.2 0.2 {}
 N -700 50 -560 50 {}
 C {sg13g2_pr/cap_cmim.sym} -560 80 0 0 {name=C4 w=10e-6 l=10e-6 model=cap_cmim spiceprefix=X m=1}
 N -560 110 -560 140 {}
@@ -46,7 +46,7 @@ N -280 200 -200 200 {}
 N -200 200 -200 100 {}
 N -200 100 450 100 {}
 N 450 100 450 0 {}
-C {sg13g2_pr/rppd.sym} -380 260 2 0 {name=R8 w=0.5e-6 l=3.85e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -380 260 2 0 {name=R8 w=0.5e-6 l=1.0e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 N -380 200 -380 230 {}
 C {devices/lab_pin.sym} -380 290 0 1 {name=l5 lab=bias_quad}
 C {devices/parax_cap.sym} -280 210 0 0 {name=C11 gnd=vee value=3f m=1}
@@ -68,14 +68,14 @@ N 350 30 350 60 {}
 N 350 60 270 60 {}
 N 270 60 270 190 {}
 N 270 190 270 230 {}
-C {devices/lab_wire.sym} 270 175 0 0 {name=l11 lab=quad_p}
+C {devices/lab_wire.sym} 270 90 0 0 {name=l11 lab=quad_p}
 N 550 30 550 60 {}
 N 550 60 630 60 {}
 N 710 30 710 60 {}
 N 710 60 630 60 {}
 N 630 60 630 190 {}
 N 630 190 630 230 {}
-C {devices/lab_wire.sym} 630 175 0 0 {name=l12 lab=quad_n}
+C {devices/lab_wire.sym} 630 90 0 0 {name=l12 lab=quad_n}
 N 270 190 300 190 {}
 C {devices/parax_cap.sym} 300 200 0 0 {name=C8 gnd=vee value=2f m=1}
 N 630 190 600 190 {}
@@ -109,8 +109,24 @@ C {sg13g2_pr/cap_cmim.sym} 880 -245 0 0 {name=C6 w=11.5e-6 l=11.5e-6 model=cap_c
 C {devices/lab_pin.sym} 880 -215 3 0 {name=l14 lab=vee}
 T {450 ohm load, wide for matching} 230 -400 0 0 0.2 0.2 {}
 T {lo ripple filter, 0.2 pf} -250 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 250 260 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 650 260 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 250 260 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 650 260 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 170 180 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 730 180 0 1 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 190 180 0 1 {name=l40 lab=vee}
+C {devices/lab_pin.sym} 710 180 0 0 {name=l41 lab=vee}
+N 150 180 150 260 {}
+N 190 150 190 120 {}
+N 190 120 270 120 {}
+N 190 210 210 210 {}
+N 210 210 210 305 {}
+N 210 305 270 305 {}
+N 750 180 750 260 {}
+N 710 150 710 120 {}
+N 710 120 630 120 {}
+N 710 210 690 210 {}
+N 690 210 690 305 {}
+N 690 305 630 305 {}
 C {devices/lab_pin.sym} 270 260 0 1 {name=l15 lab=vee}
 C {devices/lab_pin.sym} 630 260 0 0 {name=l16 lab=vee}
 N -160 260 -90 260 {}
@@ -129,7 +145,9 @@ C {devices/lab_wire.sym} 720 260 0 0 {name=l19 lab=gm_n}
 C {sg13g2_pr/rppd.sym} 800 330 1 0 {name=R2 w=0.5e-6 l=5.77e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 N 770 330 770 260 {}
 C {devices/lab_pin.sym} 830 330 0 1 {name=l20 lab=bias_gm}
-T {two emitters, 1 ma} 140 212 0 0 0.2 0.2 {}
+T {two single-emitter devices per side, 1.2 ma:} -120 140 0 0 0.2 0.2 {}
+T {each draws its own area mismatch,} -120 160 0 0 0.2 0.2 {}
+T {so the tank detunes 0.7x as much} -120 180 0 0 0.2 0.2 {}
 T {if coupling, 0.15 pf} -195 222 0 0 0.2 0.2 {}
 T {3 kohm base feed} 20 285 0 0 0.2 0.2 {}
 N 270 290 270 340 {}
@@ -220,7 +238,7 @@ N 1950 460 1950 600 {}
 N 1820 460 1800 460 {}
 N 1800 460 1800 380 {}
 N 1860 430 1860 380 {}
-T {bias diode, 0.4 ma, so the 5-pf gate line charges in a few ns;
+T {bias diode, 0.48 ma, so the 5-pf gate line charges in a few ns;
 in parallel with the other if mixer} 1970 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1880 -390 2 1 {name=C7 w=26e-6 l=26e-6 model=cap_cmim spiceprefix=X m=1}
 N 1880 -360 1880 -200 {}

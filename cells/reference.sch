@@ -6,11 +6,11 @@ S {}
 E {}
 C {devices/iopin.sym} -1440 -120 0 1 {name=p0 lab=en}
 C {devices/iopin.sym} 1140 -320 0 0 {name=p1 lab=ib_lna}
-C {devices/iopin.sym} 1280 -320 0 0 {name=p2 lab=ib_spl}
-C {devices/iopin.sym} 1420 -320 0 0 {name=p3 lab=ib_rfi}
-C {devices/iopin.sym} 1560 -320 0 0 {name=p4 lab=ib_rfq}
-C {devices/iopin.sym} 1700 -320 0 0 {name=p5 lab=ib_ifi}
-C {devices/iopin.sym} 1840 -320 0 0 {name=p6 lab=ib_ifq}
+C {devices/iopin.sym} 1560 -320 0 0 {name=p2 lab=ib_spl}
+C {devices/iopin.sym} 1700 -320 0 0 {name=p3 lab=ib_rfi}
+C {devices/iopin.sym} 1840 -320 0 0 {name=p4 lab=ib_rfq}
+C {devices/iopin.sym} 1280 -320 0 0 {name=p5 lab=ib_ifi}
+C {devices/iopin.sym} 1420 -320 0 0 {name=p6 lab=ib_ifq}
 C {devices/iopin.sym} 1980 -320 0 0 {name=p7 lab=ib_lo}
 C {devices/iopin.sym} -1440 -500 0 1 {name=p8 lab=vcc}
 C {devices/iopin.sym} -1440 260 0 1 {name=p9 lab=vee}
@@ -26,12 +26,12 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 720 -120 0 0 {name=M6 w=35u l=0.5u m=1 as=16.8p a
 C {sg13g2_pr/rppd.sym} 740 -30 0 0 {name=R2 w=2u l=35.25u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -420 0 0 {name=M7 w=12.5u l=0.5u m=2 as=6p ad=6p ps=25.96u pd=25.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -420 0 0 {name=M10 w=12.5u l=0.5u m=1 as=6p ad=6p ps=25.96u pd=25.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 -420 0 0 {name=M11 w=12.5u l=0.5u m=1 as=6p ad=6p ps=25.96u pd=25.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -420 0 0 {name=M12 w=12.5u l=0.5u m=1 as=6p ad=6p ps=25.96u pd=25.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -420 0 0 {name=M13 w=12.5u l=0.5u m=1 as=6p ad=6p ps=25.96u pd=25.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -420 0 0 {name=M14 w=12.5u l=0.5u m=4 as=6p ad=6p ps=25.96u pd=25.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 -420 0 0 {name=M15 w=12.5u l=0.5u m=4 as=6p ad=6p ps=25.96u pd=25.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -420 0 0 {name=M16 w=12.5u l=0.5u m=1 as=6p ad=6p ps=25.96u pd=25.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 -420 0 0 {name=M14 w=15u l=0.5u m=4 as=7.2p ad=7.2p ps=30.96u pd=30.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -420 0 0 {name=M15 w=15u l=0.5u m=4 as=7.2p ad=7.2p ps=30.96u pd=30.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -420 0 0 {name=M11 w=6.5u l=0.5u m=4 as=3.12p ad=3.12p ps=13.96u pd=13.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -420 0 0 {name=M12 w=6.5u l=0.5u m=3 as=3.12p ad=3.12p ps=13.96u pd=13.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 -420 0 0 {name=M13 w=6.5u l=0.5u m=3 as=3.12p ad=3.12p ps=13.96u pd=13.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -420 0 0 {name=M16 w=6.5u l=0.5u m=3 as=3.12p ad=3.12p ps=13.96u pd=13.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} -420 -420 0 1 {name=M20 w=13u l=0.5u m=1 as=6.24p ad=6.24p ps=26.96u pd=26.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} -460 -230 0 0 {name=M21 w=0.5u l=14u m=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} -700 -320 0 1 {name=M22 w=4u l=0.45u m=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
@@ -53,6 +53,7 @@ C {devices/lab_wire.sym} 0 -120 1 0 {name=l4 lab=ptat}
 C {devices/lab_pin.sym} 600 -75 0 1 {name=l5 lab=vee}
 C {devices/lab_pin.sym} 780 -75 0 1 {name=l6 lab=vee}
 C {devices/lab_pin.sym} 940 -360 0 0 {name=l7 lab=enable}
+C {devices/lab_pin.sym} 1500 -280 0 0 {name=l20 lab=pgate}
 C {devices/lab_pin.sym} -300 -360 0 0 {name=l8 lab=enable}
 C {devices/lab_pin.sym} -440 -170 3 0 {name=l9 lab=vee}
 C {devices/lab_pin.sym} -500 -230 0 0 {name=l10 lab=vcc}
@@ -177,7 +178,7 @@ N 1560 -420 1570 -420 {}
 N 1570 -420 1570 -460 {}
 N 1570 -460 1560 -460 {}
 N 1520 -420 1500 -420 {}
-N 1500 -420 1500 -260 {}
+N 1500 -420 1500 -280 {}
 N 1560 -390 1560 -320 {}
 N 1700 -500 1700 -460 {}
 N 1700 -460 1700 -450 {}
@@ -185,7 +186,7 @@ N 1700 -420 1710 -420 {}
 N 1710 -420 1710 -460 {}
 N 1710 -460 1700 -460 {}
 N 1660 -420 1640 -420 {}
-N 1640 -420 1640 -260 {}
+N 1640 -420 1640 -280 {}
 N 1700 -390 1700 -320 {}
 N 1840 -500 1840 -460 {}
 N 1840 -460 1840 -450 {}
@@ -193,7 +194,10 @@ N 1840 -420 1850 -420 {}
 N 1850 -420 1850 -460 {}
 N 1850 -460 1840 -460 {}
 N 1800 -420 1780 -420 {}
-N 1780 -420 1780 -260 {}
+N 1780 -420 1780 -280 {}
+N 1500 -280 1640 -280 {}
+N 1640 -280 1780 -280 {}
+N 1780 -280 1920 -280 {}
 N 1840 -390 1840 -320 {}
 N 1980 -500 1980 -460 {}
 N 1980 -460 1980 -450 {}
@@ -201,7 +205,7 @@ N 1980 -420 1990 -420 {}
 N 1990 -420 1990 -460 {}
 N 1990 -460 1980 -460 {}
 N 1940 -420 1920 -420 {}
-N 1920 -420 1920 -260 {}
+N 1920 -420 1920 -280 {}
 N 1980 -390 1980 -320 {}
 N 740 -260 800 -260 {}
 N 800 -260 860 -260 {}
@@ -210,10 +214,6 @@ N 930 -260 1000 -260 {}
 N 1000 -260 1080 -260 {}
 N 1080 -260 1220 -260 {}
 N 1220 -260 1360 -260 {}
-N 1360 -260 1500 -260 {}
-N 1500 -260 1640 -260 {}
-N 1640 -260 1780 -260 {}
-N 1780 -260 1920 -260 {}
 N -240 -500 -240 -460 {}
 N -240 -460 -240 -450 {}
 N -240 -420 -230 -420 {}
@@ -329,10 +329,13 @@ T {ptat share, also runs through q1} 520 -45 0 0 0.2 0.2 {}
 T {3x the density of m1, keeps the gate line light} 830 -135 0 0 0.2 0.2 {}
 T {vbe/r share, trimmed for a flat output} 860 -30 0 0 0.2 0.2 {}
 T {200 ua, twice an output} 870 -485 0 0 0.2 0.2 {}
-T {runs to seven outputs} 880 -225 0 0 0.2 0.2 {}
-T {100 ua outputs} 1080 -240 0 0 0.2 0.2 {}
-T {400 ua, four outputs, charges the if tail gates fast} 1640 -240 0 0 0.2 0.2 {}
-T {400 ua, as m14} 1780 -215 0 0 0.2 0.2 {}
+T {runs to the three flat outputs} 880 -225 0 0 0.2 0.2 {}
+T {100 ua flat, the lna input also sets its cascode base drop} 1080 -240 0 0 0.2 0.2 {}
+T {475 ua flat per if mixer, 1.2x for linearity} 1080 -215 0 0 0.2 0.2 {}
+T {the if tail sets the load drop under its quad} 1080 -190 0 0 0.2 0.2 {}
+T {ptat from the core gate line, 6.5-um fingers, half of m4} 1500 -240 0 0 0.2 0.2 {}
+T {splitter 133 ua at 27 c (4 fingers), rf mixers and lo 100 ua (3 fingers)} 1500 -215 0 0 0.2 0.2 {}
+T {gm then holds over temperature; the lo swing follows vt} 1500 -190 0 0 0.2 0.2 {}
 T {off state} -225 -485 0 0 0.2 0.2 {}
 T {senses the core} -430 -315 0 0 0.2 0.2 {}
 T {6 ua, releases near a tenth of the core current} -425 -165 0 0 0.2 0.2 {}

@@ -70,7 +70,7 @@ N 140 0 240 0 {}
 N 240 0 320 0 {}
 N 320 0 400 0 {}
 N 400 60 400 450 {}
-C {sg13g2_pr/rppd.sym} -460 70 0 0 {name=R2 w=1e-6 l=5.6e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -460 70 0 0 {name=R2 w=1e-6 l=4.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 N -460 40 -460 -400 {}
 N -460 100 -460 220 {}
 C {sg13g2_pr/cap_cmim.sym} 150 280 0 0 {name=C5 w=20e-6 l=20e-6 model=cap_cmim spiceprefix=X m=1}
@@ -112,18 +112,18 @@ N 0 450 30 450 {}
 N 30 450 150 450 {}
 N 150 450 400 450 {}
 T {0.5 pF input block} -860 40 0 0 0.2 0.2 {}
-T {4 emitters at 3 mA} -250 -50 0 0 0.2 0.2 {}
-T {4 emitters at 3 mA} 170 -50 0 0 0.2 0.2 {}
+T {4 emitters at 4 mA} -250 -50 0 0 0.2 0.2 {}
+T {4 emitters at 4 mA} 170 -50 0 0 0.2 0.2 {}
 T {load at 60 GHz with the filter} -330 -370 0 0 0.2 0.2 {}
 T {load at 60 GHz with the filter} 120 -370 0 0 0.2 0.2 {}
 T {0.5 pF output block} 400 -250 0 0 0.2 0.2 {}
 T {0.5 pF output block} 520 -130 0 0 0.2 0.2 {}
 T {0.6 pF, q2 base to ac ground} 415 70 0 0 0.2 0.2 {}
 T {70 ohm, hides the tail drain capacitance} -250 232 0 0 0.2 0.2 {}
-T {6 mA tail} 45 425 0 0 0.2 0.2 {}
+T {8 mA tail at 27 C, ptat} 45 425 0 0 0.2 0.2 {}
 T {ibias diode} -830 290 0 0 0.2 0.2 {}
-T {200 uA for the base drop} -570 255 0 0 0.2 0.2 {}
-T {1.6k, 0.35 V drop} -560 60 0 0 0.2 0.2 {}
+T {270 uA for the base drop} -570 255 0 0 0.2 0.2 {}
+T {1.2k, 0.32 V drop, vce under 1.5 V when hot} -560 60 0 0 0.2 0.2 {}
 T {0.6 pF base line decoupling} 170 320 0 0 0.2 0.2 {}
 T {2k, equal base feeds} -400 195 0 0 0.2 0.2 {}
 T {2k, equal base feeds} 260 195 0 0 0.2 0.2 {}
