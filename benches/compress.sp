@@ -7,7 +7,8 @@ rx60 compress: gain at -40 dBm and at -30 dBm input
 vcc vcc 0 {vdd}
 ven en 0 {vdd}
 
-* -40 dbm, then -30 dbm from 8 ns, which is a whole number of rf cycles
+* -40 dbm, then -30 dbm from 8 ns, which is a whole number of rf cycles;
+* the -30-dbm window starts 2 ns after the step
 vrf_low rf_mid 0 sin(0 6.3246m {tone})
 vrf_step rf_src rf_mid sin(0 13.675m {tone} 8n)
 rrf rf_src rfin 50
@@ -24,7 +25,7 @@ xrx rfin lop lon bbip bbin bbqp bbqn en vcc 0 rx60
 .control
 set filetype=binary
 save v(bbip) v(bbin) v(bbqp) v(bbqn)
-tran 1p 16n 4n 1p
+tran 1p 14n 4n 1p
 linearize
 write wave.raw
 .endc

@@ -218,7 +218,8 @@ Five-seed suppression still under 20 dB
    change. The model over 20 seeds of that netlist gives 15.3 dB worst, with
    three seeds under 20 dB, so about one seed in seven misses, the 26-dB aim
    for the worst of five is not reached, and model_suppression_mismatch
-   stands in signoff/pending.
+   stood in signoff/pending until the IF transconductors were split
+   (section Bias shaped in temperature).
 
 Line at +500 MHz above the replica
    The replica_floor row misses at every corner because of one line, at
@@ -234,7 +235,11 @@ Line at +500 MHz above the replica
    separate reference outputs, with 20 pF on the shared IF bias line and with
    20 pF on the RF bias line read 6.12, 6.11 and 6.18 dB over the replica,
    against 6.14 dB, so neither line couples the paths. The shared LO lines,
-   which both IF mixers load, are the next suspect. The row stays open.
+   which both IF mixers load, are the next suspect. In the sign-off run of
+   commit 5dfe760, after the IF quad-base feeds fell from 2 kohm to 650 ohm
+   and the bias was shaped in temperature, the line reads -24.1 dB against
+   the replica at tt but still -8.7 (ss_cold), -7.1 (ff_hot), -2.8 (ss_hot)
+   and +1.3 dB (ff_cold). The row stays open.
 
 Gain compression at ff_cold
    input_p1db, a stretch row, reads 1.49 dB of drop from -40 to -30 dBm at
@@ -247,9 +252,18 @@ Gain compression at ff_cold
    11.3 dB, IF tank shunts of 3 x 7 um instead of 3 x 9.5 um gave 1.25 dB and
    10.4 dB, and IF tails 25% wider gave 1.24 dB and 12.6 dB. None brings the
    drop under 1 dB, and the first two take the gain at ss_hot toward its
-   10-dB limit. The 15-dB gain spread over the corners is the cause, so the
-   row waits for the temperature-shaped bias currents of the design review
-   (DR21).
+   10-dB limit. The 15-dB gain spread over the corners is the cause.
+
+   With the bias shaped in temperature (a fourth attempt, commit 5dfe760)
+   the drop reads 1.16 dB at ff_cold in its sign-off run, where the gain is
+   28.5 dB, and 0.56 dB or less elsewhere. In a compress run at ff_cold of a
+   scratch copy with the same reference outputs but before the IF and
+   splitter changes (drop 1.21 dB), the stage amplitudes show the splitter
+   losing 0.32 dB, the RF mixer 0.16 dB and the IF mixer 0.78 dB, with
+   126 mV still at the IF mixer input. The front end at ff_cold holds most
+   of the gain spread that remains (previous section), so the IF mixer still
+   sees the most signal there. The row stays a missed stretch row, with
+   1.16 dB as its best figure.
 
 Transient runs slowed by the extracted tails
    The extraction makes one PSP instance of every gate finger, so the two
@@ -337,6 +351,96 @@ Kit PCells outside KLayout's application
    module path when the layout script runs in plain Python. The MOS PCells
    come without wiring, so the script draws the gate bar, contacts, source
    rail and drain bar.
+
+Bias shaped in temperature
+--------------------------
+
+The figures in this section come from the extracted core with every other
+block from its schematic. "Model gain" is the model testbench's gain_db;
+"chain" is the chain testbench.
+
+Gain spread of 15 dB over the corners
+   With every block on a flat 99 uA, the chain gain read 12.0 dB (ss_hot)
+   to 27.1 dB (ff_cold) (sign-off run of commit f6fb15d). From that run's
+   netlists, .ac runs of the LNA, splitter and filter at tt with one corner
+   moved at a time gave -2.7 dB for slow HBTs and +2.7 dB for fast ones,
+   -1.6 dB at 85 C and +1.3 dB at -20 C, and 0.3 dB or less for the
+   resistor, capacitor and MOS corners. An operating point of the reference
+   gave 86.5 uA from its flat output at both ss corners and 114.5 uA at both
+   ff corners (98.8 uA at tt), since both of its shares run through rppd. So
+   the spread has three parts: about 3 dB per stage of temperature, which a
+   bias shaped in temperature can take out; the HBT corner's fT, which no
+   current made from a resistor and a VBE can sense; and the reference's own
+   spread with the rppd corner, which lowers the current where the HBTs are
+   slow.
+
+   Attempts, as model gain at ss_hot / ss_cold / ff_cold / ff_hot (scratch
+   copies of commit d839d36 with the reference outputs edited in the
+   netlist):
+
+   * flat bias: 11.4 / 16.9 / 27.1 / 22.9 dB;
+   * LNA, splitter and RF mixers from the PTAT gate line at their 27-C
+     current: 12.6 / 14.6 / 26.0 / 24.5 dB;
+   * LNA and splitter at 1.5 times that and the IF mixers at 1.25 times:
+     14.8 / 17.6 / 28.8 / 26.8 dB, but the chain put the LNA cascode at
+     1.717 V VCE at ff_hot, because the LNA's bias input also sets its
+     cascode base drop; at 2 times, the ss_hot gain fell back to 14.1 dB;
+   * RF mixers at 1.6 times: 12.3 dB at ss_hot, less than at 1 time;
+   * LO buffer at 2 times its flat current: 16.5 / 17.8 / 27.9 / 26.7 dB,
+     but the chain put the LO buffer at 1.728 V VCE and the IF quads at
+     +0.444 V VBC at ff_cold.
+
+   The design keeps the LNA and the IF mixers on flat currents, since each
+   of their bias inputs also sets a drop under an HBT, and puts the splitter
+   (1.34 times its old current at 27 C), both RF mixers and the LO buffer on
+   the PTAT gate line. The LO swing then follows VT, as the quads need for
+   the same switching. The IF inputs are 1.2 times wider, for linearity. In
+   the sign-off run of commit 5dfe760 the chain gain reads 14.7 (ss_hot),
+   17.1 (ss_cold), 22.1 (tt), 26.2 (ff_hot) and 28.5 dB (ff_cold), and the
+   power 87.7 mW at tt. Hot against cold, the gain now moves 2.4 dB at ss
+   and 2.3 dB at ff instead of 5.3 and 4.2 dB. The spread falls from 15.1 to
+   13.8 dB and the worst corner rises from 2.0 to 4.7 dB over its limit. The
+   design review's aims, a spread under 8 dB and 6 dB of margin at the worst
+   corner, are not reached: the HBT corner and the rppd corner together leave
+   about 11 dB between ss and ff, and the currents that would buy it back at
+   ss are held by the VCE and VBC rows at ff.
+
+Splitter VCE of 1.509 V at a crossed corner
+   With its tail on the PTAT line, the splitter's base drop grows with
+   temperature, and the start-up run put its Q2 at 1.509 V VCE at
+   ffmos_hot_high (rx60_crossed.toml on the working tree before commit
+   5dfe760). The base feed is 1.2 kohm instead of 1.6 kohm, which gives
+   1.427 V there and 1.441 V worst over the twelve crossed corners
+   (ssmos_cold_high).
+
+IF quad bases below zero ohm at the slow cold corners
+   With the IF tails 1.2 times wider, the IF quad bases read -1.30 ohm at
+   243.7 GHz at slowrc_cold_high (common mode, I and Q alike; 0.36 ohm
+   before). A 65-ohm stopper instead of 50 ohm made it -2.91 ohm, because the
+   stopper parts the base from the damped LO line. Bias feeds of 1.0 kohm
+   instead of 2 kohm gave +0.33 ohm and feeds of 650 ohm +2.48 ohm, with the
+   RF quad bases then the lowest (2.48 ohm or more over the twelve crossed
+   corners, same working tree).
+
+Model suppression at 19.1 dB on one seed of 20
+   With the new bias, the model read 19.1 dB at seed 17 and 20.0 dB or more
+   on the other 19 seeds. Its block testbenches at seed 17 put 1.03 dB of
+   I/Q gain error in the IF mixers and 4.6 degrees of phase error in the RF
+   stage. Runs of the model's mixer testbench at tt with the mismatch of only
+   one group of devices (eight seeds each, mm_ok=0 on every other HBT) gave,
+   as rms over the seeds: the RF transconductors 0.43 dB of RF gain error,
+   the IF transconductors 4.2 degrees of RF phase error and 0.39 dB of IF gain
+   error, and the quads, the LO buffer and the MOS and resistor mismatch 0.9
+   degrees and 0.06 dB or less. The IF transconductors' input capacitance is
+   part of the 30-GHz tank, so their spread detunes it. The kit draws a 10%
+   area spread for each HBT instance whatever its Nx, so one double-emitter
+   device spreads as much as a single-emitter one. Each IF transconductor is
+   now two single-emitter devices in parallel, which leaves the nominal
+   mixer figures unchanged to 0.01 dB. Four per side lowered the spread
+   further but moved the tank phase by 22 degrees, so two were kept. In the
+   sign-off run of commit 5dfe760 the model reads 21.2 dB worst of 20 seeds
+   and the chain's five seeds 23.7 dB or more, so model_suppression_mismatch
+   left signoff/pending.
 
 Tools
 -----

@@ -32,8 +32,10 @@ stalls an HBT at near-zero current during the supply ramp.
        8 ns, with one 4-ns window from 4 to 8 ns
      - as chain
    * - compress
-     - As chain, -40 dBm until 8 ns and -30 dBm after, one 4-ns window at
-       each level (4 to 8 ns and 12 to 16 ns)
+     - As chain, -40 dBm until 8 ns and -30 dBm after, to 14 ns, one 4-ns
+       window at each level (4 to 8 ns and 10 to 14 ns; the windows from 10
+       and from 12 ns gave the same drop to 0.001 dB at all five corners in
+       the sign-off run of commit 5dfe760)
      - gain_low_db, gain_high_db, drop_db
    * - irr
      - .ac at 60 GHz, LO ports terminated at their DC bias, filter outputs

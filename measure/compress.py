@@ -9,7 +9,7 @@ from . import chain, common, spectrum
 from .raw import time_axis
 
 WINDOW = 4e-9
-LEVELS = ((4e-9, 3.1623e-3), (12e-9, 10.0e-3))
+LEVELS = ((4e-9, 3.1623e-3), (10e-9, 10.0e-3))
 
 
 def main():

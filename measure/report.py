@@ -1,6 +1,6 @@
-"""Writes the README's results table from a sign-off run.
+"""Writes the results table of the README, or with --rst of the datasheet, from a sign-off run.
 
-usage: python3 -m measure.report [VALUES_CSV]
+usage: python3 -m measure.report [VALUES_CSV] [--rst]
 """
 
 import csv
@@ -92,5 +92,21 @@ def table(values_path=VALUES, config=CONFIG):
     return "\n".join(lines)
 
 
+def rst_table(markdown):
+    """The same table as an reStructuredText list-table, for the datasheet."""
+    rows_ = [[cell.strip() for cell in line.strip().strip("|").split("|")]
+             for line in markdown.splitlines() if not line.startswith("|---")]
+    width = len(rows_[0])
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 18 12 " + " ".join(["9"] * (width - 4)) + " 14 11", ""]
+    for row in rows_:
+        if len(row) != width:
+            raise ValueError(f"a table line has {len(row)} cells, not {width}: {row}")
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" if cell else "     -  " for cell in row[1:])
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
-    print(table(*sys.argv[1:2]))
+    args = [arg for arg in sys.argv[1:] if arg != "--rst"]
+    text = table(*args[:1])
+    print(rst_table(text) if "--rst" in sys.argv[1:] else text)

@@ -81,7 +81,7 @@ def linearity_level(run, dbm):
     text = copy_run(os.path.join(run, "spec", "compress", "tt"), folder)
     text = replace(text, "vrf_low rf_mid 0 sin(0 6.3246m {tone})", f"vrf_low rf_mid 0 sin(0 {2 * incident_amplitude(dbm):.6g} {{tone}})")
     text = replace(text, "vrf_step rf_src rf_mid sin(0 13.675m {tone} 8n)", "vrf_step rf_src rf_mid dc 0")
-    text = replace(text, "tran 1p 16n 4n 1p", "tran 1p 8n 4n 1p")
+    text = replace(text, "tran 1p 14n 4n 1p", "tran 1p 8n 4n 1p")
     if not ngspice(folder, text):
         return dbm, None
     waves = read(os.path.join(folder, "wave.raw"))

@@ -45,3 +45,16 @@ def test_rows_of_a_receiver_with_a_drawn_core_name_the_extracted_core():
 def test_model_rows_name_the_model():
     line = rows_by_name()["model_agreement"]
     assert "| model (extracted core) |" in line and line.rstrip().endswith("| met |")
+
+
+def test_the_datasheet_form_holds_the_same_cells():
+    cwd = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        text = report.table(os.path.join(CASES, "values.csv"))
+    finally:
+        os.chdir(cwd)
+    rst = report.rst_table(text)
+    assert rst.startswith(".. list-table::")
+    block = rst.split("   * - gain\n", 1)[1].split("   * - ", 1)[0]
+    assert "     - 9.5\n" in block and block.rstrip().endswith("- missed")
