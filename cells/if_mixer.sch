@@ -145,7 +145,7 @@ C {devices/lab_wire.sym} 720 260 0 0 {name=l19 lab=gm_n}
 C {sg13g2_pr/rppd.sym} 800 330 1 0 {name=R2 w=0.5e-6 l=5.77e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 N 770 330 770 260 {}
 C {devices/lab_pin.sym} 830 330 0 1 {name=l20 lab=bias_gm}
-T {two single-emitter devices per side, 1.2 ma:} -120 140 0 0 0.2 0.2 {}
+T {two single-emitter devices per side, 1.1 ma:} -120 140 0 0 0.2 0.2 {}
 T {each draws its own area mismatch,} -120 160 0 0 0.2 0.2 {}
 T {so the tank detunes 0.7x as much} -120 180 0 0 0.2 0.2 {}
 T {if coupling, 0.15 pf} -195 222 0 0 0.2 0.2 {}
@@ -238,7 +238,7 @@ N 1950 460 1950 600 {}
 N 1820 460 1800 460 {}
 N 1800 460 1800 380 {}
 N 1860 430 1860 380 {}
-T {bias diode, 0.48 ma, so the 5-pf gate line charges in a few ns;
+T {bias diode, 0.44 ma, so the 5-pf gate line charges in a few ns;
 in parallel with the other if mixer} 1970 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1880 -390 2 1 {name=C7 w=26e-6 l=26e-6 model=cap_cmim spiceprefix=X m=1}
 N 1880 -360 1880 -200 {}

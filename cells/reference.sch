@@ -26,8 +26,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 720 -120 0 0 {name=M6 w=35u l=0.5u m=1 as=16.8p a
 C {sg13g2_pr/rppd.sym} 740 -30 0 0 {name=R2 w=2u l=35.25u model=rppd body=vee spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -420 0 0 {name=M7 w=12.5u l=0.5u m=2 as=6p ad=6p ps=25.96u pd=25.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -420 0 0 {name=M10 w=12.5u l=0.5u m=1 as=6p ad=6p ps=25.96u pd=25.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 -420 0 0 {name=M14 w=15u l=0.5u m=4 as=7.2p ad=7.2p ps=30.96u pd=30.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -420 0 0 {name=M15 w=15u l=0.5u m=4 as=7.2p ad=7.2p ps=30.96u pd=30.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 -420 0 0 {name=M14 w=13.75u l=0.5u m=4 as=6.6p ad=6.6p ps=28.46u pd=28.46u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -420 0 0 {name=M15 w=13.75u l=0.5u m=4 as=6.6p ad=6.6p ps=28.46u pd=28.46u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -420 0 0 {name=M11 w=6.5u l=0.5u m=4 as=3.12p ad=3.12p ps=13.96u pd=13.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -420 0 0 {name=M12 w=6.5u l=0.5u m=3 as=3.12p ad=3.12p ps=13.96u pd=13.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1820 -420 0 0 {name=M13 w=6.5u l=0.5u m=3 as=3.12p ad=3.12p ps=13.96u pd=13.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
@@ -331,7 +331,7 @@ T {vbe/r share, trimmed for a flat output} 860 -30 0 0 0.2 0.2 {}
 T {200 ua, twice an output} 870 -485 0 0 0.2 0.2 {}
 T {runs to the three flat outputs} 880 -225 0 0 0.2 0.2 {}
 T {100 ua flat, the lna input also sets its cascode base drop} 1080 -240 0 0 0.2 0.2 {}
-T {475 ua flat per if mixer, 1.2x for linearity} 1080 -215 0 0 0.2 0.2 {}
+T {435 ua flat per if mixer, 1.1x for linearity (1.2x: vbc 0.34 v at ffmos_cold_low)} 1080 -215 0 0 0.2 0.2 {}
 T {the if tail sets the load drop under its quad} 1080 -190 0 0 0.2 0.2 {}
 T {ptat from the core gate line, 6.5-um fingers, half of m4} 1500 -240 0 0 0.2 0.2 {}
 T {splitter 133 ua at 27 c (4 fingers), rf mixers and lo 100 ua (3 fingers)} 1500 -215 0 0 0.2 0.2 {}
