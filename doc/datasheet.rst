@@ -46,9 +46,9 @@ Pins
        DC-blocked and terminated in 50 ohm per side inside
    * - bbip, bbin
      - output
-     - I baseband, differential, from 450-ohm collector loads to vcc (2.07 V
+     - I baseband, differential, from 450-ohm collector loads to vcc (2.02 V
        common mode at tt, chain testbench of the sign-off run of commit
-       44b6e1f, extracted core); specified into 1 kohm differential
+       282a142, extracted core); specified into 1 kohm differential
    * - bbqp, bbqn
      - output
      - Q baseband, as I
@@ -90,7 +90,8 @@ Characteristics
 
 The table gives every row of the specification and the project's own rows
 at each corner, from the sign-off run in .ci/run on a fresh clone of commit
-44b6e1f. It was written by `make results` (measure/report.py) from that run.
+282a142. It was written by `python3 -m measure.report --rst` from that run's
+values.csv.
 Each cell is the worst value at that corner; image_rejection is the worst of
 20 mismatch seeds at tt, suppression_mismatch of 5 and
 model_suppression_mismatch of 20. "extracted core" means that the testbench
@@ -113,16 +114,16 @@ that the figure is the model's (Model, below). Power is limited at tt only.
      - status
    * - suppression
      - >= 20 dB
-     - 39.84
-     - 52.45
-     - 54.56
-     - 43.57
-     - 44.47
+     - 40.52
+     - 54.41
+     - 55.34
+     - 48.93
+     - 44.44
      - extracted core
      - met
    * - image_rejection
      - >= 25 dB
-     - 34.54 (worst of 20)
+     - 34.7 (worst of 20)
      -  
      -  
      -  
@@ -131,29 +132,29 @@ that the figure is the model's (Model, below). Power is limited at tt only.
      - met
    * - gain
      - >= 10 dB
-     - 20.3
-     - 11.99
-     - 17.34
-     - 27.14
-     - 22.95
+     - 21.74
+     - 14.33
+     - 16.81
+     - 28.12
+     - 25.8
      - extracted core
      - met
    * - noise_figure
      - <= 9 dB
-     - 4.957
-     - 7.651
-     - 5.345
-     - 3.247
-     - 4.736
+     - 4.816
+     - 7.289
+     - 5.313
+     - 3.207
+     - 4.549
      - extracted core
      - met
    * - return_loss
      - >= 8 dB
-     - 17.91
-     - 13.39
-     - 15.03
-     - 19.64
-     - 20.34
+     - 17.92
+     - 13.41
+     - 15.04
+     - 19.67
+     - 20.4
      - extracted core
      - met
    * - wake_up
@@ -162,12 +163,12 @@ that the figure is the model's (Model, below). Power is limited at tt only.
      - 16
      - 16
      - 12
-     - 16
+     - 12
      - extracted core
      - met
    * - power
      - <= 120 mW
-     - 79.32
+     - 86.35
      -  
      -  
      -  
@@ -177,28 +178,28 @@ that the figure is the model's (Model, below). Power is limited at tt only.
    * - hbt_vce
      - <= 1.5 V
      - 1.291
-     - 1.283
-     - 1.284
-     - 1.324
-     - 1.314
+     - 1.297
+     - 1.252
+     - 1.319
+     - 1.341
      - extracted core
      - met
    * - hbt_vce_wake
      - <= 1.5 V
-     - 1.322
-     - 1.238
-     - 1.335
-     - 1.418
-     - 1.35
+     - 1.325
+     - 1.291
+     - 1.336
+     - 1.422
+     - 1.351
      - extracted core
      - met
    * - hbt_vce_startup
      - <= 1.5 V
-     - 1.302
+     - 1.305
      - 1.28
      - 1.275
-     - 1.414
-     - 1.356
+     - 1.417
+     - 1.36
      - extracted core
      - met
    * - function_typical
@@ -230,16 +231,16 @@ that the figure is the model's (Model, below). Power is limited at tt only.
      - met
    * - startup
      - >= 10 mA
-     - 31.67
-     - 26.77
-     - 26.32
-     - 37.68
-     - 38.35
+     - 34.48
+     - 32.08
+     - 24.52
+     - 37.75
+     - 47.41
      - extracted core
      - met
    * - model_agreement
      - -2 to 2 dB
-     - 0.06416
+     - -0.02777
      -  
      -  
      -  
@@ -248,61 +249,61 @@ that the figure is the model's (Model, below). Power is limited at tt only.
      - met
    * - suppression_57g
      - >= 20 dB
-     - 40.93
-     - 47.12
-     - 45.07
-     - 40.37
-     - 43.02
+     - 41.5
+     - 48.35
+     - 52.05
+     - 45.24
+     - 43.05
      - extracted core
      - stretch, met
    * - suppression_63g
      - >= 20 dB
-     - 41.89
-     - 40.71
-     - 42.74
-     - 42.03
-     - 42.31
+     - 42.26
+     - 40.81
+     - 41.97
+     - 43.83
+     - 42.02
      - extracted core
      - stretch, met
    * - input_p1db
      - -1 to 1 dB
-     - 0.4136
-     - 0.1411
-     - 0.2861
-     - 1.487
-     - 0.5835
+     - 0.3629
+     - 0.1107
+     - 0.267
+     - 1.29
+     - 0.6125
      - extracted core
      - stretch, missed
    * - off_current
      - <= 50 uA
-     - 5.084
-     - 5.326
-     - 4.122
-     - 5.485
-     - 7.146
+     - 5.152
+     - 5.394
+     - 4.175
+     - 5.564
+     - 7.256
      - extracted core
      - met
    * - hbt_vce_min
      - >= 0.55 V
      - 0.721
      - 0.6598
-     - 0.7516
-     - 0.7715
+     - 0.7369
+     - 0.7538
      - 0.6534
      - extracted core
      - met
    * - hbt_vbc_max
      - <= 0.3 V
-     - 0.173
-     - 0.156
-     - 0.1783
-     - 0.1791
-     - 0.1665
+     - 0.1605
+     - 0.1167
+     - 0.1921
+     - 0.18
+     - 0.1212
      - extracted core
      - met
    * - suppression_mismatch
      - >= 20 dB
-     - 20.6 (worst of 5)
+     - 22.9 (worst of 5)
      -  
      -  
      -  
@@ -320,59 +321,62 @@ that the figure is the model's (Model, below). Power is limited at tt only.
      - met
    * - replica_floor
      - <= -10 dB
-     - -7.579
-     - -1.227
-     - 6.122
-     - 2.434
-     - -2.494
+     - -16.07
+     - -0.5542
+     - -10.78
+     - 0.847
+     - -4.42
      - extracted core
      - missed
    * - lo_path_resistance
      - >= 0 ohm
-     - 6.625
-     - 12.82
-     - 9.38
-     - 1.866
-     - 4.449
+     - 6.684
+     - 12.33
+     - 10.02
+     - 2.392
+     - 4.387
      - extracted core
      - met
    * - model_suppression
      - >= 20 dB
-     - 39.91
-     - 56.9
-     - 54.2
-     - 44.27
-     - 45.53
+     - 40.5
+     - 62.52
+     - 66.75
+     - 50.61
+     - 45.89
      - model (extracted core)
      - met
    * - model_suppression_mismatch
      - >= 20 dB
-     - 15.35 (worst of 20)
+     - 20.09 (worst of 20)
      -  
      -  
      -  
      -  
      - model (extracted core)
-     - missed
+     - met
    * - model_evm
      - <= 10 %
-     - 1.583
-     - 2.648
-     - 1.559
-     - 0.9843
-     - 1.156
+     - 1.474
+     - 2.201
+     - 1.664
+     - 0.8098
+     - 1.046
      - model (extracted core)
      - met
 
-Three items are open. replica_floor misses because one line at +500 MHz lies
-41 to 54 dB under the tone while the replica lies 40 to 55 dB under it.
-model_suppression_mismatch reads 15.3 dB at one seed of 20, and two more
-seeds lie at 19.7 and 19.8 dB, so about one receiver in seven would show less
-than 20 dB of replica suppression before calibration. The five-seed chain row
-is met at 20.6 dB worst. input_p1db, a stretch row, misses at ff_cold
-(1.49 dB of drop at -30 dBm), where the gain is 27.1 dB. The gain spans 12.0
-(ss_hot) to 27.1 dB (ff_cold), because every bias current is flat in
-temperature.
+Two items are open. replica_floor misses at ss_hot, ff_cold and ff_hot,
+because one line at +500 MHz lies from 4.4 dB under (ff_hot) to 0.8 dB above
+(ff_cold) the replica, against the 10 dB under it that the row asks; at tt
+and ss_cold it lies 16.1 and 10.8 dB under it. The planted fault ppf_q_capacitor_doubled is
+not caught (README, Planted faults). input_p1db, a stretch row, misses at
+ff_cold (1.29 dB of drop at -30 dBm), where the gain is 28.1 dB. The gain
+spans 14.3 (ss_hot) to 28.1 dB (ff_cold). The splitter, both RF mixers and
+the LO buffer run on PTAT currents, so temperature moves the gain by about
+2.4 dB within a process corner; the rest of the spread comes from the HBT
+and resistor corners (design failure notes, Bias shaped in temperature).
+model_suppression_mismatch is met at 20.1 dB worst of 20 seeds, by 0.1 dB,
+and the five-seed chain row at 22.9 dB worst.
 
 Model
 -----
@@ -393,59 +397,59 @@ third-harmonic fold of each path (a 2-ns transient), and the noise from
      - ff_cold
      - ff_hot
    * - suppression (dB)
-     - 39.9
-     - 56.9
-     - 54.2
-     - 44.3
-     - 45.5
+     - 40.5
+     - 62.5
+     - 66.7
+     - 50.6
+     - 45.9
    * - gain (dB)
-     - 20.1
-     - 11.5
-     - 16.9
-     - 27.2
-     - 22.9
+     - 21.6
+     - 13.8
+     - 16.5
+     - 28.2
+     - 25.8
    * - filter I/Q error (dB, degrees)
      - -0.03, 0.94
      - -0.06, -0.30
      - -0.05, -0.20
      - -0.01, 0.18
-     - -0.00, 0.20
+     - -0.01, 0.20
    * - RF mixer pair (dB, degrees)
-     - 0.01, 0.07
+     - 0.01, 0.08
      - 0.02, 0.08
-     - 0.02, 0.07
-     - 0.00, 0.04
-     - 0.01, 0.06
+     - 0.02, 0.08
+     - 0.00, 0.06
+     - 0.01, 0.04
    * - IF mixer pair (dB, degrees)
-     - 0.08, 0.17
-     - 0.04, 0.14
-     - 0.05, 0.23
-     - 0.11, -0.14
-     - 0.09, -0.04
+     - 0.05, 0.14
+     - 0.03, 0.14
+     - 0.03, 0.13
+     - 0.06, -0.09
+     - 0.08, 0.06
    * - alpha of the I path
-     - 0.177 at -154 degrees
-     - 0.134 at -141 degrees
-     - 0.185 at -146 degrees
-     - 0.211 at -169 degrees
-     - 0.166 at -162 degrees
+     - 0.153 at -152 degrees
+     - 0.120 at -137 degrees
+     - 0.143 at -150 degrees
+     - 0.182 at -166 degrees
+     - 0.166 at -154 degrees
    * - noise figure, front end (dB)
-     - 4.97
-     - 7.67
-     - 5.36
-     - 3.26
-     - 4.75
+     - 4.83
+     - 7.31
+     - 5.33
+     - 3.22
+     - 4.56
    * - noise figure with the mixers' estimate (dB)
-     - 8.7
-     - 15.4
-     - 10.8
-     - 4.7
-     - 7.2
+     - 8.1
+     - 13.8
+     - 11.4
+     - 4.5
+     - 6.2
    * - EVM at -40 dBm (%)
-     - 1.58
-     - 2.65
-     - 1.56
-     - 0.98
-     - 1.16
+     - 1.47
+     - 2.20
+     - 1.66
+     - 0.81
+     - 1.05
 
 The filter sets the nominal replica at tt, and the mixer pairs add a few
 hundredths of a dB and a few tenths of a degree in place. The mixers' noise
@@ -454,8 +458,8 @@ folded by the switching. EVM assumes 16-QAM at 500 Mbaud with
 root-raised-cosine pulses and a matched filter, whose noise bandwidth equals
 the symbol rate, and is set by the replica and the noise in about equal parts.
 
-At tt without mismatch the model's suppression is 0.06 dB above the chain's
-and its gain 0.20 dB under it (model_agreement). At the five seeds of the
+At tt without mismatch the model's suppression is 0.03 dB under the chain's
+and its gain 0.18 dB under it (model_agreement). At the five seeds of the
 chain's mismatch row, `make compare` on the same run gives:
 
 .. list-table::
@@ -467,31 +471,31 @@ chain's mismatch row, `make compare` on the same run gives:
      - Model (dB)
      - Model less chain (dB)
    * - 1
-     - 21.49
-     - 21.86
-     - +0.37
+     - 22.90
+     - 23.26
+     - +0.35
    * - 2
-     - 29.59
-     - 29.09
-     - -0.50
+     - 25.37
+     - 25.07
+     - -0.30
    * - 3
-     - 25.77
-     - 25.65
-     - -0.12
+     - 31.28
+     - 31.39
+     - +0.10
    * - 4
-     - 20.60
-     - 20.76
-     - +0.17
+     - 24.87
+     - 25.03
+     - +0.16
    * - 5
-     - 29.29
-     - 29.32
-     - +0.03
+     - 26.96
+     - 26.95
+     - -0.02
 
 Curves
 ------
 
 The curves are drawn by model/curves.py (`make linearity` and `make curves`)
-from the sign-off run of commit 44b6e1f, and each picture names its run.
+from the sign-off run of commit 282a142, and each picture names its run.
 
 Gain and replica suppression across the band at tt. The points are the
 transistor runs with the extracted core (band57, chain and band63, each with
@@ -509,7 +513,7 @@ five seeds of the chain's row marked.
 Gain against input power at 60.25 GHz and tt, on transistors with the
 extracted core. Each level is a run of its own from the compress testbench of
 the sign-off run, 8 ns long with a 4-ns window (`make linearity`, all seven
-levels ran). The gain falls 0.41 dB from -40 to -30 dBm and 1.39 dB at
+levels ran). The gain falls 0.36 dB from -40 to -30 dBm and 1.20 dB at
 -25 dBm.
 
 .. image:: curve_compression.png

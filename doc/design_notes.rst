@@ -239,7 +239,9 @@ Line at +500 MHz above the replica
    commit 5dfe760, after the IF quad-base feeds fell from 2 kohm to 650 ohm
    and the bias was shaped in temperature, the line reads -24.1 dB against
    the replica at tt but still -8.7 (ss_cold), -7.1 (ff_hot), -2.8 (ss_hot)
-   and +1.3 dB (ff_cold). The row stays open.
+   and +1.3 dB (ff_cold). With the IF tails at 1.1 times (sign-off run of
+   commit 282a142) it reads -16.1 (tt), -10.8 (ss_cold), -4.4 (ff_hot), -0.6
+   (ss_hot) and +0.8 dB (ff_cold). The row stays open.
 
 Gain compression at ff_cold
    input_p1db, a stretch row, reads 1.49 dB of drop from -40 to -30 dBm at
@@ -262,8 +264,11 @@ Gain compression at ff_cold
    losing 0.32 dB, the RF mixer 0.16 dB and the IF mixer 0.78 dB, with
    126 mV still at the IF mixer input. The front end at ff_cold holds most
    of the gain spread that remains (previous section), so the IF mixer still
-   sees the most signal there. The row stays a missed stretch row, with
-   1.16 dB as its best figure.
+   sees the most signal there. With the IF tails at 1.1 times instead of 1.2
+   (next section) the drop is 1.29 dB at ff_cold (sign-off run of commit
+   282a142). The row stays a missed stretch row: 1.29 dB as the design
+   stands, and 1.16 dB at best with 1.2-times IF tails, which the VBC row
+   rules out at a crossed corner.
 
 Transient runs slowed by the extracted tails
    The extraction makes one PSP instance of every gate finger, so the two
@@ -311,7 +316,11 @@ Wake run would not start from the off state
    rshunt=1e12, which adds under 3 pA. With the RF tails redrawn as ten
    fingers the en-low operating point at ss_cold failed with that rshunt (the
    reference core's HBT stopped the step) and converged at all five corners
-   without it, so the deck has no rshunt now.
+   without it, so the deck has no rshunt now. The crossed-corner run of
+   commit b90a2c4 (outside CI) found no en-low operating point at
+   slowrc_hot_low ("timestep too small"); the same run of commit 282a142,
+   whose IF tails are narrower, converged at all twelve crossed corners. The
+   en-low operating point stays a weak spot of this testbench.
 
 Start-up run stopped at the kick at a crossed corner
    With the RF tails redrawn as ten fingers, the start-up run at
@@ -394,12 +403,14 @@ Gain spread of 15 dB over the corners
    of their bias inputs also sets a drop under an HBT, and puts the splitter
    (1.34 times its old current at 27 C), both RF mixers and the LO buffer on
    the PTAT gate line. The LO swing then follows VT, as the quads need for
-   the same switching. The IF inputs are 1.2 times wider, for linearity. In
-   the sign-off run of commit 5dfe760 the chain gain reads 14.7 (ss_hot),
-   17.1 (ss_cold), 22.1 (tt), 26.2 (ff_hot) and 28.5 dB (ff_cold), and the
-   power 87.7 mW at tt. Hot against cold, the gain now moves 2.4 dB at ss
-   and 2.3 dB at ff instead of 5.3 and 4.2 dB. The spread falls from 15.1 to
-   13.8 dB and the worst corner rises from 2.0 to 4.7 dB over its limit. The
+   the same switching. The IF inputs are 1.1 times wider, for linearity
+   (1.2 times broke the VBC row at a crossed corner, below). In
+   the sign-off run of commit 282a142 the chain gain reads 14.3 (ss_hot),
+   16.8 (ss_cold), 21.7 (tt), 25.8 (ff_hot) and 28.1 dB (ff_cold), and the
+   power 86.4 mW at tt (with 1.2-times IF tails, commit 5dfe760: 14.7 to
+   28.5 dB). Hot against cold, the gain now moves 2.5 dB at ss and 2.3 dB
+   at ff instead of 5.3 and 4.2 dB. The spread falls from 15.1 to 13.8 dB
+   and the worst corner rises from 2.0 to 4.3 dB over its limit. The
    design review's aims, a spread under 8 dB and 6 dB of margin at the worst
    corner, are not reached: the HBT corner and the rppd corner together leave
    about 11 dB between ss and ff, and the currents that would buy it back at
@@ -422,6 +433,17 @@ IF quad bases below zero ohm at the slow cold corners
    RF quad bases then the lowest (2.48 ohm or more over the twelve crossed
    corners, same working tree).
 
+IF quad VBC of +0.338 V at a crossed corner
+   The chain and wake testbenches at the twelve crossed corners (a scratch
+   copy of rx60_crossed.toml with both testbenches and their headroom rows,
+   commit b90a2c4) put the IF quads at +0.338 V VBC at ffmos_cold_low
+   (limit +0.3 V): fast MOS with slow HBTs and passives, -20 C and 2.38 V,
+   where the 1.2-times IF tail drops the most across the rppd loads. At
+   1.1 times the same corner reads +0.265 V and at 1 time +0.195 V (chain at
+   ffmos_cold_low, ssmos_cold_low and slowrc_cold_high, scratch copies of
+   that commit with the reference edited). The IF inputs are 1.1 times
+   their first value.
+
 Model suppression at 19.1 dB on one seed of 20
    With the new bias, the model read 19.1 dB at seed 17 and 20.0 dB or more
    on the other 19 seeds. Its block testbenches at seed 17 put 1.03 dB of
@@ -440,7 +462,8 @@ Model suppression at 19.1 dB on one seed of 20
    further but moved the tank phase by 22 degrees, so two were kept. In the
    sign-off run of commit 5dfe760 the model reads 21.2 dB worst of 20 seeds
    and the chain's five seeds 23.7 dB or more, so model_suppression_mismatch
-   left signoff/pending.
+   left signoff/pending. With the IF tails at 1.1 times (sign-off run of
+   commit 282a142) they read 20.1 dB, met by 0.1 dB, and 22.9 dB or more.
 
 Tools
 -----

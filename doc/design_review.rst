@@ -177,16 +177,17 @@ its layout and the other blocks on the schematic.
      - Both RF mixers take one bias input with their diodes in parallel. The
        RF transconductors carry 29-ohm emitter resistors. The IF mixers draw
        their Gm current from one shared 1-um-gate tail with 20-ohm emitter
-       resistors. The IF tank shunts are 3 um wide. Which devices set the worst
+       resistors. The IF tank shunts are 3 um wide. Each IF transconductor is
+       two single-emitter HBTs, each with its own area draw, since its input
+       capacitance is part of the 30-GHz tank. Which devices set the worst
        seed is recorded in the design failure notes.
      - Project row suppression_mismatch, chain at tt over seeds 1 to 5:
-       21.5, 29.6, 25.8, 20.6 and 29.3 dB (limit 20 dB), met by 0.6 dB. The same
-       seeds gave 31.6, 30.2, 25.5, 40.2 and 19.9 dB before the RF tails and
-       five leaf schematics were redrawn, which changed every seed's draws
-       (commit 1db0bd6). The model over 20 seeds, model_suppression_mismatch,
-       reads 15.3 dB worst with three seeds under 20 dB, so the row stands in
-       signoff/pending and the 26-dB aim is not reached. Which devices set the
-       worst seed and the attempts made are in the design failure notes.
+       22.9, 25.4, 31.3, 24.9 and 27.0 dB (limit 20 dB), and
+       model_suppression_mismatch over seeds 1 to 20: 20.1 dB worst, met by
+       0.1 dB (sign-off run of commit 282a142). Before the IF transconductors were split the model read
+       15.3 dB worst of 20 (commit 4f0d154). The 26-dB aim for the worst of
+       five is not reached. Which devices set the worst seed and the attempts
+       made are in the design failure notes.
    * - DR15
      - Image rejection had 0.93 dB of margin (25.9 dB worst of 20), set by
        the spread of the RF transconductor's input, not by the filter.
@@ -206,7 +207,7 @@ its layout and the other blocks on the schematic.
      - One run starts from the en-low operating point with LO and RF
        running, wakes, and falls again, so the long sleep, both edges and the
        on state are in it. Wake time is the later of I and Q.
-     - wake at every corner: wake_up 12 to 16 ns (limit 100 ns), hbt_vce_wake 1.238 to 1.418 V (sign-off run of commit 4f0d154).
+     - wake at every corner: wake_up 12 to 16 ns (limit 100 ns), hbt_vce_wake 1.291 to 1.422 V (sign-off run of commit 282a142).
    * - DR17
      - Headroom followed vcc and the HBT corner, so crossed corners broke the
        1.5-V rule: LNA Q2 at 1.53 V and the IF quads at 1.62 V with fast MOS
@@ -216,13 +217,14 @@ its layout and the other blocks on the schematic.
        VBE step). The LNA mirror no longer loses two thirds of its input to the
        switch pull-up, so its cascode drop holds over the MOS corner.
      - rx60_crossed.toml, twelve crossed corners: hbt_vce_startup_crossed
-       1.228 to 1.443 V and lo_path_resistance_crossed 0.31 ohm or more. The other
-       short testbenches were run once at the same corners (commit 6ab58dd):
-       image rejection 58.2 to 67.6 dB, noise figure 3.0 to 6.8 dB, return
-       loss 13.5 to 19.6 dB, all within their limits. The chain and wake
-       testbenches, run once at all twelve crossed corners with the extracted
-       core (commit 47f1514), gave VCE from 0.645 to 1.431 V and VBC up to
-       +0.231 V in the chain and VCE up to 1.431 V over the wake run.
+       1.230 to 1.445 V and lo_path_resistance_crossed 2.78 ohm or more
+       (sign-off run of commit 282a142). The other short testbenches were
+       run once at the same corners (commit 6ab58dd): image rejection 58.2
+       to 67.6 dB, noise figure 3.0 to 6.8 dB, return loss 13.5 to 19.6 dB,
+       all within their limits. The chain and wake testbenches, run once at
+       all twelve crossed corners with the extracted core (commit 282a142),
+       gave VCE from 0.645 to 1.431 V and VBC up to +0.265 V in the chain and
+       VCE up to 1.434 V over the wake run.
    * - DR18
      - The start-up row needed only 10 mA, so a state at 66% of the current
        would pass.
@@ -235,11 +237,13 @@ its layout and the other blocks on the schematic.
      - medium
      - Project row replica_floor: every line within 2 GHz other than DC and
        the two tones at least 10 dB under the replica.
-     - -7.6 dB at tt to +6.1 dB at ss_cold, against -10 dB (sign-off run of
-       commit 4f0d154). One line, at +500 MHz, exceeds the limit. It has the
-       signature of a cross term between I and Q, and three attempts on the
-       shared bias lines left it within 0.04 dB, so the row stands in
-       signoff/pending with them.
+     - -16.1 dB at tt and -10.8 dB at ss_cold (met) to +0.8 dB at ff_cold,
+       against -10 dB, missed at ss_hot, ff_cold and ff_hot (sign-off run of
+       commit 282a142; -7.6 to +6.1 dB at commit 4f0d154).
+       One line, at +500 MHz, exceeds the limit. It has the signature of a
+       cross term between I and Q, and three attempts on the shared bias
+       lines left it within 0.04 dB, so the row stands in signoff/pending
+       with them.
    * - DR20
      - The LO path had no stability check.
      - high
@@ -247,17 +251,29 @@ its layout and the other blocks on the schematic.
        differential modes, I/Q alike and opposed, RF/IF alike and opposed, from
        1 to 300 GHz. With the extracted core the RF quad bases read -22.7 ohm
        at ff_cold, and 280-ohm quad bias feeds damp them.
-     - Project row lo_path_resistance at every corner on the extracted core: 1.87 ohm at ff_cold to 12.8 ohm at ss_hot, sign-off run of commit 44b6e1f.
+     - Project row lo_path_resistance at every corner on the extracted core: 2.39 ohm at ff_cold to 12.3 ohm at ss_hot, sign-off run of commit 282a142. The IF quad bases, which fell to -1.30 ohm at a crossed corner with wider IF tails, have 650-ohm bias feeds instead of 2 kohm.
    * - DR21
      - Bias currents are temperature-flat everywhere, so gain spans a wide
        range over the corners and input P1dB misses at the fast corners.
      - medium
-     - PTAT currents for the transconductors. Open, and taken up with the
-       model and the datasheet.
-     - chain gain_db 12.0 dB (ss_hot) to 27.1 dB (ff_cold), compress drop_db 0.14 to 1.49 dB, missed at ff_cold (stretch row), sign-off run of commit 4f0d154. Open.
+     - The splitter, both RF mixers and the LO buffer take PTAT currents
+       from the reference core's gate line. The LNA and the IF mixers stay
+       on flat currents, because each of their bias inputs also sets a drop
+       under an HBT, and the IF inputs are 1.1 times wider for linearity.
+       Attempts and the analysis of the spread that remains are in the design
+       failure notes (Bias shaped in temperature).
+     - chain gain_db 14.3 dB (ss_hot) to 28.1 dB (ff_cold), was 12.0 to
+       27.1 dB; hot against cold it moves 2.5 dB at ss and 2.3 dB at ff, was
+       5.3 and 4.2 dB. compress drop_db 0.11 to 1.29 dB, missed at ff_cold
+       (stretch row). Every VCE and VBC row is met (chain VCE up to 1.34 V,
+       wake 1.42 V, start-up 1.42 V, VBC +0.192 V), power 86.4 mW at tt
+       (sign-off run of commit 282a142). The aims, a spread under 8 dB and 6 dB of margin at the worst
+       corner, are not reached (13.8 dB and 4.3 dB): the HBT and rppd
+       corners leave about 11 dB between ss and ff, which the VCE and VBC
+       rows at ff keep the currents from buying back.
    * - DR22
      - The whole sign-off cost 184 CPU minutes, 57% of it in the wake
        testbench.
      - medium
      - One 34-ns wake run in place of runs of 24 and 128 ns.
-     - The whole sign-off run, with the model at five corners and 20 seeds, took 100.2 CPU minutes and 15.1 minutes of wall time on 8 cores (sign-off run of commit 4f0d154, README), within the 120-minute budget. Wake fell from 1252 CPU s a corner to 224 s, the RF tails drawn as ten long fingers took about a quarter off every receiver transient, the band edges use one 4-ns window, and KLU took about a quarter off every transient.
+     - The whole sign-off run, with the model at five corners and 20 seeds, took 107.1 CPU minutes and 16.3 minutes of wall time on 8 cores (sign-off run of commit 282a142, README), within the 120-minute budget; the run of commit 5dfe760 took 122.3 CPU minutes on the same day, and the README gives the side-by-side runs that put the difference on the machine rather than the circuit. Wake fell from 1252 CPU s a corner to 224 s, the RF tails drawn as ten long fingers took about a quarter off every receiver transient, the band edges use one 4-ns window, and KLU took about a quarter off every transient.

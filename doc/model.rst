@@ -111,6 +111,6 @@ snr_db, and at tt without mismatch chain_suppression_db, chain_gain_db,
 error_db and gain_error_db. gain_db is the product of the block gains: the
 filter's I output per incident volt from the .ac run, times the I path's
 conversion from its filter output to baseband in the mixer run. At tt it
-reads 20.10 dB against the chain's 20.30 dB (run of commit 44b6e1f), within
+reads 21.56 dB against the chain's 21.74 dB (sign-off run of commit 282a142), within
 the 1 dB that the design review asks of it. A missing
 vector, an unprinted value or an ngspice error stops it with a non-zero exit.

@@ -16,54 +16,56 @@ The datasheet is doc/datasheet.rst. The 60-GHz path uses npn13G2, bias and enabl
 
 ## Results
 
-The figures below come from the sign-off run in `.ci/run` on a fresh clone of commit 44b6e1f with an empty HOME (`make signoff`, all three configurations, 15.0 minutes on 8 cores). Every receiver testbench simulates the drawn core (the filter and both RF mixers) from its capacitance-only extraction and the other blocks from their schematics, which carry estimated wire loads. The table was written by `make results` (measure/report.py) from that run's values.csv, and each cell is the worst value of the row at that corner. Corners are tt (2.5 V, 27 C), ss_hot (2.38 V, 85 C), ss_cold (2.38 V, -20 C), ff_cold (2.63 V, -20 C) and ff_hot (2.63 V, 85 C), with resistors, capacitors and HBTs at their worst case for ss and best case for ff. image_rejection is the worst of 20 fixed mismatch seeds at tt, suppression_mismatch the worst of 5 and model_suppression_mismatch the worst of 20. The rows after input_p1db are the project's own limits. "extracted core" means the row's testbench ran with rx_core from its extraction and every other block from its schematic, and "model" that the figure is the model's (doc/model.rst), fed by block testbenches on the same netlists.
+The figures below come from the sign-off run in `.ci/run` on a fresh clone of commit 282a142 with an empty HOME (`make signoff`, all three configurations, 16.3 minutes on 8 cores). Every receiver testbench simulates the drawn core (the filter and both RF mixers) from its capacitance-only extraction and the other blocks from their schematics, which carry estimated wire loads. The table was written by `make results` (measure/report.py) from that run's values.csv, and each cell is the worst value of the row at that corner. Corners are tt (2.5 V, 27 C), ss_hot (2.38 V, 85 C), ss_cold (2.38 V, -20 C), ff_cold (2.63 V, -20 C) and ff_hot (2.63 V, 85 C), with resistors, capacitors and HBTs at their worst case for ss and best case for ff. image_rejection is the worst of 20 fixed mismatch seeds at tt, suppression_mismatch the worst of 5 and model_suppression_mismatch the worst of 20. The rows after input_p1db are the project's own limits. "extracted core" means the row's testbench ran with rx_core from its extraction and every other block from its schematic, and "model" that the figure is the model's (doc/model.rst), fed by block testbenches on the same netlists.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|---|
-| suppression | >= 20 dB | 39.84 | 52.45 | 54.56 | 43.57 | 44.47 | extracted core | met |
-| image_rejection | >= 25 dB | 34.54 (worst of 20) |  |  |  |  | extracted core | met |
-| gain | >= 10 dB | 20.3 | 11.99 | 17.34 | 27.14 | 22.95 | extracted core | met |
-| noise_figure | <= 9 dB | 4.957 | 7.651 | 5.345 | 3.247 | 4.736 | extracted core | met |
-| return_loss | >= 8 dB | 17.91 | 13.39 | 15.03 | 19.64 | 20.34 | extracted core | met |
-| wake_up | <= 100 ns | 16 | 16 | 16 | 12 | 16 | extracted core | met |
-| power | <= 120 mW | 79.32 |  |  |  |  | extracted core | met |
-| hbt_vce | <= 1.5 V | 1.291 | 1.283 | 1.284 | 1.324 | 1.314 | extracted core | met |
-| hbt_vce_wake | <= 1.5 V | 1.322 | 1.238 | 1.335 | 1.418 | 1.35 | extracted core | met |
-| hbt_vce_startup | <= 1.5 V | 1.302 | 1.28 | 1.275 | 1.414 | 1.356 | extracted core | met |
+| suppression | >= 20 dB | 40.52 | 54.41 | 55.34 | 48.93 | 44.44 | extracted core | met |
+| image_rejection | >= 25 dB | 34.7 (worst of 20) |  |  |  |  | extracted core | met |
+| gain | >= 10 dB | 21.74 | 14.33 | 16.81 | 28.12 | 25.8 | extracted core | met |
+| noise_figure | <= 9 dB | 4.816 | 7.289 | 5.313 | 3.207 | 4.549 | extracted core | met |
+| return_loss | >= 8 dB | 17.92 | 13.41 | 15.04 | 19.67 | 20.4 | extracted core | met |
+| wake_up | <= 100 ns | 16 | 16 | 16 | 12 | 12 | extracted core | met |
+| power | <= 120 mW | 86.35 |  |  |  |  | extracted core | met |
+| hbt_vce | <= 1.5 V | 1.291 | 1.297 | 1.252 | 1.319 | 1.341 | extracted core | met |
+| hbt_vce_wake | <= 1.5 V | 1.325 | 1.291 | 1.336 | 1.422 | 1.351 | extracted core | met |
+| hbt_vce_startup | <= 1.5 V | 1.305 | 1.28 | 1.275 | 1.417 | 1.36 | extracted core | met |
 | function_typical | 249 to 251 MHz | 250 |  |  |  |  | extracted core | met |
 | function | 249 to 251 MHz | 250 | 250 | 250 | 250 | 250 | extracted core | met |
 | lna_stability | >= 1 | 1.173 | 1.173 | 1.173 | 1.173 | 1.172 | extracted core | met |
-| startup | >= 10 mA | 31.67 | 26.77 | 26.32 | 37.68 | 38.35 | extracted core | met |
-| model_agreement | -2 to 2 dB | 0.06416 |  |  |  |  | model (extracted core) | met |
-| suppression_57g | >= 20 dB | 40.93 | 47.12 | 45.07 | 40.37 | 43.02 | extracted core | stretch, met |
-| suppression_63g | >= 20 dB | 41.89 | 40.71 | 42.74 | 42.03 | 42.31 | extracted core | stretch, met |
-| input_p1db | -1 to 1 dB | 0.4136 | 0.1411 | 0.2861 | 1.487 | 0.5835 | extracted core | stretch, missed |
-| off_current | <= 50 uA | 5.084 | 5.326 | 4.122 | 5.485 | 7.146 | extracted core | met |
-| hbt_vce_min | >= 0.55 V | 0.721 | 0.6598 | 0.7516 | 0.7715 | 0.6534 | extracted core | met |
-| hbt_vbc_max | <= 0.3 V | 0.173 | 0.156 | 0.1783 | 0.1791 | 0.1665 | extracted core | met |
-| suppression_mismatch | >= 20 dB | 20.6 (worst of 5) |  |  |  |  | extracted core | met |
+| startup | >= 10 mA | 34.48 | 32.08 | 24.52 | 37.75 | 47.41 | extracted core | met |
+| model_agreement | -2 to 2 dB | -0.02777 |  |  |  |  | model (extracted core) | met |
+| suppression_57g | >= 20 dB | 41.5 | 48.35 | 52.05 | 45.24 | 43.05 | extracted core | stretch, met |
+| suppression_63g | >= 20 dB | 42.26 | 40.81 | 41.97 | 43.83 | 42.02 | extracted core | stretch, met |
+| input_p1db | -1 to 1 dB | 0.3629 | 0.1107 | 0.267 | 1.29 | 0.6125 | extracted core | stretch, missed |
+| off_current | <= 50 uA | 5.152 | 5.394 | 4.175 | 5.564 | 7.256 | extracted core | met |
+| hbt_vce_min | >= 0.55 V | 0.721 | 0.6598 | 0.7369 | 0.7538 | 0.6534 | extracted core | met |
+| hbt_vbc_max | <= 0.3 V | 0.1605 | 0.1167 | 0.1921 | 0.18 | 0.1212 | extracted core | met |
+| suppression_mismatch | >= 20 dB | 22.9 (worst of 5) |  |  |  |  | extracted core | met |
 | startup_current_ratio | 0.95 to 1.05 | 1 | 1 | 1 | 1 | 1 | extracted core | met |
-| replica_floor | <= -10 dB | -7.579 | -1.227 | 6.122 | 2.434 | -2.494 | extracted core | missed |
-| lo_path_resistance | >= 0 ohm | 6.625 | 12.82 | 9.38 | 1.866 | 4.449 | extracted core | met |
-| model_suppression | >= 20 dB | 39.91 | 56.9 | 54.2 | 44.27 | 45.53 | model (extracted core) | met |
-| model_suppression_mismatch | >= 20 dB | 15.35 (worst of 20) |  |  |  |  | model (extracted core) | missed |
-| model_evm | <= 10 % | 1.583 | 2.648 | 1.559 | 0.9843 | 1.156 | model (extracted core) | met |
+| replica_floor | <= -10 dB | -16.07 | -0.5542 | -10.78 | 0.847 | -4.42 | extracted core | missed |
+| lo_path_resistance | >= 0 ohm | 6.684 | 12.33 | 10.02 | 2.392 | 4.387 | extracted core | met |
+| model_suppression | >= 20 dB | 40.5 | 62.52 | 66.75 | 50.61 | 45.89 | model (extracted core) | met |
+| model_suppression_mismatch | >= 20 dB | 20.09 (worst of 20) |  |  |  |  | model (extracted core) | met |
+| model_evm | <= 10 % | 1.474 | 2.201 | 1.664 | 0.8098 | 1.046 | model (extracted core) | met |
 
-Three items are open in signoff/pending with their figures. replica_floor is missed because one line, at +500 MHz, lies 41 to 54 dB under the tone while the replica lies 40 to 55 dB under it. It carries the signature of a cross term between the I and Q paths, and three attempts on the shared bias lines left it unchanged (doc/design_notes.rst). model_suppression_mismatch reads 15.3 dB at seed 17 of 20, with two more seeds at 19.7 and 19.8 dB and the other 17 at 20.8 to 32.0 dB. The five-seed chain row, suppression_mismatch, is met at 21.5, 29.6, 25.8, 20.6 and 29.3 dB, but only by 0.6 dB, and the model's 20 seeds show that about one seed in seven falls under 20 dB: the I/Q gain spread set by the RF quads' 10% area spread is not yet designed out. The planted fault ppf_q_capacitor_doubled is not caught (see Planted faults). input_p1db, a stretch row, is missed at ff_cold (1.49 dB), and three attempts on the IF mixer are recorded in doc/design_notes.rst; it waits for bias currents shaped in temperature, which should also narrow the gain spread of 12.0 to 27.1 dB. The gain at ss_hot, 12.0 dB, has 2.0 dB of margin.
+Two items are open in signoff/pending with their figures. replica_floor is missed at ss_hot, ff_cold and ff_hot because one line, at +500 MHz, reaches -0.6, +0.8 and -4.4 dB against the replica; it lies at -16.1 dB at tt and -10.8 dB at ss_cold. It carries the signature of a cross term between the I and Q paths, and three attempts on the shared bias lines left it unchanged (doc/design_notes.rst). The planted fault ppf_q_capacitor_doubled is not caught (see Planted faults). input_p1db, a stretch row, is missed at ff_cold (1.29 dB), where the gain is 28.1 dB; four attempts are recorded in doc/design_notes.rst.
 
-The model agrees with the chain at tt without mismatch to +0.06 dB (model_agreement). Run against the chain at the five seeds of suppression_mismatch (`make compare` on the same run) it differs by -0.50 to +0.37 dB:
+The splitter, both RF mixers and the LO buffer now run on PTAT currents from the reference core, and the LNA and IF mixers on flat ones, since their bias inputs also set drops under HBTs (design review DR21). Hot against cold, the gain moves 2.5 dB at ss and 2.3 dB at ff instead of 5.3 and 4.2 dB, and the worst corner, ss_hot, gained 2.3 dB (14.3 dB, 4.3 dB over its limit). The spread over the corners is still 13.8 dB, against the design review's aim of 8 dB: the HBT and resistor corners leave about 11 dB between ss and ff (doc/design_notes.rst, Bias shaped in temperature). Each IF transconductor is two single-emitter HBTs, each with its own area draw, which brought model_suppression_mismatch from 19.1 to 20.1 dB worst of 20 seeds (21.2 dB with the IF mixers at 1.2 times their first current), so it is met, by 0.1 dB. The five-seed chain row reads 22.9, 25.4, 31.3, 24.9 and 27.0 dB.
+
+The model agrees with the chain at tt without mismatch to -0.03 dB (model_agreement), and its gain lies 0.18 dB under the chain's. Run against the chain at the five seeds of suppression_mismatch (`make compare` on the same run) it differs by -0.30 to +0.35 dB:
 
 | seed | chain (dB) | model (dB) | model - chain (dB) |
 |---|---|---|---|
-| 1 | 21.49 | 21.86 | +0.37 |
-| 2 | 29.59 | 29.09 | -0.50 |
-| 3 | 25.77 | 25.65 | -0.12 |
-| 4 | 20.60 | 20.76 | +0.17 |
-| 5 | 29.29 | 29.32 | +0.03 |
+| 1 | 22.90 | 23.26 | +0.35 |
+| 2 | 25.37 | 25.07 | -0.30 |
+| 3 | 31.28 | 31.39 | +0.10 |
+| 4 | 24.87 | 25.03 | +0.16 |
+| 5 | 26.96 | 26.95 | -0.02 |
 
 The drawn core has a configuration of its own, signoff/rx_core.toml, which checks DRC and LVS with the kit's decks and judges the extracted core's image rejection at 60 GHz, driven through the splitter's output impedance and loaded as in the receiver. In the same run it passed DRC and LVS and gave 41.4, 48.3, 49.5, 58.4 and 57.0 dB of core image rejection at tt, ss_hot, ss_cold, ff_cold and ff_hot (limit 25 dB), ending in SIGNOFF PASS.
 
-The crossed corners run in signoff/rx60_crossed.toml: fast MOS against slow HBTs and passives and the reverse, each at both supply ends and both temperature ends, and slow passives against fast transistors and the reverse at two of those ends (twelve corners). It holds the start-up testbench's highest VCE and the LO-path resistance there, the two figures that failed at some crossed corner while this version was designed. In the same run the highest start-up VCE was 1.443 V (ssmos_cold_high) and the lowest LO-path resistance 0.36 ohm (slowrc_cold_high), ending in SIGNOFF PASS. Image rejection, noise figure and return loss were run once at the same corners with the schematic core (commit 6ab58dd): 58.2 to 67.6 dB, 3.0 to 6.8 dB and 13.5 to 19.6 dB, all within their limits. The chain and wake testbenches were run once, outside CI, at all twelve crossed corners with the extracted core (commit 47f1514, a scratch copy of rx60_crossed.toml with both testbenches and their headroom rows). The highest VCE was 1.431 V in the chain (ffmos_hot_high) and 1.431 V over the wake run (ffmos_cold_high), the lowest VCE in the chain 0.645 V (slowrc_hot_low) and the highest VBC +0.231 V (ffmos_cold_low), all within their limits. The same runs gave 39.5 to 57.0 dB of suppression, 13.1 to 26.9 dB of gain and wake times of 12 to 16 ns.
+The crossed corners run in signoff/rx60_crossed.toml: fast MOS against slow HBTs and passives and the reverse, each at both supply ends and both temperature ends, and slow passives against fast transistors and the reverse at two of those ends (twelve corners). It holds the start-up testbench's highest VCE and the LO-path resistance there, the two figures that failed at some crossed corner while this version was designed. In the same run the highest start-up VCE was 1.445 V (ssmos_cold_high) and the lowest LO-path resistance 2.78 ohm (ssmos_cold_high), ending in SIGNOFF PASS. Image rejection, noise figure and return loss were run once at the same corners with the schematic core (commit 6ab58dd): 58.2 to 67.6 dB, 3.0 to 6.8 dB and 13.5 to 19.6 dB, all within their limits. The chain and wake testbenches were run once, outside CI, at all twelve crossed corners with the extracted core (commit 282a142, a scratch copy of rx60_crossed.toml with both testbenches and their headroom rows, ending in SIGNOFF PASS). The highest VCE was 1.431 V in the chain (ffmos_hot_high) and 1.434 V over the wake run (ffmos_cold_high), the lowest VCE in the chain 0.645 V (ffmos_cold_low) and the highest VBC +0.265 V (ffmos_cold_low), all within their limits. The same runs gave 45.4 to 61.7 dB of suppression, 15.3 to 28.1 dB of gain and wake times of 12 to 16 ns. The same run on commit b90a2c4, with the IF tails at 1.2 times, put the IF quads at +0.338 V VBC at ffmos_cold_low, and its wake run did not find the en-low operating point at slowrc_hot_low; at commit 282a142 both are met.
 
 ## Drawn core
 
@@ -91,9 +93,9 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 | fault | configuration | patch | must fail | result |
 |---|---|---|---|---|
 | enable_pulldown_open | rx60 | the reference's enable pull-down on the NMOS gate line left open (circuit) | off_current | caught: off_current 40 to 95 uA, over 50 uA at three corners |
-| if_q_lo_swapped | rx60 | the Q IF mixer's LO pair wired the wrong way round at the top level (circuit) | model_suppression | caught: model suppression -56.9 to -39.9 dB at every corner |
+| if_q_lo_swapped | rx60 | the Q IF mixer's LO pair wired the wrong way round at the top level (circuit) | model_suppression | caught: model suppression -66.7 to -40.5 dB at every corner |
 | output_probe_landing | rx_core | a 20 x 20 um Metal1 probe landing left on the pip test port of the drawn core (layout) | core_image_rejection | caught: core image rejection 18.7 to 19.0 dB at every corner |
-| ppf_q_capacitor_doubled | rx60 | one second-stage filter capacitor of the Q branch at twice its area, in the schematic and the drawn filter | image_rejection | not caught, open: image rejection stays at 27.5 dB or more (ss_cold, limit 25 dB), because the filter at 0.7 times its former impedance absorbs the slip |
+| ppf_q_capacitor_doubled | rx60 | one second-stage filter capacitor of the Q branch at twice its area, in the schematic and the drawn filter | image_rejection | not caught, open: image rejection stays at 29.7 dB or more over the 20 seeds at tt (limit 25 dB; 27.5 dB at ss_cold in an earlier run of commit 44b6e1f), because the filter at 0.7 times its former impedance absorbs the slip |
 
 ## Tools
 
@@ -125,7 +127,7 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 
 ## Testbench run times
 
-The whole run above took 95.1 CPU minutes (user and system time of `.ci/run`, 5659 s and 50 s) and 15.0 minutes of wall time on 8 cores, within the project's budget of 120 CPU minutes, so a 2-core machine needs about 48 minutes. The runs of commits 4f0d154 and f6fb15d, with the same circuit and figures, took 100.2 and 105.5 CPU minutes (16.5 minutes of wall time for the second), so the CPU time of a whole run varies by about 10% from run to run on this machine. With eight runs at once on this machine each run takes up to twice the CPU time it takes alone, so the figure is on the high side. The previous version took 153.7 CPU minutes (commit 1db0bd6). The savings came from the RF tails drawn as ten long fingers instead of 29 short ones (each finger is a PSP instance in the extraction, and 56 of them made every transient about 28% slower), a wake testbench of one 34-ns run instead of runs of 14 and 28 ns, and band-edge testbenches with one 4-ns window. The model added its block testbenches at five corners and 20 seeds and its planted fault.
+The whole run above took 107.1 CPU minutes (user and system time of `.ci/run`, 6370 s and 54 s) and 16.3 minutes of wall time on 8 cores, within the project's budget of 120 CPU minutes, so a 2-core machine needs about 54 minutes. The run of commit b90a2c4 took 111.4 CPU minutes, and the sign-off run of commit 5dfe760, with a 16-ns compress run, took 122.3 CPU minutes on the same day, over the budget, and earlier runs of the previous circuit took 95.1 to 105.5 CPU minutes (commits 44b6e1f, 4f0d154 and f6fb15d). Run side by side on the same machine at the same time, the chain, wake, compress, band-edge, model, start-up and LO-path testbenches at tt and ff_cold took 2039 CPU s for commit f6fb15d and 1995 CPU s for commit 5dfe760, so the temperature-shaped bias and the split IF transconductors did not add work, and the spread between whole runs comes from the machine: one compress run took 132 and 153 CPU s alone and 145 s with seven copies beside it, minutes apart. The compress run now ends at 14 ns, which took 2 ns off each of its five runs. With about 11% of margin against that spread, the budget is met but not by much. The previous version took 153.7 CPU minutes (commit 1db0bd6). The savings came from the RF tails drawn as ten long fingers instead of 29 short ones (each finger is a PSP instance in the extraction, and 56 of them made every transient about 28% slower), a wake testbench of one 34-ns run instead of runs of 14 and 28 ns, and band-edge testbenches with one 4-ns window. The model added its block testbenches at five corners and 20 seeds and its planted fault.
 
 CPU time of single testbench runs at tt, from `signoff sim signoff/rx60.toml BENCH --corner tt` (user time, extracted core, with other ngspice runs on the machine where noted):
 
@@ -133,7 +135,7 @@ CPU time of single testbench runs at tt, from `signoff sim signoff/rx60.toml BEN
 |---|---|---|---|
 | chain | 20-ns transient, KLU | 141 s | commit 05f94c5, six runs at once (nominal and five seeds) |
 | band57, band63 | 8-ns transients | 72 s each | commit 24afab7, two runs at once |
-| compress | 16-ns transient, KLU | about 115 s | estimate from chain by length |
+| compress | 14-ns transient, KLU | 123 to 153 s for the former 16-ns run | commit 5dfe760 at ss_hot, alone and with up to seven runs beside it |
 | wake | 34.2-ns transient, KLU | 224 s | commit fab26d4, with one other run on the machine |
 | model | .ac, .noise and a 2-ns mixer transient, and at tt the chain | about 20 s a seed or corner, plus 141 s for the chain at tt | working tree after commit 3486fc1, 21 runs at once |
 | startup | 19.1-us transient, coarse step | 22 s | commit 6cea04c, six runs at once |
