@@ -276,4 +276,4 @@ its layout and the other blocks on the schematic.
        testbench.
      - medium
      - One 34-ns wake run in place of runs of 24 and 128 ns.
-     - The whole sign-off run, with the model at five corners and 20 seeds, took 107.1 CPU minutes and 16.3 minutes of wall time on 8 cores (sign-off run of commit 282a142, README), within the 120-minute budget; the run of commit 5dfe760 took 122.3 CPU minutes on the same day, and the README gives the side-by-side runs that put the difference on the machine rather than the circuit. Wake fell from 1252 CPU s a corner to 224 s, the RF tails drawn as ten long fingers took about a quarter off every receiver transient, the band edges use one 4-ns window, and KLU took about a quarter off every transient.
+     - The whole sign-off run, with the model at five corners and 20 seeds, took 107.1 CPU minutes and 16.3 minutes of wall time on 8 cores (sign-off run of commit 282a142, README), within the 120-minute budget; the run of commit 5dfe760 took 122.3 CPU minutes on the same day, and the run of commit cbc2939, with the same circuit, testbenches and figures, 130.0 CPU minutes. The README gives the side-by-side runs that put the difference on the machine rather than the circuit; the budget is not held with margin. Wake fell from 1252 CPU s a corner to 224 s, the RF tails drawn as ten long fingers took about a quarter off every receiver transient, the band edges use one 4-ns window, and KLU took about a quarter off every transient.

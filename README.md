@@ -127,7 +127,7 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 
 ## Testbench run times
 
-The whole run above took 107.1 CPU minutes (user and system time of `.ci/run`, 6370 s and 54 s) and 16.3 minutes of wall time on 8 cores, within the project's budget of 120 CPU minutes, so a 2-core machine needs about 54 minutes. The run of commit b90a2c4 took 111.4 CPU minutes, and the sign-off run of commit 5dfe760, with a 16-ns compress run, took 122.3 CPU minutes on the same day, over the budget, and earlier runs of the previous circuit took 95.1 to 105.5 CPU minutes (commits 44b6e1f, 4f0d154 and f6fb15d). Run side by side on the same machine at the same time, the chain, wake, compress, band-edge, model, start-up and LO-path testbenches at tt and ff_cold took 2039 CPU s for commit f6fb15d and 1995 CPU s for commit 5dfe760, so the temperature-shaped bias and the split IF transconductors did not add work, and the spread between whole runs comes from the machine: one compress run took 132 and 153 CPU s alone and 145 s with seven copies beside it, minutes apart. The compress run now ends at 14 ns, which took 2 ns off each of its five runs. With about 11% of margin against that spread, the budget is met but not by much. The previous version took 153.7 CPU minutes (commit 1db0bd6). The savings came from the RF tails drawn as ten long fingers instead of 29 short ones (each finger is a PSP instance in the extraction, and 56 of them made every transient about 28% slower), a wake testbench of one 34-ns run instead of runs of 14 and 28 ns, and band-edge testbenches with one 4-ns window. The model added its block testbenches at five corners and 20 seeds and its planted fault.
+The whole run above took 107.1 CPU minutes (user and system time of `.ci/run`, 6370 s and 54 s) and 16.3 minutes of wall time on 8 cores, within the project's budget of 120 CPU minutes, so a 2-core machine needs about 54 minutes. The run of commit b90a2c4 took 111.4 CPU minutes, and the sign-off run of commit 5dfe760, with a 16-ns compress run, took 122.3 CPU minutes on the same day, over the budget, and earlier runs of the previous circuit took 95.1 to 105.5 CPU minutes (commits 44b6e1f, 4f0d154 and f6fb15d). Run side by side on the same machine at the same time, the chain, wake, compress, band-edge, model, start-up and LO-path testbenches at tt and ff_cold took 2039 CPU s for commit f6fb15d and 1995 CPU s for commit 5dfe760, so the temperature-shaped bias and the split IF transconductors did not add work, and the spread between whole runs comes from the machine: one compress run took 132 and 153 CPU s alone and 145 s with seven copies beside it, minutes apart. The compress run now ends at 14 ns, which took 2 ns off each of its five runs. The run of commit cbc2939, which changes only documents and gave the same values.csv in every configuration, took 130.0 CPU minutes (7731 s and 67 s) and 22.3 minutes of wall time an hour later, over the budget. So the budget is met on some runs and missed on others of the same work, and it is not held with margin on this machine; a 2-core machine would need 54 to 65 minutes of wall time. The previous version took 153.7 CPU minutes (commit 1db0bd6). The savings came from the RF tails drawn as ten long fingers instead of 29 short ones (each finger is a PSP instance in the extraction, and 56 of them made every transient about 28% slower), a wake testbench of one 34-ns run instead of runs of 14 and 28 ns, and band-edge testbenches with one 4-ns window. The model added its block testbenches at five corners and 20 seeds and its planted fault.
 
 CPU time of single testbench runs at tt, from `signoff sim signoff/rx60.toml BENCH --corner tt` (user time, extracted core, with other ngspice runs on the machine where noted):
 
