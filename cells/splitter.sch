@@ -45,10 +45,17 @@ C {devices/lab_wire.sym} -50 60 0 0 {name=p8 lab=tail}
 N 0 60 0 120 {}
 N 0 120 -60 120 {}
 C {devices/parax_cap.sym} -60 130 0 0 {name=C10 value=3f gnd=vee m=1}
-C {sg13g2_pr/rppd.sym} 0 265 0 1 {name=R1 w=4e-6 l=0.81e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {ind_q12.sym} 0 265 0 0 {name=L3 spiceprefix=X l=500p f0=60g}
 N 0 120 0 235 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 380 0 0 {name=M1 w=3u l=0.5u ng=1 m=62 as=1.44p ad=1.44p ps=6.96u pd=6.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_nmos spiceprefix=X}
-N 0 295 0 350 {}
+N 0 295 0 320 {}
+N 0 320 0 350 {}
+N 0 320 90 320 {}
+C {sg13g2_pr/cap_cmim.sym} 90 350 0 0 {name=C12 w=20e-6 l=20e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 90 380 0 1 {name=p9 lab=vee}
+N 0 120 60 120 {}
+C {sg13g2_pr/cap_cmim.sym} 60 150 0 0 {name=C11 w=4e-6 l=4e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 60 180 0 1 {name=p10 lab=vee}
 N 0 410 0 450 {}
 N 0 380 30 380 {}
 N 30 380 30 450 {}
@@ -73,15 +80,15 @@ N 400 60 400 450 {}
 C {sg13g2_pr/rppd.sym} -460 70 0 0 {name=R2 w=1e-6 l=4.4e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 N -460 40 -460 -400 {}
 N -460 100 -460 220 {}
-C {sg13g2_pr/cap_cmim.sym} 150 280 0 0 {name=C5 w=20e-6 l=20e-6 model=cap_cmim spiceprefix=X m=1}
-N 150 250 150 220 {}
-N 150 310 150 450 {}
+C {sg13g2_pr/cap_cmim.sym} 300 280 0 0 {name=C5 w=20e-6 l=20e-6 model=cap_cmim spiceprefix=X m=1}
+N 300 250 300 220 {}
+N 300 310 300 450 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 380 0 0 {name=M3 w=3u l=0.5u ng=1 m=2 as=1.44p ad=1.44p ps=6.96u pd=6.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" model=sg13_hv_nmos spiceprefix=X}
 N -580 350 -580 220 {}
 N -580 220 -460 220 {}
 N -460 220 -240 220 {}
-N -240 220 150 220 {}
-N 150 220 240 220 {}
+N -240 220 240 220 {}
+N 240 220 300 220 {}
 N -580 410 -580 450 {}
 N -580 380 -550 380 {}
 N -550 380 -550 450 {}
@@ -119,11 +126,14 @@ T {load at 60 GHz with the filter} 120 -370 0 0 0.2 0.2 {}
 T {0.5 pF output block} 400 -250 0 0 0.2 0.2 {}
 T {0.5 pF output block} 520 -130 0 0 0.2 0.2 {}
 T {0.6 pF, q2 base to ac ground} 415 70 0 0 0.2 0.2 {}
-T {70 ohm, hides the tail drain capacitance} -250 232 0 0 0.2 0.2 {}
+T {tail resonator with c11,} 20 282 0 0 0.2 0.2 {}
+T {keeps common mode off the filter} 20 297 0 0 0.2 0.2 {}
+T {resonator cap} 65 192 0 0 0.2 0.2 {}
+T {ac ground} 105 385 0 0 0.2 0.2 {}
 T {8 mA tail at 27 C, ptat} 45 425 0 0 0.2 0.2 {}
 T {ibias diode} -830 290 0 0 0.2 0.2 {}
 T {270 uA for the base drop} -570 255 0 0 0.2 0.2 {}
 T {1.2k, 0.32 V drop, vce under 1.5 V when hot} -560 60 0 0 0.2 0.2 {}
-T {0.6 pF base line decoupling} 170 320 0 0 0.2 0.2 {}
+T {0.6 pF base line decoupling} 320 320 0 0 0.2 0.2 {}
 T {2k, equal base feeds} -400 195 0 0 0.2 0.2 {}
 T {2k, equal base feeds} 260 195 0 0 0.2 0.2 {}
