@@ -465,6 +465,40 @@ Model suppression at 19.1 dB on one seed of 20
    left signoff/pending. With the IF tails at 1.1 times (sign-off run of
    commit 282a142) they read 20.1 dB, met by 0.1 dB, and 22.9 dB or more.
 
+Balance of the I/Q path
+-----------------------
+
+Common mode from the splitter
+   The splitter's collectors swung 16.5 dB apart at 60.25 GHz, so the filter
+   outputs carried common mode 9.2 dB under the differential at tt (balance
+   testbench, extracted core, commit 1a23a80). Probing the pair in .ac showed
+   collector currents only 1.3 dB apart, while the tail node moved with
+   almost half the input: the 70-ohm tail resistor and the tail NMOS drain
+   capacitance let about 14 mA/V of common-mode current through. The filter
+   loads the differential drive heavily but leaves the common mode to the
+   125-pH loads alone, which resonate near 60 GHz, so that small common-mode
+   current became a large common-mode voltage. A lumped 500-pH inductor
+   (Q 12) now feeds the tail from the NMOS, resonating with a 4 x 4 um MIM
+   capacitor at the tail node, and a 0.6-pF MIM capacitor holds the NMOS
+   drain at AC ground. A scan of inductance against capacitance over tt,
+   ss_hot and ff_cold gave its flattest worst at 500 pH with the 4-um
+   capacitor (-24.8 dB). The balance testbench now reads -27.9 (tt), -24.8
+   (ss_hot), -24.9 (ss_cold), -28.9 (ff_cold) and -28.6 dB (ff_hot), with
+   the splitter outputs 0.7 to 2.4 dB apart (commit 2014053, extracted
+   core). At ss the residual is set by Q1's own base-collector feedthrough,
+   which no tail impedance removes, so a common-mode trap was added at the
+   collectors: a 15-fF MIM capacitor from each collector to one 234-pH
+   inductor to vee. For the differential drive the trap node is a virtual
+   ground and each capacitor is a plain shunt, which the collector loads
+   absorb at 99 pH instead of 125 pH. For the common mode the trap is a
+   series resonance near 60 GHz. With both, the filter outputs carry common
+   mode -48.5 (tt), -40.5 (ss_hot), -41.0 (ss_cold), -49.1 (ff_cold) and
+   -48.6 dB (ff_hot) under the differential, with the splitter outputs
+   within 0.15 dB and the differential drive unchanged to 0.6% (working tree
+   after commit 2014053, extracted core). The inductor also takes the 0.56-V
+   drop of the tail resistor off the tail NMOS. The RF transconductors keep their
+   MOS tails, since no drawn cell may hold an inductor.
+
 Tools
 -----
 

@@ -41,6 +41,12 @@ stalls an HBT at near-zero current during the supply ramp.
      - .ac at 60 GHz, LO ports terminated at their DC bias, filter outputs
        read at the core's test ports, 20 mismatch seeds
      - irr_db
+   * - balance
+     - .ac at 60.25 GHz, LO ports terminated at their DC bias, the filter
+       outputs read at the core's test ports
+     - cm_db (common mode over differential at the filter outputs, the
+       larger of I and Q), cm_i_db, cm_q_db, split_db (splitter output
+       amplitudes, p over n)
    * - nf
      - .noise at 60 GHz at the differential filter I output
      - nf_db
