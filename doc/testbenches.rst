@@ -67,10 +67,12 @@ stalls an HBT at near-zero current during the supply ramp.
        whether it came asleep or after which edge
    * - model
      - Command testbench: the filter .ac, a 2-ns mixer transient with a
-       61-GHz tone, the noise runs, and at tt without mismatch the chain
-       (doc/model.rst)
-     - suppression_db, evm_pct, the stage errors, alpha_i and alpha_q, LO
-       skews, nf_db, snr_db, and at tt error_db
+       61-GHz tone, four 1.5-ns transients with one line injected at the
+       IF nodes, the noise runs, and the chain at every corner without
+       mismatch and at seeds 1 to 5 (doc/model.rst)
+     - suppression_db, evm_pct, the stage errors, alpha and beta of each
+       path, LO skews, nf_db, snr_db, chain_suppression_db, error_db
+       without mismatch and seed_error_db at seeds 1 to 5
    * - lopath
      - Operating point with en high and every port terminated, a 2-us
        check transient with the start-up kick, then eight .ac runs from 1

@@ -2,13 +2,14 @@
 
 usage: python3 -m model.bench
 
-Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as signoff sets them. At a
-corner without a mismatch seed it also runs the chain testbench and prints the model's
-suppression less the transistors'.
+Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as signoff sets them. At every
+corner without a mismatch seed, and at seeds 1 to 5, it also runs the chain testbench and prints
+the model's suppression less the transistors'.
 """
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -28,8 +29,10 @@ TONE = 250e6
 RF = 61e9
 LO = 30e9
 SETTLE = 1e-9
+INJECTION_SETTLE = 0.5e-9
 WINDOW = 1e-9
 STEP = 1e-12
+CHAIN_SEEDS = range(1, 6)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 # quad-base nets: extracted names first, then the schematic's
@@ -38,8 +41,21 @@ RF_LO = {"I": [("xrx.xcore.xmixi_lo_p", "xrx.xcore.xmixi_lo_n"), ("xrx.xcore.xmi
 IF_LO = {"I": [("xrx.xifi.lo_p", "xrx.xifi.lo_n")], "Q": [("xrx.xifq.lo_p", "xrx.xifq.lo_n")]}
 FILTER_NODES = {"I": ("xrx.ppf_ip", "xrx.ppf_in"), "Q": ("xrx.ppf_qp", "xrx.ppf_qn")}
 IF_NODES = {"I": ("xrx.if_ip", "xrx.if_in"), "Q": ("xrx.if_qp", "xrx.if_qn")}
+INJECTED_NODES = {"I": ("if_ip", "if_in"), "Q": ("if_qp", "if_qn")}
 OUTPUTS = {"I": ("bbip", "bbin"), "Q": ("bbqp", "bbqn")}
+IF_PORTS = ".subckt rx60 rfin lop lon bbip bbin bbqp bbqn en vcc vee\n"
 
+# lines at the if nodes that reach baseband: (name, frequency, conjugated, common mode);
+# the fold arrives through LO - f, the others through one LO harmonic above them
+LINES = (("fundamental", RF - LO, False, False), ("fold", 3 * LO - RF, True, False),
+         ("sum", RF + LO, False, False), ("feedthrough", RF, False, True))
+
+# one injection run per line, with the Q line's phase against I as the filter sets it
+INJECTION_PARAMETERS = ".param line=31g qphase=-90 nphase=180 "
+INJECTIONS = {"fundamental": ".param line=31g qphase=-90 nphase=180 ",
+              "fold": ".param line=29g qphase=90 nphase=180 ",
+              "sum": ".param line=91g qphase=-90 nphase=180 ",
+              "feedthrough": ".param line=61g qphase=-90 nphase=0 "}
 
 def environment(name):
     value = os.environ.get(name)
@@ -55,8 +71,8 @@ def replaced(text, old, new, name):
     return text.replace(old, new)
 
 
-def deck(template, folder, changes=()):
-    """A testbench from benches/, edited by changes, with its three includes pointed at this run's files."""
+def deck(template, folder, changes=(), name=None):
+    """A testbench from benches/, edited by changes, with its includes pointed at this run's files."""
     with open(os.path.join(ROOT, "benches", template)) as handle:
         text = handle.read()
     for old, new in changes:
@@ -64,11 +80,29 @@ def deck(template, folder, changes=()):
     includes = {
         "header.spice": environment("SIGNOFF_HEADER"),
         "netlist.spice": environment("SIGNOFF_NETLIST"),
-        "rx60.spice": os.path.join(ROOT, "spice", "rx60.spice"),
     }
-    for name, path in includes.items():
-        text = replaced(text, f".include {name}\n", f'.include "{path}"\n', template)
-    path = os.path.join(folder, template)
+    if ".include rx60_if.spice\n" in text:
+        includes["rx60_if.spice"] = receiver_with_if_ports(folder)
+    else:
+        includes["rx60.spice"] = os.path.join(ROOT, "spice", "rx60.spice")
+    for include, path in includes.items():
+        text = replaced(text, f".include {include}\n", f'.include "{path}"\n', template)
+    path = os.path.join(folder, name or template)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def receiver_with_if_ports(folder):
+    """The receiver level with its four if nodes as extra ports, so a testbench can drive them.
+
+    Only the port list changes, so every instance keeps its name and place and a seed draws the
+    same values as in the other decks.
+    """
+    with open(os.path.join(ROOT, "spice", "rx60.spice")) as handle:
+        text = handle.read()
+    text = replaced(text, IF_PORTS, IF_PORTS.rstrip("\n") + " if_ip if_in if_qp if_qn\n", "rx60.spice")
+    path = os.path.join(folder, "rx60_if.spice")
     with open(path, "w") as handle:
         handle.write(text)
     return path
@@ -126,11 +160,29 @@ def printed(values, name):
     return values[name]
 
 
-def phasor(time, signal, frequency):
+def phasor(time, signal, frequency, settle=SETTLE):
     """Complex amplitude of one coherent line over the window."""
-    samples = spectrum.window(time, signal, SETTLE, WINDOW, STEP)
-    window_time = SETTLE + STEP * np.arange(samples.size)
+    samples = spectrum.window(time, signal, settle, WINDOW, STEP)
+    window_time = settle + STEP * np.arange(samples.size)
     return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * window_time))
+
+
+def single_ended(waves, pair):
+    try:
+        return [np.real(vector(waves, f"v({node})")) for node in pair]
+    except WaveformError as error:
+        raise ModelError(f"the run saved no {pair}") from error
+
+
+def node_lines(waves, pair, settle=SETTLE):
+    """The four lines of LINES at one node pair, conjugated where they reach baseband conjugated."""
+    time = time_axis(waves)
+    positive, negative = single_ended(waves, pair)
+    values = []
+    for _, frequency, conjugated, common in LINES:
+        line = phasor(time, (positive + negative) / 2 if common else positive - negative, frequency, settle)
+        values.append(np.conj(line) if conjugated else line)
+    return np.array(values)
 
 
 def differential(waves, pairs):
@@ -150,33 +202,74 @@ def filter_ratio(values):
 
 
 def mixer_figures(waves):
-    """Per path: RF conversion, fold ratio alpha, IF conversion and the LO phases at both quads."""
+    """Per path: the filter output, the lines at the if nodes, the measured baseband and the LO phases."""
     time = time_axis(waves)
     paths = {}
     for path in ("I", "Q"):
         drive = phasor(time, differential(waves, [FILTER_NODES[path]]), RF)
-        intermediate = differential(waves, [IF_NODES[path]])
-        output = differential(waves, [OUTPUTS[path]])
-        fundamental = phasor(time, intermediate, RF - LO)
-        fold = phasor(time, intermediate, 3 * LO - RF)
-        baseband = phasor(time, output, RF - 2 * LO)
-        rf_phase = np.angle(phasor(time, differential(waves, RF_LO[path]), LO))
-        if_phase = np.angle(phasor(time, differential(waves, IF_LO[path]), LO))
-        if drive == 0.0 or fundamental == 0.0:
-            raise ModelError(f"no RF or first IF on the {path} path")
-
-        # the fold leaves the RF mixer conjugated, and the IF mixer turns it by twice its LO phase
-        alpha = np.exp(2j * if_phase) * np.conj(fold) / fundamental
+        lines = node_lines(waves, IF_NODES[path])
         paths[path] = {
-            "rf": fundamental / drive,
-            "alpha": alpha,
-            "if": baseband / (fundamental * (1.0 + alpha)),
-            "rf_lo": rf_phase,
-            "if_lo": if_phase,
-            "output": baseband,
             "input": drive,
+            "lines": lines,
+            "baseband": phasor(time, differential(waves, [OUTPUTS[path]]), RF - 2 * LO),
+            "rf_lo": np.angle(phasor(time, differential(waves, RF_LO[path]), LO)),
+            "if_lo": np.angle(phasor(time, differential(waves, IF_LO[path]), LO)),
+        }
+        if drive == 0.0 or lines[0] == 0.0:
+            raise ModelError(f"no RF or first IF on the {path} path")
+    return paths
+
+
+def if_conversions(runs):
+    """Per path: the IF mixer's conversion of each line of LINES to baseband, from one injection run per line.
+
+    Every run also carries small amounts of the other lines (the switching RF quads turn about 2%
+    of the fundamental into the fold at tt), so all conversions are solved from all runs together.
+    """
+    conversions = {}
+    for path in ("I", "Q"):
+        lines, outputs = [], []
+        for name, *_ in LINES:
+            if name not in runs:
+                raise ModelError(f"no injection run for the {name} line")
+            waves = runs[name]
+            lines.append(node_lines(waves, INJECTED_NODES[path], INJECTION_SETTLE))
+            outputs.append(phasor(time_axis(waves), differential(waves, [OUTPUTS[path]]), RF - 2 * LO, INJECTION_SETTLE))
+        lines = np.array(lines)
+        if abs(np.linalg.det(lines)) < 0.5 * abs(np.prod(np.diag(lines))):
+            raise ModelError(f"the injection runs do not hold one line each on the {path} path")
+        conversions[path] = dict(zip((line[0] for line in LINES), np.linalg.solve(lines, np.array(outputs))))
+    return conversions
+
+
+def composed_paths(mixers, conversions):
+    """Per path: rf, if, alpha, beta and the predicted baseband, composed from the RF and IF mixer runs.
+
+    alpha is the fold and beta the sum line and the feedthrough, each over the fundamental at baseband.
+    """
+    paths = {}
+    for path in ("I", "Q"):
+        lines = dict(zip((line[0] for line in LINES), mixers[path]["lines"]))
+        conversion = conversions[path]
+        wanted = conversion["fundamental"] * lines["fundamental"]
+        alpha = receiver.fold_ratio(conversion["fundamental"], conversion["fold"], lines["fundamental"], np.conj(lines["fold"]))
+        beta = (conversion["sum"] * lines["sum"] + conversion["feedthrough"] * lines["feedthrough"]) / wanted
+        paths[path] = {
+            "rf": lines["fundamental"] / mixers[path]["input"],
+            "if": conversion["fundamental"],
+            "alpha": alpha,
+            "beta": beta,
+            "output": wanted * (1.0 + alpha + beta),
+            "input": mixers[path]["input"],
         }
     return paths
+
+
+def chain_figures(folder):
+    simulate(chain_deck(folder), folder)
+    waves = read(os.path.join(folder, "wave.raw"))
+    i_window, q_window = chain_measure.baseband(waves, chain_measure.START, chain_measure.LENGTH)
+    return chain_measure.tone_figures(i_window, q_window, TONE, chain_measure.INCIDENT)
 
 
 def main():
@@ -189,10 +282,23 @@ def main():
     filter_gain = abs(complex(printed(filter_values, "ppf_i_re"), printed(filter_values, "ppf_i_im")))
 
     simulate(deck("model_mixers.sp", folder), folder)
-    paths = mixer_figures(read(os.path.join(folder, "mixers.raw")))
+    mixers = mixer_figures(read(os.path.join(folder, "mixers.raw")))
+    runs = {}
+    for name, parameters in INJECTIONS.items():
+        simulate(deck("model_if.sp", folder, ((INJECTION_PARAMETERS, parameters),), name=f"model_if_{name}.sp"), folder)
+        os.replace(os.path.join(folder, "if.raw"), os.path.join(folder, f"if_{name}.raw"))
+        runs[name] = read(os.path.join(folder, f"if_{name}.raw"))
+    conversions = if_conversions(runs)
+    paths = composed_paths(mixers, conversions)
     rf = paths["Q"]["rf"] / paths["I"]["rf"]
     if_ = paths["Q"]["if"] / paths["I"]["if"]
-    r = receiver.path_ratio(ppf, rf, if_, paths["I"]["alpha"], paths["Q"]["alpha"])
+    if_fold = conversions["Q"]["fold"] / conversions["I"]["fold"]
+    r = receiver.path_ratio(ppf, rf, if_, paths["I"]["alpha"] + paths["I"]["beta"], paths["Q"]["alpha"] + paths["Q"]["beta"])
+    first_order = receiver.path_ratio(ppf, rf, if_, paths["I"]["alpha"], paths["Q"]["alpha"])
+
+    # the mixer run's own baseband, against which the composition is checked
+    measured = (mixers["Q"]["baseband"] / mixers["Q"]["input"]) / (mixers["I"]["baseband"] / mixers["I"]["input"])
+    mixer_run_suppression = receiver.suppression_db(ppf * measured)
 
     noise = simulate(deck("model_noise.sp", folder), folder)
     source = printed(noise, "front_source")
@@ -200,10 +306,10 @@ def main():
     if source <= 0.0 or front < source:
         raise ModelError("the front noise run gave no usable source share")
     conversion = abs(paths["I"]["output"] / paths["I"]["input"])
-    mixers = printed(noise, "mixer_total") / conversion ** 2
+    mixer_noise = printed(noise, "mixer_total") / conversion ** 2
     temperature = float(environment("SIGNOFF_TEMP")) + 273.15
     front_factor = 1.0 + (front - source) / (source * receiver.T0 / temperature)
-    total_factor = front_factor + mixers / (source * receiver.T0 / temperature)
+    total_factor = front_factor + mixer_noise / (source * receiver.T0 / temperature)
     noise_figure = 10.0 * np.log10(total_factor)
     snr = receiver.noise_snr_db(INPUT_DBM, noise_figure, NOISE_BANDWIDTH)
 
@@ -214,15 +320,25 @@ def main():
     common.emit("gain_db", gain)
     common.emit("evm_pct", 100.0 * receiver.evm(r, snr))
     common.emit("evm_replica_pct", 100.0 * receiver.evm(r))
-    for name, ratio in (("ppf", ppf), ("rf", rf), ("if", if_)):
+    common.emit("iq_gain_error_db", 20.0 * np.log10(abs(r)))
+    common.emit("iq_phase_error_deg", np.degrees(np.angle(r)))
+    for name, ratio in (("ppf", ppf), ("rf", rf), ("if", if_), ("if_fold", if_fold)):
         common.emit(f"{name}_gain_error_db", 20.0 * np.log10(abs(ratio)))
         common.emit(f"{name}_phase_error_deg", np.degrees(np.angle(ratio)))
     for path in ("I", "Q"):
-        alpha = paths[path]["alpha"]
-        common.emit(f"alpha_{path.lower()}", abs(alpha))
-        common.emit(f"alpha_{path.lower()}_deg", np.degrees(np.angle(alpha)))
-    rf_skew = np.angle(np.exp(1j * (paths["Q"]["rf_lo"] - paths["I"]["rf_lo"])))
-    if_skew = np.angle(np.exp(1j * (paths["Q"]["if_lo"] - paths["I"]["if_lo"])))
+        for name in ("alpha", "beta"):
+            value = paths[path][name]
+            common.emit(f"{name}_{path.lower()}", abs(value))
+            common.emit(f"{name}_{path.lower()}_deg", np.degrees(np.angle(value)))
+
+        # the composed baseband against the one of the RF run, as a check of superposition
+        composed = paths[path]["output"] / mixers[path]["baseband"]
+        common.emit(f"compose_{path.lower()}_db", 20.0 * np.log10(abs(composed)))
+        common.emit(f"compose_{path.lower()}_deg", np.degrees(np.angle(composed)))
+    common.emit("first_order_suppression_db", receiver.suppression_db(first_order))
+    common.emit("mixer_run_suppression_db", mixer_run_suppression)
+    rf_skew = np.angle(np.exp(1j * (mixers["Q"]["rf_lo"] - mixers["I"]["rf_lo"])))
+    if_skew = np.angle(np.exp(1j * (mixers["Q"]["if_lo"] - mixers["I"]["if_lo"])))
     common.emit("rf_lo_skew_deg", np.degrees(rf_skew))
     common.emit("if_lo_skew_deg", np.degrees(if_skew))
     common.emit("front_nf_db", 10.0 * np.log10(front_factor))
@@ -231,12 +347,14 @@ def main():
                 "that leaves out noise folded by the switching")
     common.emit("snr_db", snr)
 
-    if seed or environment("SIGNOFF_CORNER") != "tt":
+    if seed:
+        if int(seed) not in CHAIN_SEEDS:
+            return
+        transistors = chain_figures(folder)
+        common.emit("chain_suppression_db", transistors["suppression_db"])
+        common.emit("seed_error_db", suppression - transistors["suppression_db"])
         return
-    simulate(chain_deck(folder), folder)
-    waves = read(os.path.join(folder, "wave.raw"))
-    i_window, q_window = chain_measure.baseband(waves, chain_measure.START, chain_measure.LENGTH)
-    transistors = chain_measure.tone_figures(i_window, q_window, TONE, chain_measure.INCIDENT)
+    transistors = chain_figures(folder)
     common.emit("chain_suppression_db", transistors["suppression_db"])
     common.emit("chain_gain_db", transistors["gain_db"])
     common.emit("gain_error_db", gain - transistors["gain_db"])
@@ -253,9 +371,15 @@ def chain_deck(folder):
     ))
 
 
+def cpu_note():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    common.note(f"ngspice CPU time {usage.ru_utime + usage.ru_stime:.0f} s")
+
+
 if __name__ == "__main__":
     try:
         main()
+        cpu_note()
     except (ModelError, WaveformError) as error:
         print(f"measurement failed: {error}")
         sys.exit(1)

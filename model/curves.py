@@ -4,8 +4,9 @@ usage: python3 -m model.curves {linearity,compare,plots} [RUN_FOLDER]
 
 linearity sweeps the input power at tt on transistors, from the compress testbench of the
 run, and writes build/curves/linearity.csv. compare prints the model against the chain at
-the five mismatch seeds of the chain's row, both from the run. plots draws every curve into doc/ from the run
-and from build/curves/. Each picture names the run it comes from.
+the five mismatch seeds of the chain's row and at every corner, both from the model testbench
+of the run. plots draws every curve into doc/ from the run and from build/curves/. Each
+picture names the run it comes from.
 """
 
 import csv
@@ -29,6 +30,7 @@ RUN = os.path.join(ROOT, "build", "signoff", "rx60")
 CURVES = os.path.join(ROOT, "build", "curves")
 DOC = os.path.join(ROOT, "doc")
 LEVELS_DBM = [-50, -45, -40, -35, -30, -25, -20]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 NOTE_WINDOW = re.compile(r"note: (I|Q) window from\s+([-\d.]+) ns:\s+([-+\d.]+) dB")
 
 
@@ -166,11 +168,18 @@ def compare(run=RUN):
     print("|---|---|---|---|")
     worst = 0.0
     for seed in range(1, 6):
-        transistors = figures(os.path.join(spec, "chain", f"tt_sample_{seed}", "post.log"))["suppression_db"]
-        predicted = figures(os.path.join(spec, "model", f"tt_sample_{seed}", "command.log"))["suppression_db"]
+        values = figures(os.path.join(spec, "model", f"tt_sample_{seed}", "command.log"))
+        transistors, predicted = values["chain_suppression_db"], values["suppression_db"]
         worst = max(worst, abs(predicted - transistors))
         print(f"| {seed} | {transistors:.2f} | {predicted:.2f} | {predicted - transistors:+.2f} |")
     print(f"largest difference {worst:.2f} dB")
+    print()
+    print("| corner | chain (dB) | model (dB) | first order (dB) | model - chain (dB) |")
+    print("|---|---|---|---|---|")
+    for corner in CORNERS:
+        values = figures(os.path.join(spec, "model", corner, "command.log"))
+        print(f"| {corner} | {values['chain_suppression_db']:.2f} | {values['suppression_db']:.2f} | "
+              f"{values['first_order_suppression_db']:.2f} | {values['error_db']:+.2f} |")
     return 0
 
 
@@ -218,7 +227,7 @@ def plots(run=RUN, label="the last sign-off run"):
     # suppression over the mismatch seeds
     seeds = range(1, 21)
     model_seeds = [figures(os.path.join(spec, "model", f"tt_sample_{n}", "command.log")).get("suppression_db") for n in seeds]
-    chain_seeds = [figures(os.path.join(spec, "chain", f"tt_sample_{n}", "post.log")).get("suppression_db") for n in range(1, 6)]
+    chain_seeds = [figures(os.path.join(spec, "model", f"tt_sample_{n}", "command.log")).get("chain_suppression_db") for n in range(1, 6)]
     figure, axes = plt.subplots(figsize=(6, 3))
     axes.plot(list(seeds), model_seeds, "o", label="model")
     axes.plot(range(1, 6), chain_seeds, "x", ms=9, label="transistors (chain), extracted core")

@@ -2,25 +2,27 @@
 
 A tone x = exp(j w t) above the channel centre reaches the RF mixer inputs as the phasors
 A_I and A_Q of the two filter outputs, ideally A_Q = -j A_I. Each RF mixer passes it to
-the first IF through the LO fundamental and folds its conjugate through the LO third
-harmonic; each IF mixer brings both to baseband. A path p then delivers the real output
+the first IF through the LO fundamental (X1 at RF - LO) and folds its conjugate through the
+LO third harmonic (X3 at 3 LO - RF); each IF mixer brings both to baseband, with its own
+conversion C1 of the first and C3 of the conjugate of the second. A path p then delivers
 
-    u_p = K_p A_p (1 + alpha_p)
+    u_p = C1 X1 + C3 conj(X3) = C1 X1 (1 + alpha_p)
 
-where K_p is the fundamental conversion of the two mixers (LO phases at their quads
-included) and alpha_p the fold over the fundamental, referred to the output, so that with
-one LO phase at both pairs alpha_p = a3 / a1 of the RF quads (A New Transceiver
-Architecture for the 60-GHz Band, Section III-A, equations (1) to (3) and (6) to (9)).
-With I = Re{u exp(j w_b t)} and Q = Re{v exp(j w_b t)}, I + jQ holds (u + jv) / 2 at
-+w_b and conj(u - jv) / 2 at -w_b, so
+where alpha_p is the fold over the fundamental, referred to the output, so that with one LO
+phase at both pairs and alike conversions alpha_p = a3 / a1 of the RF quads (A New
+Transceiver Architecture for the 60-GHz Band, Section III-A, equations (1) to (3) and (6)
+to (9)). With I = Re{u exp(j w_b t)} and Q = Re{v exp(j w_b t)}, I + jQ holds (u + jv) / 2
+at +w_b and conj(u - jv) / 2 at -w_b, so
 
     replica / wanted = (1 - r) / (1 + r),    r = j v / u
     r = ppf * rf * if * (1 + alpha_Q) / (1 + alpha_I)
 
-with ppf = j A_Q / A_I, rf and if the Q-over-I ratios of the RF and IF mixer conversions.
-r = 1 is a balanced receiver, and 20 log10 |(1 + r) / (1 - r)| is the image-rejection
-ratio of equation (11), here with the mixer errors and the fold kept apart rather than
-lumped into the filter as in Appendix A.
+with ppf = j A_Q / A_I, rf = X1 / A and if = C1 taken as Q-over-I ratios. r = 1 is a
+balanced receiver, and 20 log10 |(1 + r) / (1 - r)| is the image-rejection ratio of
+equation (11), here with the mixer errors and the fold kept apart rather than lumped into
+the filter as in Appendix A. alpha enters r only where the IF pair converts the two lines
+unlike (C3_Q / C3_I differs from C1_Q / C1_I) or the RF pair folds unlike. Lines beyond the
+first order add to alpha in the same way (model.bench).
 
 A small LO phase skew d_rf at the Q RF quads and d_if at the Q IF quads turns the
 fundamental by -(d_rf + d_if) and the fold by -(3 d_rf - d_if), so to first order the
@@ -52,7 +54,7 @@ def finite_complex(name, value):
 
 
 def path_ratio(ppf, rf, if_, alpha_i=0.0, alpha_q=0.0):
-    """r = j v / u of the whole receiver from its stage ratios and the two fold ratios."""
+    """r = j v / u of the whole receiver from its stage ratios and each path's lines beyond the fundamental."""
     ppf, rf, if_ = (finite_complex(name, value) for name, value in (("ppf", ppf), ("rf", rf), ("if", if_)))
     alpha_i, alpha_q = finite_complex("alpha_i", alpha_i), finite_complex("alpha_q", alpha_q)
     if 1.0 + alpha_i == 0.0:
@@ -137,3 +139,23 @@ def worst(values, pick=min):
         raise ModelError("nothing to pick from")
     best = pick(values.values())
     return min(key for key, value in values.items() if value == best), best
+
+
+def path_output(fundamental_conversion, fold_conversion, fundamental, fold):
+    """Baseband phasor of one path: each IF line times the IF mixer's conversion of that line.
+
+    The fold line lies at 3 LO - RF and reaches baseband through LO - f, so it enters conjugated.
+    """
+    values = [finite_complex(name, value) for name, value in (
+        ("fundamental conversion", fundamental_conversion), ("fold conversion", fold_conversion),
+        ("fundamental", fundamental), ("fold", fold))]
+    fundamental_conversion, fold_conversion, fundamental, fold = values
+    return fundamental_conversion * fundamental + fold_conversion * np.conj(fold)
+
+
+def fold_ratio(fundamental_conversion, fold_conversion, fundamental, fold):
+    """alpha of one path: the fold over the fundamental at its baseband output."""
+    wanted = finite_complex("fundamental conversion", fundamental_conversion) * finite_complex("fundamental", fundamental)
+    if wanted == 0.0:
+        raise ModelError("no fundamental at baseband")
+    return (path_output(fundamental_conversion, fold_conversion, fundamental, fold) - wanted) / wanted

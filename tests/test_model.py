@@ -94,66 +94,159 @@ def test_a_missing_or_garbled_block_figure_fails(bad):
         receiver.path_ratio(1.0, 1.0, 1.0, alpha_q=bad)
 
 
-def synthetic_run(x1, x3, if_phase, if_gain, rf_phase=0.3, drive=(8e-3, -8e-3j)):
-    """Waveforms of one mixer run whose lines follow the model with known figures."""
+TIME = np.arange(0.0, 2e-9 + 0.5e-12, 1e-12)
+NAMES = ("fundamental", "fold", "sum", "feedthrough")
+
+
+def line(phasor, frequency):
+    return np.real(phasor * np.exp(2j * np.pi * frequency * TIME))
+
+
+def put(waves, pair, differential, common=0.0):
+    waves[f"v({pair[0]})"] = differential / 2 + common
+    waves[f"v({pair[1]})"] = -differential / 2 + common
+
+
+def node_signals(lines):
+    """Differential and common-mode waveforms of the four if-node lines, given as raw phasors."""
     from model import bench
-    time = np.arange(0.0, 2e-9 + 0.5e-12, 1e-12)
-    waves = {"time": time}
+    differential = (line(lines["fundamental"], bench.RF - bench.LO) + line(lines["fold"], 3 * bench.LO - bench.RF)
+                    + line(lines["sum"], bench.RF + bench.LO))
+    return differential, line(lines["feedthrough"], bench.RF)
 
-    def real(phasor, frequency):
-        return np.real(phasor * np.exp(2j * np.pi * frequency * time))
 
-    for path, (p, n), (ip, in_), (op, on), a in (
-            ("I", ("xrx.ppf_ip", "xrx.ppf_in"), ("xrx.if_ip", "xrx.if_in"), ("bbip", "bbin"), drive[0]),
-            ("Q", ("xrx.ppf_qp", "xrx.ppf_qn"), ("xrx.if_qp", "xrx.if_qn"), ("bbqp", "bbqn"), drive[1])):
-        first, fold = x1[path] * a, x3[path] * np.conj(a)
-        output = if_gain[path] * np.exp(-1j * if_phase[path]) * (first + np.exp(2j * if_phase[path]) * np.conj(fold))
-        for (positive, negative), signal in (((p, n), real(a, bench.RF)),
-                                             ((ip, in_), real(first, bench.RF - bench.LO) + real(fold, 3 * bench.LO - bench.RF)),
-                                             ((op, on), real(output, bench.RF - 2 * bench.LO))):
-            waves[f"v({positive})"] = signal / 2
-            waves[f"v({negative})"] = -signal / 2
-        lo_if = np.cos(2 * np.pi * bench.LO * time + if_phase[path])
-        lo_rf = np.cos(2 * np.pi * bench.LO * time + rf_phase)
+def baseband(conversions, lines):
+    return (conversions["fundamental"] * lines["fundamental"] + conversions["fold"] * np.conj(lines["fold"])
+            + conversions["sum"] * lines["sum"] + conversions["feedthrough"] * lines["feedthrough"])
+
+
+def synthetic_rf_run(mixer, conversions, drive=(8e-3, -8e-3j), rf_phase=0.3, if_phase=0.2):
+    """Waveforms of the RF run: the drive A, the if-node lines that mixer gives per A, and their baseband."""
+    from model import bench
+    waves = {"time": TIME}
+    for path, a in zip(("I", "Q"), drive):
+        lines = {name: mixer[path][name] * (np.conj(a) if name == "fold" else a) for name in NAMES}
+        put(waves, bench.FILTER_NODES[path], line(a, bench.RF))
+        put(waves, bench.IF_NODES[path], *node_signals(lines))
+        put(waves, bench.OUTPUTS[path], line(baseband(conversions[path], lines), bench.RF - 2 * bench.LO))
         name = path.lower()
-        waves[f"v(xrx.xif{name}.lo_p)"], waves[f"v(xrx.xif{name}.lo_n)"] = lo_if / 2, -lo_if / 2
-        waves[f"v(xrx.xcore.xmix{name}_lo_p)"], waves[f"v(xrx.xcore.xmix{name}_lo_n)"] = lo_rf / 2, -lo_rf / 2
+        put(waves, (f"xrx.xif{name}.lo_p", f"xrx.xif{name}.lo_n"), np.cos(2 * np.pi * bench.LO * TIME + if_phase))
+        put(waves, (f"xrx.xcore.xmix{name}_lo_p", f"xrx.xcore.xmix{name}_lo_n"), np.cos(2 * np.pi * bench.LO * TIME + rf_phase))
     return waves
 
 
-def test_the_mixer_run_gives_back_known_figures():
+def injection_runs(conversions, leak=0.0):
+    """One run per line, each line at 15 mV with a leak of the next line."""
     from model import bench
-    x1 = {"I": 2.0 * np.exp(0.4j), "Q": 2.0 * np.exp(0.4j)}
-    x3 = {"I": 0.35 * np.exp(-1.1j), "Q": 0.35 * np.exp(-1.1j)}
-    if_phase = {"I": 0.2, "Q": 0.2}
-    if_gain = {"I": 1.5, "Q": 1.5}
-    paths = bench.mixer_figures(synthetic_run(x1, x3, if_phase, if_gain))
+    runs = {}
+    for index, name in enumerate(NAMES):
+        waves = {"time": TIME}
+        for path, turn in (("I", 1.0), ("Q", -1j)):
+            lines = {other: 0.0 for other in NAMES}
+            lines[name] = 0.015 * turn
+            lines[NAMES[(index + 1) % len(NAMES)]] = leak * 0.015j
+            put(waves, bench.INJECTED_NODES[path], *node_signals(lines))
+            put(waves, bench.OUTPUTS[path], line(baseband(conversions[path], lines), bench.RF - 2 * bench.LO))
+        runs[name] = waves
+    return runs
+
+
+CONVERSIONS = {
+    "I": {"fundamental": 1.8 * np.exp(-2.27j), "fold": 1.6 * np.exp(1.6j), "sum": 0.7 * np.exp(0.4j), "feedthrough": 0.2j},
+    "Q": {"fundamental": 1.9 * np.exp(-2.2j), "fold": 1.3 * np.exp(1.2j), "sum": 0.6 * np.exp(0.5j), "feedthrough": -0.3},
+}
+MIXER = {
+    "I": {"fundamental": 2.0 * np.exp(0.4j), "fold": 0.35 * np.exp(-1.1j), "sum": 0.3 * np.exp(2.0j), "feedthrough": 0.2},
+    "Q": {"fundamental": 2.1 * np.exp(0.45j), "fold": 0.3 * np.exp(-1.0j), "sum": 0.28 * np.exp(2.1j), "feedthrough": 0.25j},
+}
+
+
+@pytest.mark.parametrize("leak", [0.0, 0.05])
+def test_the_injection_runs_give_back_known_conversions(leak):
+    from model import bench
+    conversions = bench.if_conversions(injection_runs(CONVERSIONS, leak))
     for path in ("I", "Q"):
-        alpha = np.exp(2j * if_phase[path]) * np.conj(x3[path] * np.conj(8e-3 if path == "I" else -8e-3j)) / (x1[path] * (8e-3 if path == "I" else -8e-3j))
+        for name in NAMES:
+            assert conversions[path][name] == pytest.approx(CONVERSIONS[path][name], abs=1e-3)
+
+
+def test_the_composed_paths_give_back_known_figures():
+    from model import bench
+    mixers = bench.mixer_figures(synthetic_rf_run(MIXER, CONVERSIONS))
+    conversions = bench.if_conversions(injection_runs(CONVERSIONS, 0.03))
+    paths = bench.composed_paths(mixers, conversions)
+    for path in ("I", "Q"):
+        conversion, mixer = CONVERSIONS[path], MIXER[path]
+        wanted = conversion["fundamental"] * mixer["fundamental"]
+        alpha = conversion["fold"] * np.conj(mixer["fold"]) / wanted
+        beta = (conversion["sum"] * mixer["sum"] + conversion["feedthrough"] * mixer["feedthrough"]) / wanted
         assert paths[path]["alpha"] == pytest.approx(alpha, abs=1e-3)
-        assert paths[path]["if"] == pytest.approx(if_gain[path] * np.exp(-1j * if_phase[path]), abs=1e-3)
-        assert paths[path]["if_lo"] == pytest.approx(if_phase[path], abs=1e-3)
+        assert paths[path]["beta"] == pytest.approx(beta, abs=1e-3)
+        assert paths[path]["rf"] == pytest.approx(mixer["fundamental"], abs=1e-3)
+        assert paths[path]["if"] == pytest.approx(conversion["fundamental"], abs=1e-3)
+        assert paths[path]["output"] == pytest.approx(mixers[path]["baseband"], abs=1e-5)
+        assert mixers[path]["if_lo"] == pytest.approx(0.2, abs=1e-3)
     rf = paths["Q"]["rf"] / paths["I"]["rf"]
     if_ = paths["Q"]["if"] / paths["I"]["if"]
-    assert receiver.path_ratio(1.0, rf, if_, paths["I"]["alpha"], paths["Q"]["alpha"]) == pytest.approx(1.0, abs=1e-3)
+    total = {path: paths[path]["alpha"] + paths[path]["beta"] for path in ("I", "Q")}
+    expected = (mixers["Q"]["baseband"] / -8e-3j) / (mixers["I"]["baseband"] / 8e-3)
+    assert receiver.path_ratio(1.0, rf, if_, total["I"], total["Q"]) == pytest.approx(expected, abs=1e-4)
 
 
-def test_a_gain_error_of_the_q_if_mixer_shows_in_its_stage():
+def composed_suppression(conversions, fold_size):
+    """Suppression of a receiver whose RF pair is balanced and folds fold_size of its fundamental."""
+    ratios = {}
+    for path, drive in (("I", 1.0), ("Q", -1j)):
+        fundamental_conversion, fold_conversion = conversions[path]
+        first, fold = 2.0 * drive, fold_size * 2.0 * np.exp(-0.5j) * np.conj(drive)
+        ratios[path] = receiver.path_output(fundamental_conversion, fold_conversion, first, fold) / drive
+    return receiver.suppression_db(ratios["Q"] / ratios["I"])
+
+
+def test_the_fold_moves_the_prediction_only_when_the_if_pair_converts_its_lines_unlike():
+    alike = {"I": (1.8, 1.6 * np.exp(0.5j)), "Q": (1.8 * 1.02 * np.exp(0.01j), 1.6 * 1.02 * np.exp(0.51j))}
+    unlike = {"I": (1.8, 1.6 * np.exp(0.5j)), "Q": (1.8 * 1.02 * np.exp(0.01j), 1.6 * 0.92 * np.exp(0.42j))}
+    assert composed_suppression(alike, 0.0) == pytest.approx(composed_suppression(alike, 0.3), abs=1e-9)
+    assert composed_suppression(alike, 0.0) == pytest.approx(textbook_irr_db(0.02, 0.01), abs=1e-9)
+    assert composed_suppression(unlike, 0.0) == pytest.approx(composed_suppression(alike, 0.0), abs=1e-9)
+    for fold_size in (0.3, -0.3):
+        turned = fold_size * np.exp(0.5j)
+        r = (unlike["Q"][0] + turned * unlike["Q"][1]) / (unlike["I"][0] + turned * unlike["I"][1])
+        assert composed_suppression(unlike, fold_size) == pytest.approx(textbook_irr_db(abs(r) - 1.0, np.angle(r)), abs=1e-9)
+    assert composed_suppression(unlike, 0.3) < composed_suppression(unlike, 0.0) - 1.0
+    assert composed_suppression(unlike, -0.3) < composed_suppression(unlike, 0.0) - 6.0
+
+
+def test_path_output_and_fold_ratio_known_values():
+    assert receiver.path_output(2.0, 1.0j, 1.0, 0.5j) == pytest.approx(2.0 + 0.5)
+    assert receiver.fold_ratio(2.0, 1.0j, 1.0, 0.5j) == pytest.approx(0.25)
+    with pytest.raises(ModelError):
+        receiver.fold_ratio(0.0, 1.0, 1.0, 1.0)
+    with pytest.raises(ModelError):
+        receiver.path_output(1.0, float("nan"), 1.0, 1.0)
+
+
+def test_injection_runs_that_hold_the_same_line_fail():
     from model import bench
-    x1 = {"I": 2.0, "Q": 2.0}
-    x3 = {"I": 0.35, "Q": 0.35}
-    paths = bench.mixer_figures(synthetic_run(x1, x3, {"I": 0.0, "Q": 0.0}, {"I": 1.5, "Q": 1.65}))
-    if_ = paths["Q"]["if"] / paths["I"]["if"]
-    assert abs(if_) == pytest.approx(1.1, abs=1e-3)
-    assert abs(paths["Q"]["rf"] / paths["I"]["rf"]) == pytest.approx(1.0, abs=1e-3)
+    runs = injection_runs(CONVERSIONS)
+    runs["fold"] = runs["fundamental"]
+    with pytest.raises(ModelError):
+        bench.if_conversions(runs)
+    del runs["sum"]
+    with pytest.raises(ModelError):
+        bench.if_conversions(runs)
 
 
 def test_a_mixer_run_without_its_nodes_fails():
     from model import bench
-    waves = synthetic_run({"I": 2.0, "Q": 2.0}, {"I": 0.3, "Q": 0.3}, {"I": 0.0, "Q": 0.0}, {"I": 1.0, "Q": 1.0})
+    waves = synthetic_rf_run(MIXER, CONVERSIONS)
     del waves["v(xrx.if_qp)"]
     with pytest.raises(ModelError):
         bench.mixer_figures(waves)
+    runs = injection_runs(CONVERSIONS)
+    del runs["feedthrough"]["v(if_in)"]
+    with pytest.raises(ModelError):
+        bench.if_conversions(runs)
 
 
 def test_the_filter_ratio_needs_all_four_numbers():
