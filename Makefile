@@ -9,7 +9,7 @@ CELLS := lna splitter ppf rf_mixer if_mixer lo_buffer reference
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 LEVELS := spice/ind_q12.spice spice/wire.spice spice/rx_core.spice spice/rx60.spice
 
-.PHONY: all netlist probes layout sim check signoff pending results linearity compare curves clean
+.PHONY: all netlist probes layout sim check signoff pending results linearity compare yield curves clean
 
 all: netlist probes layout build/cells/rx_core.spice
 
@@ -66,6 +66,10 @@ linearity:
 # outside CI: the model against the chain at the chain row's five seeds, from the last sign-off run
 compare:
 	$(PYTHON) -m model.curves compare
+
+# outside CI: fraction of dice under 20 dB at tt, estimated from the model's 20 seeds of the last sign-off run
+yield:
+	$(PYTHON) -m model.yield_fit
 
 # outside CI: the datasheet's curves from the last sign-off run and the linearity sweep
 curves:
