@@ -16,16 +16,13 @@ A_I and A_Q of the two filter outputs, ideally A_Q = -j A_I. Each RF mixer
 passes it to the first IF through the LO fundamental and folds its conjugate
 through the LO third harmonic, and each IF mixer brings both to baseband (A
 New Transceiver Architecture for the 60-GHz Band, Section III-A, equations 1
-to 3 and 6 to 9). A path p delivers the baseband output::
+to 3 and 6 to 9). The RF mixer of path p leaves the line X1 at RF - LO and
+the fold X3 at 3 LO - RF on its IF node, and the IF mixer converts them with
+its own conversions C1 and C3. The fold reaches baseband through LO - f, so
+it enters conjugated, and the path delivers::
 
-    u_p = K_p A_p (1 + alpha_p)
-
-where K_p is the fundamental conversion of the two mixers, their LO phases
-included, and alpha_p the fold over the fundamental at the output. With the
-IF lines X1 (at RF - LO) and X3 (at 3 LO - RF) of a path and the LO phase
-phi_F at its IF quads::
-
-    alpha_p = exp(j 2 phi_F) conj(X3) / X1
+    u_p = C1 X1 + C3 conj(X3) = C1 X1 (1 + alpha_p)
+    alpha_p = C3 conj(X3) / (C1 X1)
 
 With I and Q the real outputs, I + jQ holds (u + jv) / 2 at the tone and
 conj(u - jv) / 2 at its replica, so::
@@ -33,14 +30,30 @@ conj(u - jv) / 2 at its replica, so::
     r = ppf x rf x if x (1 + alpha_Q) / (1 + alpha_I)
     suppression = 20 log10 |(1 + r) / (1 - r)|
 
-where ppf = j A_Q / A_I, and rf and if are the Q-over-I ratios of the RF and
-IF mixer conversions. This is the image-rejection ratio of equation 11 of the
-same paper, with the mixer errors and the fold kept apart instead of lumped
-into the filter as in its Appendix A, which assumes a real, positive alpha
-and one LO phase at every pair. To first order a phase skew d_RF of the Q
-RF quads' LO and d_IF of the Q IF quads' LO turns r by
+where ppf = j A_Q / A_I, rf the Q-over-I ratio of X1 / A and if that of C1.
+This is the image-rejection ratio of equation 11 of the same paper, with the
+mixer errors and the fold kept apart instead of lumped into the filter as in
+its Appendix A, which assumes a real, positive alpha and one LO phase at
+every pair. The fold changes r only where the two paths fold unlike or the
+IF pair converts the two lines unlike (C3_Q / C3_I differs from
+C1_Q / C1_I). To first order a phase skew d_RF of the Q RF quads' LO and
+d_IF of the Q IF quads' LO turns r by
 d_RF (1 + 3 alpha) / (1 + alpha) + d_IF (1 - alpha) / (1 + alpha), and the
 model prints both skews.
+
+Two more lines on the IF nodes reach baseband, and the model adds them as
+beta_p beside alpha_p::
+
+    beta_p = (C_S X_S + C_F X_F) / (C1 X1)
+    r = ppf x rf x if x (1 + alpha_Q + beta_Q) / (1 + alpha_I + beta_I)
+
+X_S is the RF mixer's sum product at RF + LO, about 14% of X1, which the IF
+mixer's third LO harmonic brings to baseband. X_F is the RF line that crosses
+the RF quads in common mode, about 3 mV at tt, which reaches baseband through
+the IF mixer's imbalance and second LO harmonic, so it grows with mismatch.
+Without them (first_order_suppression_db) the model reads up to 4.6 dB over
+the chain at seeds 1 to 5, and with them at most 1.6 dB (see Agreement with
+the chain).
 
 EVM is the RMS error over the RMS symbol of 16-QAM after the gain and phase
 of the wanted term are corrected. Each symbol s arrives as s + rho conj(s)
@@ -56,8 +69,9 @@ Block testbenches
 
 The command testbench model (python3 -m model.bench) writes its decks from
 benches/model_*.sp with the corner's header and netlist from signoff, and
-runs them with ngspice. Every deck holds the whole receiver, so a mismatch
-seed draws the same values in each of them and in the chain.
+runs them with ngspice. Every deck holds the whole receiver with its
+instances in the same order, so a mismatch seed draws the same values in
+each of them and in the chain.
 
 .. list-table::
    :header-rows: 1
@@ -72,28 +86,73 @@ seed draws the same values in each of them and in the chain.
    * - model_mixers.sp
      - Transient of 2 ns from the operating point with a 61-GHz tone at
        -40 dBm and the LO running, one 1-ns window from 1 ns
-     - per path the filter output, the IF lines at 31 and 29 GHz, the
-       1-GHz baseband line and the 30-GHz LO phase at the RF and IF quad
-       bases, so rf, if, alpha_I and alpha_Q
+     - per path the filter output, X1 (31 GHz), X3 (29 GHz), X_S (91 GHz)
+       and X_F (61 GHz, common mode) at the IF nodes, the 1-GHz baseband
+       line and the 30-GHz LO phase at the RF and IF quad bases
+   * - model_if.sp
+     - Four transients of 1.5 ns with the antenna idle and the LO running,
+       each with one of the four lines injected at the IF nodes of both
+       paths, one 1-ns window from 0.5 ns
+     - per path C1, C3, C_S and C_F, from the lines at the IF nodes and
+       the 1-GHz baseband line
    * - model_noise.sp
      - .noise at 60.25 GHz at the filter's I output, and at 250 MHz at the
        I baseband output with the LO held static
      - the front-end noise figure, and the mixers' baseband noise
    * - chain.sp
-     - The chain testbench itself, at tt without mismatch only
-     - chain_suppression_db and error_db
+     - The chain testbench itself, at every corner without mismatch and at
+       seeds 1 to 5
+     - chain_suppression_db, and error_db or seed_error_db
 
 The mixer run uses a 61-GHz tone, 750 MHz above the chain's, because every
 line is then a whole number of GHz and a 1-ns window is coherent, where the
-60.25-GHz tone needs 4 ns. Over seeds 1 to 20 at tt the model's suppression
-with the 61-GHz run lies within 1.3 dB (typically 0.6 dB) of the same model
-with a 60.25-GHz run and a 4-ns window, and at tt without mismatch the two
-give 39.9 and 39.4 dB against the chain's 39.8 dB (runs of the working tree
-after commit 3486fc1). The mixer conversions are read in place, from each
-mixer's own input to its own output. With the filter outputs forced in exact
+60.25-GHz tone needs 4 ns. Over seeds 1 to 20 at tt the suppression of the
+mixer run's own baseband with the 61-GHz tone lies within 1.3 dB (typically
+0.6 dB) of a 60.25-GHz run with a 4-ns window, and at tt without mismatch the
+two give 39.9 and 39.4 dB against the chain's 39.8 dB (runs of the working
+tree after commit 3486fc1, whose model read that baseband directly). The RF mixer's lines are read in place, from the
+filter output to the IF node. With the filter outputs forced in exact
 quadrature by ideal sources instead, the mixer pairs read balanced to
 0.001 dB, while in place they carry 0.1 dB and 0.16 degrees between them, so
 forcing would have hidden part of the error that the chain sees.
+
+The IF mixer conversions come from runs of their own, so that the fold and
+the other lines enter the prediction with the IF pair's own gain and phase
+for each of them. Each line is driven into the IF nodes of both paths, with
+the Q line turned against the I line as the filter turns them (-90 degrees
+for the lines that follow the tone, +90 degrees for the fold), from
+sources at the supply voltage through one kit rppd resistor per node
+(1 x 20 um, about 5.2 kohm). Each IF node sees about 340 ohm to ground from
+its tank and shunt at 30 GHz, so the injection adds about 6% to the node's
+conductance and the tanks still set the node impedance. Since the sources sit
+at the supply voltage, no DC flows into the tanks. A conversion is taken from
+the voltage at the IF node to the baseband output, so the injection's own
+impedance does not enter it. The lines reach 15 mV (31 and 29 GHz) and
+2.4 mV (91 GHz, and 61 GHz in common mode) at the nodes, close to their
+levels in the mixer run. The switching RF quads turn about 2% of each
+injected line into another (the 31-GHz run carries 0.34 mV at 29 GHz), so
+the four conversions of a path are solved from all four runs together. The
+injection deck reaches the IF nodes through a copy of the receiver level
+whose port list also names if_ip, if_in, if_qp and if_qn, with no instance
+added or moved, and its injection resistors come after the receiver. At
+seed 3 the operating point of this deck with its injection resistors left
+open gives the differential DC of model_mixers.sp at both baseband outputs to
+all ten printed digits (22.137858 and 7.718085 mV), and 22.137889 and
+7.718095 mV with them in place, while without mismatch both outputs read
+under 1 nV. The injection deck keeps ngspice's default solver, because with
+KLU its operating point failed at seed 3 ("timestep too small"), and the
+default solver took the same time (8.4 against 8.1 s for one run).
+
+At tt without mismatch the baseband that the model composes from the two
+kinds of run lies within 0.07 dB and 0.33 degrees of the mixer run's own
+baseband on both paths (compose_i_db, compose_i_deg and the Q figures, which
+the testbench prints), so the four lines account for the output there. At
+seed 1 the composition reads 0.09 dB and 0.44 degrees over the mixer run on
+I, and 0.22 dB and 1.45 degrees on Q (``signoff sim signoff/rx60.toml model
+--samples 20``, commit a5e9206). The model also prints
+mixer_run_suppression_db, the suppression of the mixer run's own baseband,
+which is no prediction and serves only to separate the composition's error
+from that of the 61-GHz run.
 
 The noise figure adds to the front end's noise the mixers' baseband noise
 density from .noise with the LO held static, referred to the filter output by
@@ -104,13 +163,162 @@ switching, and the model prints it as nf_db beside front_nf_db.
 Figures
 -------
 
-model.bench prints suppression_db, gain_db, evm_pct, evm_replica_pct, the
-gain and phase error of each stage (ppf, rf, if), alpha_i and alpha_q with
-their phases, the LO skews at the RF and IF quads, front_nf_db, nf_db and
-snr_db, and at tt without mismatch chain_suppression_db, chain_gain_db,
-error_db and gain_error_db. gain_db is the product of the block gains: the
-filter's I output per incident volt from the .ac run, times the I path's
-conversion from its filter output to baseband in the mixer run. At tt it
-reads 21.56 dB against the chain's 21.74 dB (sign-off run of commit 282a142), within
-the 1 dB that the design review asks of it. A missing
-vector, an unprinted value or an ngspice error stops it with a non-zero exit.
+model.bench prints the figures below. A missing vector, an unprinted value or
+an ngspice error stops it with a non-zero exit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Figure
+     - Meaning
+   * - suppression_db, gain_db, evm_pct, evm_replica_pct
+     - the model's prediction
+   * - iq_gain_error_db, iq_phase_error_deg
+     - magnitude and phase of r, the whole receiver's I/Q error
+   * - ``ppf_``, ``rf_``, ``if_`` and ``if_fold_`` with ``gain_error_db``
+       and ``phase_error_deg``
+     - Q over I of each stage, if_fold being the IF pair's conversion of
+       the fold line
+   * - alpha_i, beta_i, alpha_q, beta_q, each with _deg
+     - the lines beyond the fundamental over the fundamental at baseband
+   * - compose_i_db, compose_i_deg, compose_q_db, compose_q_deg
+     - composed baseband over the mixer run's own, a check of the
+       composition
+   * - first_order_suppression_db
+     - the prediction with alpha alone
+   * - mixer_run_suppression_db
+     - the suppression of the mixer run's own baseband (no prediction)
+   * - rf_lo_skew_deg, if_lo_skew_deg
+     - LO phase of the Q quads less that of the I quads
+   * - front_nf_db, nf_db, snr_db
+     - noise figures and the SNR at -40 dBm
+   * - chain_suppression_db
+     - the chain's suppression, at every corner without mismatch and at
+       seeds 1 to 5
+   * - chain_gain_db, gain_error_db, error_db
+     - without mismatch: the chain's gain, and the model less the chain in
+       gain and in suppression
+   * - seed_error_db
+     - at seeds 1 to 5: the model less the chain in suppression
+
+gain_db is the product of the block gains: the filter's I output per
+incident volt from the .ac run, times the I path's composed conversion from
+its filter output to baseband. At tt it reads 21.63 dB against the chain's
+21.74 dB, within the 1 dB that the design review asks of it (commit
+a5e9206).
+
+The row suppression_mismatch reads chain_suppression_db from this
+testbench at seeds 1 to 5 rather than the chain testbench's own runs, so the
+five chain runs are made once. The chain run of the model testbench gave
+22.9038, 25.3691 and 40.5238 dB at seeds 1 and 2 and without mismatch, and
+the chain testbench gave the same three values to all six printed digits
+(working tree after commit 1a23a80, tt).
+
+Agreement with the chain
+------------------------
+
+The model testbench runs the chain deck beside the model at every corner
+without mismatch and at seeds 1 to 5, and prints the model less the chain as
+error_db and seed_error_db. The locked row model_agreement judges error_db at
+tt, and the row model_agreement_mismatch holds seed_error_db within 2 dB at
+each of the five seeds. The figures below come from ``signoff sim
+signoff/rx60.toml model --samples 20`` on commit a5e9206 (extracted core,
+model and transistors, ``make compare`` on that run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or seed
+     - Chain (dB)
+     - Model (dB)
+     - First order (dB)
+     - Model - chain (dB)
+   * - tt
+     - 40.52
+     - 40.51
+     - 41.40
+     - -0.02
+   * - ss_hot
+     - 54.41
+     - 62.98
+     - 52.81
+     - +8.56
+   * - ss_cold
+     - 55.34
+     - 65.08
+     - 55.00
+     - +9.73
+   * - ff_cold
+     - 48.93
+     - 50.36
+     - 53.28
+     - +1.43
+   * - ff_hot
+     - 44.44
+     - 46.07
+     - 54.05
+     - +1.63
+   * - tt, seed 1
+     - 22.90
+     - 24.47
+     - 27.52
+     - +1.56
+   * - tt, seed 2
+     - 25.37
+     - 25.45
+     - 24.91
+     - +0.08
+   * - tt, seed 3
+     - 31.28
+     - 31.79
+     - 35.76
+     - +0.51
+   * - tt, seed 4
+     - 24.87
+     - 24.89
+     - 27.90
+     - +0.02
+   * - tt, seed 5
+     - 26.96
+     - 26.73
+     - 27.45
+     - -0.24
+
+At ss_hot and ss_cold the model reads 8.6 and 9.7 dB over the chain, at 54 to
+55 dB of suppression, where r lies within 0.004 of 1. Two things that the
+model leaves out set this. First, ppf comes from the .ac run, in which the RF
+mixers are biased but do not switch, while the mixer stages are referred to
+the filter outputs of the transient, in which the switching quads load the
+filter. In the 61-GHz mixer run the filter outputs themselves carry 43.7 and
+45.0 dB of image rejection at ss_hot and ss_cold, against 47.5 and 48.9 dB in
+the .ac run at 60.25 GHz. Second, the mixer lines are those of a 61-GHz tone.
+A mixer run at 60.25 GHz with a 4-ns window gives 55.9 and 56.5 dB from its
+own baseband outputs, close to the chain, but 69.0 and 73.0 dB once referred
+to the .ac filter ratio, and the 61-GHz run gives 49.1 and 50.0 dB from its
+own outputs (single runs outside the testbench on the decks of the same
+run). Both errors are a few hundredths of a dB and degree in the stage
+ratios, so they matter only above about 40 dB.
+
+Under ``signoff run``, a row with samples = 5 on a testbench that another row
+runs at 20 samples judges exactly seeds 1 to 5 of the same 20 runs, so
+chain_suppression_db and seed_error_db need only be printed there, and a
+seed among 1 to 5 that prints neither fails the row (checked with a scratch
+configuration and a stand-in command testbench). ``signoff sim --samples N``
+instead applies N to every row that has samples, so there the five-seed rows
+report seeds 6 to N as not measured.
+
+Fraction under the limit
+------------------------
+
+``make yield`` reads iq_gain_error_db, iq_phase_error_deg and suppression_db
+of the model's 20 seeds at tt from the last sign-off run
+(build/signoff/rx60), fits a bivariate normal to the gain and phase errors
+with scipy.stats, and integrates it outside the 20-dB contour of
+``20 log10 |(1 + r) / (1 - r)|``. It prints the fit and the fraction as an
+estimate. On the run above the seeds give a gain error of +0.03 dB mean and
+0.45 dB sigma and a phase error of +3.39 degrees mean and 3.12 degrees
+sigma, with a correlation of +0.37. None of the 20 seeds lies under 20 dB
+(worst 20.70 dB, seed 17), and the fit puts 1.2% of dice under 20 dB at tt.
+This is an estimate from 20 samples of the model, not a measured yield.
+
