@@ -222,64 +222,88 @@ The model testbench runs the chain deck beside the model at every corner
 without mismatch and at seeds 1 to 5, and prints the model less the chain as
 error_db and seed_error_db. The locked row model_agreement judges error_db at
 tt, and the row model_agreement_mismatch holds seed_error_db within 2 dB at
-each of the five seeds. The figures below come from ``signoff sim
-signoff/rx60.toml model --samples 20`` on commit a5e9206 (extracted core,
-model and transistors, ``make compare`` on that run).
+each of the five seeds. At tt and at the seeds the chain runs as its own
+testbench does, to 20 ns with the 16-ns window. At the other corners no row
+judges the comparison, and the chain stops at 8 ns and is read over one 4-ns
+window from 4 ns, which takes about 40% of the CPU time. On the 20-ns runs
+below, that window gave the 16-ns figure to within 0.35 dB at every corner.
+
+The figures come from ``signoff sim signoff/rx60.toml model --samples 20``
+on commit a5e9206, whose chain ran to 20 ns at every corner (extracted core,
+model and transistors, ``make compare`` on that run). The 4-ns column is read
+from the same waveforms, and ``signoff sim`` of the working tree after commit
+0c414ed at ss_hot and ff_hot, with the shortened chain, printed 54.06 and
+44.50 dB there.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner or seed
-     - Chain (dB)
+   * - Corner
+     - Chain, 16 ns (dB)
+     - Chain, 4 ns (dB)
      - Model (dB)
      - First order (dB)
-     - Model - chain (dB)
+     - Model - chain, 16 ns (dB)
    * - tt
      - 40.52
+     - 40.56
      - 40.51
      - 41.40
      - -0.02
    * - ss_hot
      - 54.41
+     - 54.06
      - 62.98
      - 52.81
      - +8.56
    * - ss_cold
      - 55.34
+     - 55.09
      - 65.08
      - 55.00
      - +9.73
    * - ff_cold
      - 48.93
+     - 48.99
      - 50.36
      - 53.28
      - +1.43
    * - ff_hot
      - 44.44
+     - 44.50
      - 46.07
      - 54.05
      - +1.63
-   * - tt, seed 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed at tt
+     - Chain (dB)
+     - Model (dB)
+     - First order (dB)
+     - Model - chain (dB)
+   * - 1
      - 22.90
      - 24.47
      - 27.52
      - +1.56
-   * - tt, seed 2
+   * - 2
      - 25.37
      - 25.45
      - 24.91
      - +0.08
-   * - tt, seed 3
+   * - 3
      - 31.28
      - 31.79
      - 35.76
      - +0.51
-   * - tt, seed 4
+   * - 4
      - 24.87
      - 24.89
      - 27.90
      - +0.02
-   * - tt, seed 5
+   * - 5
      - 26.96
      - 26.73
      - 27.45

@@ -69,7 +69,8 @@ stalls an HBT at near-zero current during the supply ramp.
      - Command testbench: the filter .ac, a 2-ns mixer transient with a
        61-GHz tone, four 1.5-ns transients with one line injected at the
        IF nodes, the noise runs, and the chain at every corner without
-       mismatch and at seeds 1 to 5 (doc/model.rst)
+       mismatch (to 8 ns with one 4-ns window away from tt) and at seeds 1
+       to 5 (doc/model.rst)
      - suppression_db, evm_pct, the stage errors, alpha and beta of each
        path, LO skews, nf_db, snr_db, chain_suppression_db, error_db
        without mismatch and seed_error_db at seeds 1 to 5

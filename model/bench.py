@@ -33,6 +33,7 @@ INJECTION_SETTLE = 0.5e-9
 WINDOW = 1e-9
 STEP = 1e-12
 CHAIN_SEEDS = range(1, 6)
+SHORT_CHAIN_WINDOW = 4e-9
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 # quad-base nets: extracted names first, then the schematic's
@@ -265,10 +266,12 @@ def composed_paths(mixers, conversions):
     return paths
 
 
-def chain_figures(folder):
-    simulate(chain_deck(folder), folder)
+def chain_figures(folder, short=False):
+    """The chain's figures, from its full 16-ns window or, short, from one 4-ns window ending at 8 ns."""
+    simulate(chain_deck(folder, short), folder)
     waves = read(os.path.join(folder, "wave.raw"))
-    i_window, q_window = chain_measure.baseband(waves, chain_measure.START, chain_measure.LENGTH)
+    length = SHORT_CHAIN_WINDOW if short else chain_measure.LENGTH
+    i_window, q_window = chain_measure.baseband(waves, chain_measure.START, length)
     return chain_measure.tone_figures(i_window, q_window, TONE, chain_measure.INCIDENT)
 
 
@@ -354,21 +357,29 @@ def main():
         common.emit("chain_suppression_db", transistors["suppression_db"])
         common.emit("seed_error_db", suppression - transistors["suppression_db"])
         return
-    transistors = chain_figures(folder)
+
+    # no row judges the chain away from tt, so there one 4-ns window does, at 8 ns of run instead of 20
+    short = environment("SIGNOFF_CORNER") != "tt"
+    transistors = chain_figures(folder, short)
+    if short:
+        common.note("chain figures from one 4-ns window, 4 to 8 ns")
     common.emit("chain_suppression_db", transistors["suppression_db"])
     common.emit("chain_gain_db", transistors["gain_db"])
     common.emit("gain_error_db", gain - transistors["gain_db"])
     common.emit("error_db", suppression - transistors["suppression_db"])
 
 
-def chain_deck(folder):
+def chain_deck(folder, short=False):
     """The chain testbench itself, with this run's files and the outputs alone saved."""
-    return deck("chain.sp", folder, (
+    changes = [
         (".include ../spice/rx_core.spice\n", ".include header.spice\n.include netlist.spice\n"),
         (".include ../spice/rx60.spice\n", ".include rx60.spice\n"),
         ("save `cat $ROOT/build/probes/hbt_nodes.txt` v(bbip) v(bbin) v(bbqp) v(bbqn) i(vcc)",
          "save v(bbip) v(bbin) v(bbqp) v(bbqn)"),
-    ))
+    ]
+    if short:
+        changes.append(("tran 1p 20n 4n 1p", "tran 1p 8n 4n 1p"))
+    return deck("chain.sp", folder, changes)
 
 
 def cpu_note():
