@@ -193,6 +193,18 @@ def test_the_composed_paths_give_back_known_figures():
     assert receiver.path_ratio(1.0, rf, if_, total["I"], total["Q"]) == pytest.approx(expected, abs=1e-4)
 
 
+def test_a_gain_error_of_the_q_if_mixer_shows_in_its_stage():
+    from model import bench
+    mixer = {path: {"fundamental": 2.0, "fold": 0.35, "sum": 0.3, "feedthrough": 0.1} for path in ("I", "Q")}
+    conversions = {"I": {"fundamental": 1.5, "fold": 1.4, "sum": 0.5, "feedthrough": 0.1},
+                   "Q": {"fundamental": 1.65, "fold": 1.54, "sum": 0.55, "feedthrough": 0.11}}
+    paths = bench.composed_paths(bench.mixer_figures(synthetic_rf_run(mixer, conversions)),
+                                 bench.if_conversions(injection_runs(conversions)))
+    assert abs(paths["Q"]["if"] / paths["I"]["if"]) == pytest.approx(1.1, abs=1e-3)
+    assert abs(paths["Q"]["rf"] / paths["I"]["rf"]) == pytest.approx(1.0, abs=1e-3)
+    assert paths["Q"]["alpha"] == pytest.approx(paths["I"]["alpha"], abs=1e-4)
+
+
 def composed_suppression(conversions, fold_size):
     """Suppression of a receiver whose RF pair is balanced and folds fold_size of its fundamental."""
     ratios = {}
