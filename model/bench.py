@@ -47,7 +47,7 @@ OUTPUTS = {"I": ("bbip", "bbin"), "Q": ("bbqp", "bbqn")}
 IF_PORTS = ".subckt rx60 rfin lop lon bbip bbin bbqp bbqn en vcc vee\n"
 
 # lines at the if nodes that reach baseband: (name, frequency, conjugated, common mode);
-# the fold arrives through LO - f, the others through one LO harmonic above them
+# the fold arrives through LO - f, the others through f - n LO with n = 1, 3 and 2
 LINES = (("fundamental", RF - LO, False, False), ("fold", 3 * LO - RF, True, False),
          ("sum", RF + LO, False, False), ("feedthrough", RF, False, True))
 
@@ -57,6 +57,7 @@ INJECTIONS = {"fundamental": ".param line=31g qphase=-90 nphase=180 ",
               "fold": ".param line=29g qphase=90 nphase=180 ",
               "sum": ".param line=91g qphase=-90 nphase=180 ",
               "feedthrough": ".param line=61g qphase=-90 nphase=0 "}
+
 
 def environment(name):
     value = os.environ.get(name)
