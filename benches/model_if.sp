@@ -25,9 +25,9 @@ rbbq bbqp bbqn 1k
 
 xrx rfin lop lon bbip bbin bbqp bbqn en vcc 0 if_ip if_in if_qp if_qn rx60
 
-* each line enters through 5.2 kohm per side, against about 340 ohm from each if
+* each line enters through 5.2 kohm per side, against about 270 ohm from each if
 * node to ground, so the tanks and shunts still set the node impedance; the
-* sources sit at vdd so that no dc flows into the tanks
+* sources sit at vdd so that only a few microamperes of dc reach the tanks
 vinj_ip inj_ip 0 sin({vdd} {amp} {line} 0 0 0)
 vinj_in inj_in 0 sin({vdd} {amp} {line} 0 0 {nphase})
 vinj_qp inj_qp 0 sin({vdd} {amp} {line} 0 0 {qphase})

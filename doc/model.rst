@@ -122,10 +122,11 @@ for each of them. Each line is driven into the IF nodes of both paths, with
 the Q line turned against the I line as the filter turns them (-90 degrees
 for the lines that follow the tone, +90 degrees for the fold), from
 sources at the supply voltage through one kit rppd resistor per node
-(1 x 20 um, about 5.2 kohm). Each IF node sees about 340 ohm to ground from
-its tank and shunt at 30 GHz, so the injection adds about 6% to the node's
-conductance and the tanks still set the node impedance. Since the sources sit
-at the supply voltage, no DC flows into the tanks. A conversion is taken from
+(1 x 20 um, about 5.2 kohm). Each IF node sees about 270 ohm to ground at
+31 GHz (the line at the node is 4.8% of the source's), so the injection adds
+about 5% to the node's conductance and the tanks still set the node
+impedance. The sources sit at the supply voltage, so only about 3 uA of DC
+reaches each node. A conversion is taken from
 the voltage at the IF node to the baseband output, so the injection's own
 impedance does not enter it. The lines reach 15 mV (31 and 29 GHz) and
 2.4 mV (91 GHz, and 61 GHz in common mode) at the nodes, close to their
