@@ -440,6 +440,7 @@ def draw_mixer(layout, devices):
     q4 = npn(sheet, devices, qx2, gm_p, mirror=True)
     q5 = npn(sheet, devices, qx1, gm_n)
     q6 = npn(sheet, devices, qx2, gm_n)
+    outer_p, outer_n = qx1 - 1.6, qx2 + 1.6
     for gm, quads, track in ((q1, (q3, q4), 16.5), (q2, (q5, q6), 13.5)):
         collector = pin_out(sheet, gm, "collector", "right", "m1", "m3")
         sheet.wire("m3", [collector, (collector[0], track)])
@@ -449,39 +450,47 @@ def draw_mixer(layout, devices):
             sheet.via(x, y, "m2", "m3")
             sheet.wire("m3", [(x, y), (x, track)])
             sheet.via(x, track, "m3", "m4")
-        sheet.wire("m4", [(collector[0], track), (quads[1]["emitter"][0], track)])
+        # the track runs on past outn as it runs past outp, so both outputs cross it alike
+        sheet.wire("m4", [(collector[0], track), (outer_n + 1.0, track)])
 
-    # outputs leave upwards, one column each
-    for upper, lower, name in ((q3, q5, "outp"), (q4, q6, "outn")):
-        a = pin_out(sheet, upper, "collector", "right", "m1", "m3")
-        b = pin_out(sheet, lower, "collector", "right", "m1", "m3")
-        sheet.wire("m3", [b, (a[0], TOP)])
+    # outputs leave upwards on the outer sides, one column each; the lo lines stay between them
+    # each column reaches as far below the bottom row as above the top row, so the quad bases
+    # of both rows see it alike
+    column_foot = 2 * MID - 26.0
+    for upper, lower, side, name in ((q3, q5, "left", "outp"), (q4, q6, "right", "outn")):
+        a = pin_out(sheet, upper, "collector", side, "m1", "m3")
+        pin_out(sheet, lower, "collector", side, "m1", "m3")
+        sheet.wire("m3", [(a[0], column_foot), (a[0], TOP)])
         ports[name] = (a[0], TOP)
 
-    # lo lines: lo_p to q3 and q6, lo_n to q4 and q5
-    lo_p_x, lo_n_x = qx1 + 3.0, qx1 + 5.0
-    a = pin_out(sheet, q3, "base", "right", "m1", "m2")
-    b = pin_out(sheet, q6, "base", "left", "m1", "m2")
-    sheet.wire("m2", [a, (lo_p_x, a[1])])
-    sheet.wire("m2", [b, (lo_p_x, b[1])])
-    sheet.via(lo_p_x, a[1], "m2", "m3")
-    sheet.via(lo_p_x, b[1], "m2", "m3")
-    sheet.wire("m3", [(lo_p_x, a[1]), (lo_p_x, b[1])])
-    a = pin_out(sheet, q4, "base", "left", "m1", "m4")
-    b = pin_out(sheet, q5, "base", "right", "m1", "m4")
-    sheet.wire("m4", [a, (lo_n_x, a[1])])
-    sheet.wire("m4", [b, (lo_n_x, b[1])])
-    sheet.via(lo_n_x, a[1], "m3", "m4")
-    sheet.via(lo_n_x, b[1], "m3", "m4")
-    sheet.wire("m3", [(lo_n_x, a[1]), (lo_n_x, b[1])])
+    # lo lines cross at the centre line: lo_p from q3 down to q6, lo_n from q5 up to q4
+    # lo_p changes columns on Metal1 and lo_n on Metal2, so each runs the same Metal3 columns
+    lo_p_top = pin_out(sheet, q3, "base", "right", "m1", "m3")
+    lo_p_bottom = pin_out(sheet, q6, "base", "left", "m1", "m3")
+    lo_n_bottom = pin_out(sheet, q5, "base", "right", "m1", "m3")
+    lo_n_top = pin_out(sheet, q4, "base", "left", "m1", "m3")
+    inner_p, inner_n = lo_p_top[0], lo_p_bottom[0]
+    turn_p, turn_n, landing_p = MID + 0.6, MID - 0.1, MID - 0.8
+    sheet.wire("m3", [lo_p_top, (inner_p, turn_p)])
+    sheet.via(inner_p, turn_p, "m1", "m3")
+    sheet.wire("m1", [(inner_p, turn_p), (inner_n, turn_p), (inner_n, landing_p)])
+    sheet.via(inner_n, landing_p, "m1", "m3")
+    sheet.wire("m3", [(inner_n, landing_p), lo_p_bottom])
+    sheet.wire("m3", [lo_n_bottom, (inner_p, turn_n)])
+    sheet.via(inner_p, turn_n, "m2", "m3")
+    sheet.wire("m2", [(inner_p, turn_n), (inner_n, turn_n)])
+    sheet.via(inner_n, turn_n, "m2", "m3")
+    sheet.wire("m3", [(inner_n, turn_n), lo_n_top])
 
     # lo feeds: stopper to the coupling cap, bias resistor to the quad line
+    # each feed line starts past outp as far as it runs past outn, so it crosses both outputs alike
     bias_quad_x = xr - 1.9
-    for line_x, line_y, stop_y, size_stop, size_bias, upper in (
-            (lo_p_x, 19.0, 22.0, m["r7"], m["r4"], True),
-            (lo_n_x, 11.0, 8.0, m["r8"], m["r5"], False)):
-        sheet.via(line_x, line_y, "m3", "m4")
-        sheet.wire("m4", [(line_x, line_y), (xr - 1.0, line_y)])
+    stub = outer_p - (xr - 1.0 - outer_n)
+    for line_y, stop_y, size_stop, size_bias, upper in (
+            (19.0, 22.0, m["r8"], m["r5"], True),
+            (11.0, 8.0, m["r7"], m["r4"], False)):
+        sheet.via(inner_n, line_y, "m3", "m4")
+        sheet.wire("m4", [(stub, line_y), (xr - 1.0, line_y)])
         sheet.via(xr - 1.0, line_y, "m3", "m4")
         sheet.wire("m3", [(xr - 1.0, line_y), (xr - 1.0, stop_y)])
         sheet.via(xr - 1.0, stop_y, "m2", "m3")
@@ -498,9 +507,9 @@ def draw_mixer(layout, devices):
         sheet.via(bias_quad_x, far[1], "m2", "m3")
         if upper:
             top_far = far[1]
-            stop_p = right
-        else:
             stop_n = right
+        else:
+            stop_p = right
     sheet.wire("m3", [(bias_quad_x, top_far), (bias_quad_x, 5.0)])
     sheet.via(bias_quad_x, 5.0, "m3", "m4")
 
@@ -645,30 +654,29 @@ def draw_mixer(layout, devices):
     sheet.box("m1", base[0] - 0.2, base[1], collector[0] + 0.2, collector[1])
     sheet.wire("m4", [collector, (collector[0], 30.0)])
 
-    # coupling and bypass capacitors at the far end
+    # coupling and bypass capacitors at the far end: the lo pair on top, the upper feed (lo_n)
+    # to the left one and the lower feed (lo_p) to the right one
     caps = r6_x + 4.5 + 3.35 + 1.5
-    c1 = capacitor(sheet, devices, m["c1"], caps + 0.6, 17.4)
-    c2 = capacitor(sheet, devices, m["c2"], caps + 18.6, 17.4)
+    lo_y = 21.4
+    lon_cap = capacitor(sheet, devices, m["c2"], caps + 0.6, lo_y)
+    lop_cap = capacitor(sheet, devices, m["c1"], caps + 18.6, lo_y)
     c3 = capacitor(sheet, devices, m["c3"], caps + 0.6, 1.2)
-    c4 = capacitor(sheet, devices, m["c4"], caps + 18.6, 2.2)
-    sheet.via(*stop_p, "m1", "m5")
-    sheet.wire("m5", [stop_p, (c1[0], stop_p[1])])
-    sheet.via(*stop_n, "m1", "m4")
-    couple_x = c2[0] - 1.1
-    sheet.wire("m4", [stop_n, (couple_x, stop_n[1])])
-    sheet.via(couple_x, stop_n[1], "m4", "m5")
-    sheet.wire("m5", [(couple_x, stop_n[1]), (couple_x, 20.0), (c2[0], 20.0)])
+    # top edge in line with c3, so both lo caps face a bypass cap across the same gap
+    c4 = capacitor(sheet, devices, m["c4"], caps + 18.6, c3[3] - m["c4"])
+    sheet.via(*stop_n, "m1", "m5")
+    sheet.wire("m5", [stop_n, (lon_cap[0], stop_n[1])])
+    sheet.via(*stop_p, "m1", "m4")
+    couple_x = lop_cap[0] - 1.1
+    sheet.wire("m4", [stop_p, (couple_x, stop_p[1])])
+    sheet.via(couple_x, stop_p[1], "m4", "m5")
+    sheet.wire("m5", [(couple_x, stop_p[1]), (couple_x, stop_n[1]), (lop_cap[0], stop_n[1])])
 
-    # lo inputs on TopMetal1, to the right edge
-    right_edge = c2[2] + 2.5
-    x = (c1[0] + c1[2]) / 2
-    sheet.box("tm1", x - 0.82, c1[3] - 1.0, x + 0.82, 37.4 + 0.82)
-    sheet.wire("tm1", [(x, 37.4), (right_edge, 37.4)], 1.64)
-    ports["lop"] = (right_edge - 1.0, 37.4)
-    x = (c2[0] + c2[2]) / 2
-    sheet.box("tm1", x - 0.82, c2[3] - 1.0, x + 0.82, 33.8 + 0.82)
-    sheet.wire("tm1", [(x, 33.8), (right_edge, 33.8)], 1.64)
-    ports["lon"] = (right_edge - 1.0, 33.8)
+    # lo inputs on TopMetal1, straight up to the top edge, one length for both
+    right_edge = lop_cap[2] + 2.5
+    for cap, name in ((lon_cap, "lon"), (lop_cap, "lop")):
+        x = (cap[0] + cap[2]) / 2
+        sheet.box("tm1", x - 0.82, cap[3] - 1.0, x + 0.82, TOP)
+        ports[name] = (x, TOP - 0.82)
 
     # quad line bypass to vcc
     landing = top_plate(sheet, c3, "right", 5.0)
