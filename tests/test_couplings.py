@@ -1,0 +1,57 @@
+import os
+
+import pytest
+
+from measure import couplings
+from measure.raw import WaveformError
+
+CASE = os.path.join(os.path.dirname(__file__), "cases", "core_couplings.spice")
+
+
+def test_known_couplings_are_summed_in_femtofarads():
+    table = couplings.balance(CASE)
+    assert table["I"]["ifp_lo_p"] == pytest.approx(0.600)
+    assert table["I"]["ifn_lo_p"] == pytest.approx(0.150)
+    assert table["I"]["ifp_lo_n"] == pytest.approx(0.050)
+    assert table["I"]["ifn_lo_n"] == pytest.approx(0.120)
+    assert table["Q"]["ifn_lo_n"] == pytest.approx(0.140)
+
+
+def test_pin_load_counts_every_capacitor_on_the_pin():
+    table = couplings.balance(CASE)
+    assert table["I"]["lo_pin_p"] == pytest.approx(4.0)
+    assert table["I"]["lo_pin_n"] == pytest.approx(3.5)
+    assert table["Q"]["lo_pin_p"] == pytest.approx(3.6)
+    assert table["Q"]["lo_pin_n"] == pytest.approx(3.7)
+
+
+def test_worst_mismatch_is_the_same_in_either_mixer_order():
+    table = couplings.balance(CASE)
+    swapped = {"Q": table["I"], "I": table["Q"]}
+    assert couplings.worst_mismatch(table) == pytest.approx(0.5)
+    assert couplings.worst_mismatch(swapped) == pytest.approx(0.5)
+
+
+def test_missing_net_fails(tmp_path):
+    path = tmp_path / "core.spice"
+    with open(CASE) as handle:
+        text = handle.read()
+    path.write_text(text.replace("xmixq_lo_n", "xmixq_lo_x"))
+    with pytest.raises(WaveformError, match="xmixq_lo_n"):
+        couplings.balance(str(path))
+
+
+def test_garbled_value_fails(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text("Cw0 ifip xmixi_lo_p 4.0e-1x6\n")
+    with pytest.raises(WaveformError, match="garbled"):
+        couplings.balance(str(path))
+
+
+def test_missing_file_and_empty_extraction_fail(tmp_path):
+    with pytest.raises(WaveformError):
+        couplings.balance(str(tmp_path / "none.spice"))
+    path = tmp_path / "core.spice"
+    path.write_text("* no capacitors\n.subckt rx_core a b\n.ends\n")
+    with pytest.raises(WaveformError, match="no capacitors"):
+        couplings.balance(str(path))
