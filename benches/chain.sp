@@ -24,7 +24,7 @@ xrx rfin lop lon bbip bbin bbqp bbqn en vcc 0 rx60
 
 .control
 set filetype=binary
-save `cat $ROOT/build/probes/hbt_nodes.txt` v(bbip) v(bbin) v(bbqp) v(bbqn) i(vcc)
+save `cat $ROOT/build/probes/hbt_nodes.txt` v(bbip) v(bbin) v(bbqp) v(bbqn) i(vcc) v(xrx.if_ip) v(xrx.if_in) v(xrx.if_qp) v(xrx.if_qn)
 tran 1p 20n 4n 1p
 linearize
 write wave.raw
