@@ -12,15 +12,17 @@ C {devices/iopin.sym} -900 -400 0 1 {name=p4 lab=vcc}
 C {devices/iopin.sym} -900 450 0 1 {name=p5 lab=vee}
 C {sg13g2_pr/npn13G2.sym} -120 0 0 0 {name=Q1 Nx=4 model=npn13G2 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 120 0 0 1 {name=Q2 Nx=4 model=npn13G2 spiceprefix=X}
-C {ind_q12.sym} -100 -300 0 1 {name=L1 spiceprefix=X l=125p f0=60g}
-C {ind_q12.sym} 100 -300 0 0 {name=L2 spiceprefix=X l=125p f0=60g}
+C {ind_q12.sym} -100 -300 0 1 {name=L1 spiceprefix=X l=99p f0=60g}
+C {ind_q12.sym} 100 -300 0 0 {name=L2 spiceprefix=X l=99p f0=60g}
 N -100 -330 -100 -400 {}
 N 100 -330 100 -400 {}
 N -100 -270 -100 -250 {}
-N -100 -250 -100 -80 {}
+N -100 -250 -100 -220 {}
+N -100 -220 -100 -80 {}
 N -100 -80 -100 -30 {}
 N 100 -270 100 -250 {}
-N 100 -250 100 -200 {}
+N 100 -250 100 -220 {}
+N 100 -220 100 -200 {}
 N 100 -200 100 -30 {}
 N -100 -250 -160 -250 {}
 C {devices/parax_cap.sym} -160 -240 0 0 {name=C6 value=4f gnd=vee m=1}
@@ -114,8 +116,8 @@ N 150 450 400 450 {}
 T {0.5 pF input block} -860 40 0 0 0.2 0.2 {}
 T {4 emitters at 4 mA} -250 -50 0 0 0.2 0.2 {}
 T {4 emitters at 4 mA} 170 -50 0 0 0.2 0.2 {}
-T {load at 60 GHz with the filter} -330 -370 0 0 0.2 0.2 {}
-T {load at 60 GHz with the filter} 120 -370 0 0 0.2 0.2 {}
+T {load at 60 GHz with the filter and the trap} -400 -370 0 0 0.2 0.2 {}
+T {load at 60 GHz with the filter and the trap} 120 -370 0 0 0.2 0.2 {}
 T {0.5 pF output block} 400 -250 0 0 0.2 0.2 {}
 T {0.5 pF output block} 520 -130 0 0 0.2 0.2 {}
 T {0.6 pF, q2 base to ac ground} 415 70 0 0 0.2 0.2 {}
@@ -127,3 +129,13 @@ T {1.2k, 0.32 V drop, vce under 1.5 V when hot} -560 60 0 0 0.2 0.2 {}
 T {0.6 pF base line decoupling} 170 320 0 0 0.2 0.2 {}
 T {2k, equal base feeds} -400 195 0 0 0.2 0.2 {}
 T {2k, equal base feeds} 260 195 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -40 -190 0 0 {name=C11 w=3.2e-6 l=3.2e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 40 -190 0 1 {name=C12 w=3.2e-6 l=3.2e-6 model=cap_cmim spiceprefix=X m=1}
+C {ind_q12.sym} 0 -130 0 0 {name=L3 spiceprefix=X l=234p f0=60g}
+N -100 -220 -40 -220 {}
+N 40 -220 100 -220 {}
+N -40 -160 40 -160 {}
+C {devices/lab_wire.sym} -20 -160 0 0 {name=p9 lab=trap}
+C {devices/lab_pin.sym} 0 -100 0 0 {name=p10 lab=vee}
+T {15 fF each} -35 -262 0 0 0.2 0.2 {}
+T {234 pH, 60-GHz common-mode trap with C11 and C12} 120 -160 0 0 0.2 0.2 {}
