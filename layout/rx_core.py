@@ -487,8 +487,8 @@ def draw_mixer(layout, devices):
     bias_quad_x = xr - 1.9
     stub = outer_p - (xr - 1.0 - outer_n)
     for line_y, stop_y, size_stop, size_bias, upper in (
-            (19.0, 22.0, m["r8"], m["r5"], True),
-            (11.0, 8.0, m["r7"], m["r4"], False)):
+            (19.0, 20.0, m["r8"], m["r5"], True),
+            (11.0, 10.0, m["r7"], m["r4"], False)):
         sheet.via(inner_n, line_y, "m3", "m4")
         sheet.wire("m4", [(stub, line_y), (xr - 1.0, line_y)])
         sheet.via(xr - 1.0, line_y, "m3", "m4")
@@ -508,6 +508,8 @@ def draw_mixer(layout, devices):
         if upper:
             top_far = far[1]
             stop_n = right
+            # 1-um stub past the stopper: it brings lo_n up to the load of lo_p
+            sheet.wire("m3", [(xr - 1.0, stop_y), (xr - 1.0, stop_y + 1.0)])
         else:
             stop_p = right
     sheet.wire("m3", [(bias_quad_x, top_far), (bias_quad_x, 5.0)])
@@ -663,13 +665,25 @@ def draw_mixer(layout, devices):
     c3 = capacitor(sheet, devices, m["c3"], caps + 0.6, 1.2)
     # top edge in line with c3, so both lo caps face a bypass cap across the same gap
     c4 = capacitor(sheet, devices, m["c4"], caps + 18.6, c3[3] - m["c4"])
+
+    # both coupling nodes run on Metal5 through the gap between the cap rows and rise into the
+    # left edge of their plates, so each lo cap sees its own node arrive alike
+    couple_n_y, couple_p_y = lo_y - 1.4, c3[3] + 2.0
+    rise_n, rise_p = lon_cap[0] - 0.4, lop_cap[0] - 0.4
     sheet.via(*stop_n, "m1", "m5")
-    sheet.wire("m5", [stop_n, (lon_cap[0], stop_n[1])])
-    sheet.via(*stop_p, "m1", "m4")
-    couple_x = lop_cap[0] - 1.1
-    sheet.wire("m4", [stop_p, (couple_x, stop_p[1])])
-    sheet.via(couple_x, stop_p[1], "m4", "m5")
-    sheet.wire("m5", [(couple_x, stop_p[1]), (couple_x, stop_n[1]), (lop_cap[0], stop_n[1])])
+    sheet.wire("m5", [stop_n, (rise_n, couple_n_y), (rise_n, lo_y)])
+    sheet.via(*stop_p, "m1", "m5")
+    sheet.wire("m5", [stop_p, (stop_p[0], couple_p_y), (rise_p, couple_p_y), (rise_p, lo_y)])
+
+    # vcc shield between the two runs: side by side they coupled 3 fF to each other, which
+    # does nothing for common mode, and the quad bases then read below zero ohm near 207 GHz
+    shield_y = (couple_n_y + couple_p_y) / 2
+    sheet.via(supply, shield_y, "m3", "m5")
+    sheet.wire("m5", [(supply, shield_y), (rise_p - 1.0, shield_y)])
+
+    # lo_p rises further and runs on past lon, so lo_n widens upwards over the bias rows to
+    # carry the same load; 2.75 um of extra width matched the extracted totals to 0.01 fF
+    sheet.box("m5", stop_n[0], couple_n_y - WIRE / 2, caps - 1.0, couple_n_y + WIRE / 2 + 2.75)
 
     # lo inputs on TopMetal1, straight up to the top edge, one length for both
     right_edge = lop_cap[2] + 2.5

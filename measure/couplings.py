@@ -15,6 +15,9 @@ MIXERS = {
     "Q": ("ifqp", "ifqn", "loqp", "loqn", "xmixq_"),
 }
 
+# p/n net pairs inside each mixer, by stem, and whether an extraction may lack the pair
+INNER_PAIRS = [("lo_couple", False), ("lo", False), ("quad", True), ("emit", True)]
+
 
 def farads(text, where):
     text = text.lower()
@@ -86,6 +89,34 @@ def worst_mismatch(table):
     return max(spreads)
 
 
+def net_totals(path):
+    """Per mixer: (pair, p net, n net, p fF, n fF) of every p/n net pair, pins first."""
+    _, totals = capacitors(path)
+    table = {}
+    for mixer, (if_p, if_n, lo_pin_p, lo_pin_n, prefix) in MIXERS.items():
+        rows = []
+        candidates = [("lo pin", lo_pin_p, lo_pin_n, False)]
+        for stem, optional in INNER_PAIRS:
+            candidates.append((stem, f"{prefix}{stem}_p", f"{prefix}{stem}_n", optional))
+        candidates.append(("if", if_p, if_n, False))
+        for name, p_net, n_net, optional in candidates:
+            present = [net in totals for net in (p_net, n_net)]
+            if optional and not any(present):
+                continue
+            for net, found in zip((p_net, n_net), present):
+                if not found:
+                    raise WaveformError(f"{path}: net {net} is not in the extraction")
+            rows.append((name, p_net, n_net, 1e15 * totals[p_net], 1e15 * totals[n_net]))
+        table[mixer] = rows
+    return table
+
+
+def worst_total_mismatch(table):
+    """Largest p/n difference of net totals over both mixers and every pair, in fF."""
+    return max(abs(p_value - n_value) for rows in table.values()
+               for _, _, _, p_value, n_value in rows)
+
+
 def main(arguments):
     if len(arguments) != 1:
         raise WaveformError("give one extracted netlist")
@@ -101,6 +132,16 @@ def main(arguments):
         print(f"| {mixer} | {lo_pin_p} total | {row['lo_pin_p']:.3f} | {lo_pin_n} total | "
               f"{row['lo_pin_n']:.3f} | {row['lo_pin_p'] - row['lo_pin_n']:+.3f} |")
     print(f"largest p/n difference {worst_mismatch(table):.3f} fF")
+
+    totals = net_totals(arguments[0])
+    print()
+    print("| mixer | pair | p net | fF | n net | fF | difference (fF) |")
+    print("|---|---|---|---|---|---|---|")
+    for mixer, rows in totals.items():
+        for name, p_net, n_net, p_value, n_value in rows:
+            print(f"| {mixer} | {name} | {p_net} | {p_value:.3f} | {n_net} | {n_value:.3f} "
+                  f"| {p_value - n_value:+.3f} |")
+    print(f"largest p/n difference of net totals {worst_total_mismatch(totals):.3f} fF")
 
 
 if __name__ == "__main__":

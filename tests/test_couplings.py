@@ -55,3 +55,45 @@ def test_missing_file_and_empty_extraction_fail(tmp_path):
     path.write_text("* no capacitors\n.subckt rx_core a b\n.ends\n")
     with pytest.raises(WaveformError, match="no capacitors"):
         couplings.balance(str(path))
+
+
+def test_net_totals_of_every_pair_in_femtofarads():
+    table = couplings.net_totals(CASE)
+    rows = {name: (p_net, n_net, p_value, n_value) for name, p_net, n_net, p_value, n_value in table["I"]}
+    assert [row[0] for row in table["I"]] == ["lo pin", "lo_couple", "lo", "quad", "if"]
+    assert rows["lo_couple"][:2] == ("xmixi_lo_couple_p", "xmixi_lo_couple_n")
+    assert rows["lo_couple"][2:] == pytest.approx((11.5, 16.5))
+    assert rows["lo"][2:] == pytest.approx((0.75, 0.17))
+    assert rows["quad"][2:] == pytest.approx((5.0, 5.2))
+    assert rows["if"][2:] == pytest.approx((0.65, 0.27))
+    assert rows["lo pin"][2:] == pytest.approx((4.0, 3.5))
+
+
+def test_absent_optional_pair_is_left_out():
+    table = couplings.net_totals(CASE)
+    assert [row[0] for row in table["Q"]] == ["lo pin", "lo_couple", "lo", "if"]
+
+
+def test_worst_total_mismatch_is_a_magnitude_in_either_mixer_order():
+    table = couplings.net_totals(CASE)
+    swapped = {"Q": table["I"], "I": table["Q"]}
+    assert couplings.worst_total_mismatch(table) == pytest.approx(5.0)
+    assert couplings.worst_total_mismatch(swapped) == pytest.approx(5.0)
+
+
+def test_half_of_a_pair_fails(tmp_path):
+    path = tmp_path / "core.spice"
+    with open(CASE) as handle:
+        text = handle.read()
+    path.write_text(text.replace("xmixi_quad_n", "xmixi_quad_x"))
+    with pytest.raises(WaveformError, match="xmixi_quad_n"):
+        couplings.net_totals(str(path))
+
+
+def test_missing_coupling_node_fails(tmp_path):
+    path = tmp_path / "core.spice"
+    with open(CASE) as handle:
+        text = handle.read()
+    path.write_text(text.replace("xmixq_lo_couple_n", "xmixq_lo_couple_x"))
+    with pytest.raises(WaveformError, match="xmixq_lo_couple_n"):
+        couplings.net_totals(str(path))

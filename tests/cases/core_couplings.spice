@@ -16,4 +16,11 @@ Cw11 ifqn xmixq_lo_n 1.4e-16
 Cw12 loqp vee 3.2e-15
 Cw13 loqn vee 3.3e-15
 Cw14 loqn loqp 4.0e-16
+Cw15 xmixi_lo_couple_p vee 11.2f
+Cw16 vee xmixi_lo_couple_n 1.62e-14
+Cw17 xmixi_lo_couple_p xmixi_lo_couple_n 0.3f
+Cw18 xmixq_lo_couple_p vee 11.0f
+Cw19 xmixq_lo_couple_n vee 11.6f
+Cw20 xmixi_quad_p vee 5.0f
+Cw21 xmixi_quad_n vcc 5.2f
 .ends rx_core
