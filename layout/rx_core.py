@@ -675,14 +675,14 @@ def draw_mixer(layout, devices):
     sheet.via(*stop_p, "m1", "m5")
     sheet.wire("m5", [stop_p, (stop_p[0], couple_p_y), (rise_p, couple_p_y), (rise_p, lo_y)])
 
-    # vcc shield between the two runs: side by side they coupled 3 fF to each other, which
-    # does nothing for common mode, and the quad bases then read below zero ohm near 207 GHz
+    # vcc shield between the two runs: side by side they loaded each other rather than ground,
+    # which leaves the common mode undamped, and the quad bases then fell below zero ohm
     shield_y = (couple_n_y + couple_p_y) / 2
     sheet.via(supply, shield_y, "m3", "m5")
     sheet.wire("m5", [(supply, shield_y), (rise_p - 1.0, shield_y)])
 
     # lo_p rises further and runs on past lon, so lo_n widens upwards over the bias rows to
-    # carry the same load; 2.75 um of extra width matched the extracted totals to 0.01 fF
+    # carry the same extracted load
     sheet.box("m5", stop_n[0], couple_n_y - WIRE / 2, caps - 1.0, couple_n_y + WIRE / 2 + 2.75)
 
     # lo inputs on TopMetal1, straight up to the top edge, one length for both
