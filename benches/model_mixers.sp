@@ -1,5 +1,5 @@
 rx60 model mixers: both mixer pairs in place, a 61-GHz antenna tone to a 1-GHz baseband, 1-ns settle and one 1-ns window
-.option num_threads=1 klu
+.option num_threads=1
 .include header.spice
 .include netlist.spice
 .include rx60.spice

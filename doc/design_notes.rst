@@ -499,6 +499,71 @@ Common mode from the splitter
    drop of the tail resistor off the tail NMOS. The RF transconductors keep their
    MOS tails, since no drawn cell may hold an inductor.
 
+Drawn RF mixers not double-balanced
+   The outp column of each drawn RF mixer ran over Q3's base via and beside
+   the lo_p column, both LO feed lines crossed only outn, and the lop
+   TopMetal1 lead was 18 um longer than the lon lead, with its capacitor
+   facing a larger bypass capacitor. In the extraction ifip coupled
+   0.622 fF to lo_p against 0.123 fF from ifin, and the LO pins loaded
+   6.91 fF against 4.80 fF. About 7 mV of 30-GHz LO reached the IF nodes at
+   tt, and the IF mixers mixed it with itself into up to 11.2 mV of
+   baseband DC. Each quad was redrawn with its IF columns on the outer
+   sides, the LO lines crossing at the centre line between them, and
+   matched crossings and LO leads (commit 53455ae). The largest p/n
+   difference became 0.033 fF (``python3 -m measure.couplings``), and the
+   part of the IF leak common to I and Q fell from 4.7 to 0.7 mV at tt.
+
+LO second harmonic through the splitter
+   With the quads balanced the baseband DC still read 3.9 mV at tt and
+   9.1 mV at ff_hot, and it stayed with the RF source off, so it came from
+   the LO. The RF quads' 60-GHz common-mode ripple (46 mV at tt) reaches the
+   filter outputs through the transconductors' base-collector capacitance
+   and returns to the splitter collectors, where the unequal base
+   impedances of the splitter pair (the LNA on Q1, 0.6 pF on Q2) turned it
+   into a 2-mV differential 60-GHz input to the filter. The RF mixers
+   converted it to 30 GHz like the wanted tone. Q2's base behind 125 ohm
+   cut the leak by a third and cost 2.7 dB of gain, so it was not kept.
+   The common-mode trap of the entry above, at the splitter collectors,
+   brought the worst DC to 1.1 mV.
+
+Unequal LO coupling nodes in the drawn mixers
+   After the quad redraw lo_couple_p ran on Metal4 under the quad-line bypass
+   capacitor and climbed on Metal5 to its coupling capacitor, while
+   lo_couple_n ran straight on Metal5: 16.2 against 11.2 fF (extraction of
+   commit 1e4c4a8), with 4.6 mV of 30-GHz common mode at the quad bases at
+   tt. Both nodes now run on Metal5 through the gap between the capacitor
+   rows and rise into their own capacitors alike, and the lo_n node is
+   widened to carry the load of the longer lo_p run. A first balanced
+   version ran the two nodes side by side, with 2.8 fF between them, which
+   damps nothing in common mode. The LO-path testbench then read -0.87 ohm
+   at ff_cold and -0.22 ohm at ssmos_cold_high near 207 GHz (common mode,
+   I and Q opposed). A vcc shield on Metal5 between the runs turns that
+   coupling into load to ground. In the extraction of commit dca9c08 the
+   coupling nodes carry 15.73 fF each and the quad bases 6.33 and 6.32 fF,
+   the quad-base common mode reads 0.11 mV at tt, and the lowest quad-base
+   resistance is 3.43 ohm at ff_cold and 3.18 ohm over the twelve crossed
+   corners (slowrc_cold_high).
+
+First-order model missed two IF-node lines
+   Composed from the fundamental and the fold alone, the model read 4.6 dB
+   over the chain at seed 1 (27.52 against 22.90 dB) and 3.0 to 4.5 dB over
+   it at seeds 3 and 4 (``signoff sim signoff/rx60.toml model --samples 20``,
+   commit a5e9206). Injecting each line alone at seed 1 showed two more
+   paths to baseband: the RF mixer's sum product at RF + LO, about 14% of
+   the fundamental, which the IF mixer's third LO harmonic brings down, and
+   the RF line crossing the RF quads in common mode, about 3 mV, which
+   reaches baseband through the IF mixer's imbalance and so grows with
+   mismatch (5.2% of the Q output at seed 1). Both are injected and composed
+   as beta, which leaves the model within 1.6 dB of the chain at seeds 1 to 5.
+
+Operating point lost with KLU at one seed
+   The model's injection deck stopped with "timestep too small" at seed 3
+   with KLU and passed with the default solver in the same time. After the
+   splitter and core changes the mixer deck and the chain deck failed the
+   same way at seed 3, at a singular internal node of an extracted rppd of
+   the core, while the default solver found the operating point. The model
+   decks and the chain deck now use the default solver.
+
 Tools
 -----
 

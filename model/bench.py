@@ -267,9 +267,9 @@ def composed_paths(mixers, conversions):
     return paths
 
 
-def chain_figures(folder, short=False):
+def chain_figures(folder, short=False, seeded=False):
     """The chain's figures, from its full 16-ns window or, short, from one 4-ns window ending at 8 ns."""
-    simulate(chain_deck(folder, short), folder)
+    simulate(chain_deck(folder, short, seeded), folder)
     waves = read(os.path.join(folder, "wave.raw"))
     length = SHORT_CHAIN_WINDOW if short else chain_measure.LENGTH
     i_window, q_window = chain_measure.baseband(waves, chain_measure.START, length)
@@ -354,7 +354,7 @@ def main():
     if seed:
         if int(seed) not in CHAIN_SEEDS:
             return
-        transistors = chain_figures(folder)
+        transistors = chain_figures(folder, seeded=True)
         common.emit("chain_suppression_db", transistors["suppression_db"])
         common.emit("seed_error_db", suppression - transistors["suppression_db"])
         return
@@ -370,7 +370,7 @@ def main():
     common.emit("error_db", suppression - transistors["suppression_db"])
 
 
-def chain_deck(folder, short=False):
+def chain_deck(folder, short=False, seeded=False):
     """The chain testbench itself, with this run's files and the outputs alone saved."""
     changes = [
         (".include ../spice/rx_core.spice\n", ".include header.spice\n.include netlist.spice\n"),
@@ -380,6 +380,10 @@ def chain_deck(folder, short=False):
     ]
     if short:
         changes.append(("tran 1p 20n 4n 1p", "tran 1p 8n 4n 1p"))
+
+    # klu met a singular extracted node at the operating point of one seed
+    if seeded:
+        changes.append((".option num_threads=1 klu\n", ".option num_threads=1\n"))
     return deck("chain.sp", folder, changes)
 
 
