@@ -1,9 +1,9 @@
-rx60 model mixers: both mixer pairs in place, a 61-GHz antenna tone to a 1-GHz baseband, 1-ns settle and one 1-ns window
+rx60 model mixers: both mixer pairs in place, a 60.5-GHz antenna tone to a 500-MHz baseband, 1-ns settle and one 2-ns window
 .option num_threads=1
 .include header.spice
 .include netlist.spice
 .include rx60.spice
-.param tone=61g lo=30g emf=6.3246m
+.param tone=60.5g lo=30g emf=6.3246m
 
 vcc vcc 0 {vdd}
 ven en 0 {vdd}
@@ -29,7 +29,7 @@ save v(xrx.ppf_ip) v(xrx.ppf_in) v(xrx.ppf_qp) v(xrx.ppf_qn) v(xrx.if_ip) v(xrx.
 + v(xrx.xcore.xmixi_lo_p) v(xrx.xcore.xmixi_lo_n) v(xrx.xcore.xmixq_lo_p) v(xrx.xcore.xmixq_lo_n)
 + v(xrx.xcore.xmixi.lo_p) v(xrx.xcore.xmixi.lo_n) v(xrx.xcore.xmixq.lo_p) v(xrx.xcore.xmixq.lo_n)
 + v(xrx.xifi.lo_p) v(xrx.xifi.lo_n) v(xrx.xifq.lo_p) v(xrx.xifq.lo_n)
-tran 1p 2n 0 1p
+tran 1p 3n 0 1p
 linearize
 write mixers.raw
 .endc

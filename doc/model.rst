@@ -84,17 +84,18 @@ each of them and in the chain.
      - .ac at 60.25 GHz from the antenna, LO ports at their DC bias
      - A_I and A_Q at the core's test ports, so ppf with the mixers' load
    * - model_mixers.sp
-     - Transient of 2 ns from the operating point with a 61-GHz tone at
-       -40 dBm and the LO running, one 1-ns window from 1 ns
-     - per path the filter output, X1 (31 GHz), X3 (29 GHz), X_S (91 GHz)
-       and X_F (61 GHz, common mode) at the IF nodes, the 1-GHz baseband
-       line and the 30-GHz LO phase at the RF and IF quad bases
+     - Transient of 3 ns from the operating point with a 60.5-GHz tone at
+       -40 dBm and the LO running, one 2-ns window from 1 ns
+     - per path the filter output, X1 (30.5 GHz), X3 (29.5 GHz), X_S
+       (90.5 GHz) and X_F (60.5 GHz, common mode) at the IF nodes, the
+       500-MHz baseband line and the 30-GHz LO phase at the RF and IF quad
+       bases
    * - model_if.sp
-     - Four transients of 1.5 ns with the antenna idle and the LO running,
+     - Four transients of 2.5 ns with the antenna idle and the LO running,
        each with one of the four lines injected at the IF nodes of both
-       paths, one 1-ns window from 0.5 ns
+       paths, one 2-ns window from 0.5 ns
      - per path C1, C3, C_S and C_F, from the lines at the IF nodes and
-       the 1-GHz baseband line
+       the 500-MHz baseband line
    * - model_noise.sp
      - .noise at 60.25 GHz at the filter's I output, and at 250 MHz at the
        I baseband output with the LO held static
@@ -104,13 +105,17 @@ each of them and in the chain.
        seeds 1 to 5
      - chain_suppression_db, and error_db or seed_error_db
 
-The mixer run uses a 61-GHz tone, 750 MHz above the chain's, because every
-line is then a whole number of GHz and a 1-ns window is coherent, where the
-60.25-GHz tone needs 4 ns. Over seeds 1 to 20 at tt the suppression of the
-mixer run's own baseband with the 61-GHz tone lies within 1.3 dB (typically
-0.6 dB) of a 60.25-GHz run with a 4-ns window, and at tt without mismatch the
-two give 39.9 and 39.4 dB against the chain's 39.8 dB (runs of the working
-tree after commit 3486fc1, whose model read that baseband directly). The RF mixer's lines are read in place, from the
+The mixer run uses a 60.5-GHz tone, 250 MHz above the chain's, because every
+line is then a multiple of 500 MHz and a 2-ns window is coherent, where the
+60.25-GHz tone needs 4 ns. The first model used a 61-GHz tone with a 1-ns
+window. After the splitter and core changes of the third cut its mixer run's
+own baseband read 29.18 dB at seed 2 against the chain's 26.39 dB, and the
+model 3.39 dB over the chain, because the I/Q error of the filter and the
+RF pair moves with frequency. With the 60.5-GHz tone the same seed reads
+27.33 dB from the mixer run and 27.56 dB from the model, 1.17 dB over the
+chain (seed 2 of ``signoff run signoff/rx60.toml --only spec`` on commit
+1e4c4a8, rerun outside signoff on the same header and netlist). The
+2-ns window costs about half as much again as the 1-ns one. The RF mixer's lines are read in place, from the
 filter output to the IF node. With the filter outputs forced in exact
 quadrature by ideal sources instead, the mixer pairs read balanced to
 0.001 dB, while in place they carry 0.1 dB and 0.16 degrees between them, so
@@ -123,15 +128,15 @@ the Q line turned against the I line as the filter turns them (-90 degrees
 for the lines that follow the tone, +90 degrees for the fold), from
 sources at the supply voltage through one kit rppd resistor per node
 (1 x 20 um, about 5.2 kohm). Each IF node sees about 270 ohm to ground at
-31 GHz (the line at the node is 4.8% of the source's), so the injection adds
+30.5 GHz (the line at the node is about 5% of the source's), so the injection adds
 about 5% to the node's conductance and the tanks still set the node
 impedance. The sources sit at the supply voltage, so only about 3 uA of DC
 reaches each node. A conversion is taken from
 the voltage at the IF node to the baseband output, so the injection's own
-impedance does not enter it. The lines reach 15 mV (31 and 29 GHz) and
-2.4 mV (91 GHz, and 61 GHz in common mode) at the nodes, close to their
+impedance does not enter it. The lines reach about 15 mV (fundamental and fold)
+and 2.4 mV (sum, and common mode) at the nodes, close to their
 levels in the mixer run. The switching RF quads turn about 2% of each
-injected line into another (the 31-GHz run carries 0.34 mV at 29 GHz), so
+injected line into another (the fundamental's run carries a few tenths of a mV at the fold's frequency), so
 the four conversions of a path are solved from all four runs together. The
 injection deck reaches the IF nodes through a copy of the receiver level
 whose port list also names if_ip, if_in, if_qp and if_qn, with no instance
@@ -153,7 +158,7 @@ I, and 0.22 dB and 1.45 degrees on Q (``signoff sim signoff/rx60.toml model
 --samples 20``, commit a5e9206). The model also prints
 mixer_run_suppression_db, the suppression of the mixer run's own baseband,
 which is no prediction and serves only to separate the composition's error
-from that of the 61-GHz run.
+from that of the 60.5-GHz run.
 
 The noise figure adds to the front end's noise the mixers' baseband noise
 density from .noise with the LO held static, referred to the filter output by

@@ -26,11 +26,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 INPUT_DBM = -40.0
 NOISE_BANDWIDTH = 500e6
 TONE = 250e6
-RF = 61e9
+RF = 60.5e9
 LO = 30e9
 SETTLE = 1e-9
 INJECTION_SETTLE = 0.5e-9
-WINDOW = 1e-9
+WINDOW = 2e-9
 STEP = 1e-12
 CHAIN_SEEDS = range(1, 6)
 SHORT_CHAIN_WINDOW = 4e-9
@@ -52,11 +52,11 @@ LINES = (("fundamental", RF - LO, False, False), ("fold", 3 * LO - RF, True, Fal
          ("sum", RF + LO, False, False), ("feedthrough", RF, False, True))
 
 # one injection run per line, with the Q line's phase against I as the filter sets it
-INJECTION_PARAMETERS = ".param line=31g qphase=-90 nphase=180 "
-INJECTIONS = {"fundamental": ".param line=31g qphase=-90 nphase=180 ",
-              "fold": ".param line=29g qphase=90 nphase=180 ",
-              "sum": ".param line=91g qphase=-90 nphase=180 ",
-              "feedthrough": ".param line=61g qphase=-90 nphase=0 "}
+INJECTION_PARAMETERS = ".param line=30.5g qphase=-90 nphase=180 "
+INJECTIONS = {"fundamental": ".param line=30.5g qphase=-90 nphase=180 ",
+              "fold": ".param line=29.5g qphase=90 nphase=180 ",
+              "sum": ".param line=90.5g qphase=-90 nphase=180 ",
+              "feedthrough": ".param line=60.5g qphase=-90 nphase=0 "}
 
 
 def environment(name):

@@ -211,7 +211,7 @@ def plots(run=RUN, label="the last sign-off run"):
     centre = int(np.argmin(np.abs(frequency - 60.25e9)))
     model_gain = model["gain_db"] + 20 * np.log10(np.abs(i_in) / np.abs(i_in[centre]))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    top.plot(frequency / 1e9, model_gain, label="model: filter .ac, mixers of the 61-GHz run")
+    top.plot(frequency / 1e9, model_gain, label="model: filter .ac, mixers of the 60.5-GHz run")
     top.plot([p[0] / 1e9 for p in points], [p[1] for p in points], "o", label="transistors, extracted core")
     top.axhline(10, color="r", lw=0.8, ls="--", label="limit")
     top.set_ylabel("gain (dB)")
@@ -222,7 +222,7 @@ def plots(run=RUN, label="the last sign-off run"):
     bottom.set_ylabel("replica suppression (dB)")
     bottom.set_xlabel("RF tone (GHz), tt")
     bottom.legend(fontsize=7)
-    save(figure, "curve_band.png", generated + ", tt; the model holds the 30-GHz LO and the mixer figures of its 61-GHz run")
+    save(figure, "curve_band.png", generated + ", tt; the model holds the 30-GHz LO and the mixer figures of its 60.5-GHz run")
 
     # suppression over the mismatch seeds
     seeds = range(1, 21)
