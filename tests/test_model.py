@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import receiver
+from model import bench, receiver
 from model.receiver import ModelError
 
 
@@ -94,7 +94,7 @@ def test_a_missing_or_garbled_block_figure_fails(bad):
         receiver.path_ratio(1.0, 1.0, 1.0, alpha_q=bad)
 
 
-TIME = np.arange(0.0, 2e-9 + 0.5e-12, 1e-12)
+TIME = np.arange(0.0, bench.SETTLE + bench.WINDOW + 0.5e-12, 1e-12)
 NAMES = ("fundamental", "fold", "sum", "feedthrough")
 
 
