@@ -19,13 +19,15 @@ xcore core_p core_n lo_rip lo_rin lo_rqp lo_rqn if_ip if_in if_qp if_qn
 + ppf_ip ppf_in ppf_qp ppf_qn ib_rf vcc vee rx_core
 
 * 30-ghz tanks at the rf mixer outputs, shunt sets the if gain and bandwidth
-* shunts 3 um wide, since their ratio sets the i/q gain balance
+* shunts 3.75 um wide, since their ratio sets the i/q gain balance
+* about 680 ohm, so the rf mixers' lo feedthrough, which reaches several times the
+* wanted if at the tank, compresses the if transconductors less
 xtank_ip vcc if_ip ind_q12 l=800p f0=30g
 xtank_in vcc if_in ind_q12 l=800p f0=30g
-xshunt_i if_ip if_in vee rppd w=3u l=9.5u m=1 b=0
+xshunt_i if_ip if_in vee rppd w=3.75u l=9.5u m=1 b=0
 xtank_qp vcc if_qp ind_q12 l=800p f0=30g
 xtank_qn vcc if_qn ind_q12 l=800p f0=30g
-xshunt_q if_qp if_qn vee rppd w=3u l=9.5u m=1 b=0
+xshunt_q if_qp if_qn vee rppd w=3.75u l=9.5u m=1 b=0
 
 * if mixers
 xwire_iip if_ip ifm_ip vee wire len=120
