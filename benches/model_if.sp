@@ -1,11 +1,11 @@
-rx60 model if: the antenna idle, one line injected at both if nodes, 0.5-ns settle and one 2-ns window
+rx60 model if: the antenna idle, one line injected at both if nodes, 0.5-ns settle and one 1-ns window
 .option num_threads=1
 * default solver: with klu the operating point of seed 3 fails on this deck,
 * and the default solver costs no more time here
 .include header.spice
 .include netlist.spice
 .include rx60_if.spice
-.param line=30.5g qphase=-90 nphase=180 lo=30g amp=0.16
+.param line=31g qphase=-90 nphase=180 lo=30g amp=0.16
 
 vcc vcc 0 {vdd}
 ven en 0 {vdd}
@@ -41,7 +41,7 @@ xinj_qn inj_qn if_qn 0 rppd w=1u l=20u m=1 b=0
 set filetype=binary
 save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(bbip) v(bbin) v(bbqp) v(bbqn)
 + v(xrx.xifi.lo_p) v(xrx.xifi.lo_n) v(xrx.xifq.lo_p) v(xrx.xifq.lo_n)
-tran 1p 2.5n 0 1p
+tran 1p 1.5n 0 1p
 linearize
 write if.raw
 .endc

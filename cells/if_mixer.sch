@@ -152,14 +152,14 @@ T {if coupling, 0.15 pf} -195 222 0 0 0.2 0.2 {}
 T {3 kohm base feed} 20 285 0 0 0.2 0.2 {}
 N 270 290 270 340 {}
 C {devices/lab_wire.sym} 270 315 0 0 {name=l21 lab=emit_p}
-C {sg13g2_pr/rppd.sym} 300 340 3 1 {name=R3 w=20e-6 l=1.22e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 340 3 1 {name=R3 w=20e-6 l=1.83e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 N 330 340 450 340 {}
 N 450 340 570 340 {}
 C {devices/lab_wire.sym} 410 340 0 0 {name=l22 lab=tail}
-C {sg13g2_pr/rppd.sym} 600 340 1 0 {name=R4 w=20e-6 l=1.22e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 340 1 0 {name=R4 w=20e-6 l=1.83e-6 model=rppd body=vee spiceprefix=X b=0 m=1}
 N 630 340 630 290 {}
 C {devices/lab_wire.sym} 630 315 0 0 {name=l23 lab=emit_n}
-T {20 ohm degeneration, wide for matching} 300 296 0 0 0.2 0.2 {}
+T {30 ohm degeneration, wide for matching, linear at ff} 300 296 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 430 500 0 0 {name=M2 w=880u l=1u ng=88 m=1 as=422.4p ad=422.4p ps=1760.96u pd=1760.96u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 450 340 450 470 {}
 N 450 530 450 600 {}

@@ -564,6 +564,83 @@ Operating point lost with KLU at one seed
    the core, while the default solver found the operating point. The model
    decks and the chain deck now use the default solver.
 
+Model suppression of 20.1 dB worst of 20 seeds
+   The model at tt read 20.09 dB worst over its 20 seeds (commit 1a23a80,
+   extracted core). Runs with the mismatch of one group held at a time
+   (model testbench at tt, 20 seeds each) gave the worst seed and the
+   spreads (standard deviation over the seeds) below. A held device keeps
+   its random draw but takes the nominal value, on copies of the kit's
+   subcircuits made for the run, because the kit's mm_ok=0 skips the draw
+   and so changes the draw of every device netlisted after it.
+
+   ============================  =============  ==========  ==========  ===========
+   Group held                    Worst (dB)     RF phase    IF phase    RF gain
+   ============================  =============  ==========  ==========  ===========
+   none                          20.09 (17)     1.90 deg    2.28 deg    0.42 dB
+   IF transconductors            21.04 (17)     1.43 deg    2.10 deg    0.40 dB
+   IF quads                      20.67 (17)     1.86 deg    1.94 deg    0.41 dB
+   RF transconductors            23.52 (15)     1.62 deg    0.70 deg    0.12 dB
+   RF quads                      20.83 (17)     1.92 deg    2.40 deg    0.41 dB
+   tank shunts                   20.04 (17)     1.90 deg    2.28 deg    0.42 dB
+   LO buffer                     19.85 (17)     1.89 deg    2.38 deg    0.42 dB
+   filter                        20.04 (17)     1.90 deg    2.28 deg    0.42 dB
+   other MOS, R and C            18.66 (17)     1.85 deg    2.38 deg    0.42 dB
+   ============================  =============  ==========  ==========  ===========
+
+   The RF transconductors set most of the spread. Their area spread
+   unbalances the DC current of each RF pair, and the quads chop the
+   difference into a 30-GHz line at the tank, 39.6 mV rms over the seeds
+   and up to 85 mV against 20.6 mV of wanted IF, which falls to 7.8 mV rms
+   with the RF transconductors held. The IF transconductors compress on that
+   line by an amount that differs between I and Q, which moves the IF
+   stage's gain and phase and, through their input capacitance, the tank's
+   phase. The tank shunts are now about 680 ohm instead of 850 ohm (3.75 um
+   wide instead of 3 um), which gave 22.3 dB worst of 20 seeds at 1.3 dB
+   less gain (commit 588572f). Shunts of 0.65 times gave 22.7 dB for 2.5 dB
+   less gain, and 30-ohm IF emitter resistors with the 0.8-times shunts
+   22.8 dB for 2.3 dB less gain, so neither was kept. Holding the IF
+   transconductors' mismatch entirely lifts the worst seed only to 21.0 dB,
+   so they were not split further. Four single-emitter RF transconductors
+   per side gave 25.0 dB worst of 19 seeds in a scratch edit of the
+   extracted netlist, with one seed failing its operating point. That change
+   quadruples the transconductors' input capacitance on the filter outputs
+   and needs the drawn core redrawn, so it is left for the next revision of
+   the core.
+
+Start-up with the LO applied
+   The start-up testbench runs 19.1 us with a 1-ps step where the LO would
+   need it, which is about a day of simulation, so a shortened copy was run
+   outside the sign-off with the LO sources of the chain testbench: a 60-ns
+   supply ramp with enable following it, enable low from 75 to 95 ns, end at
+   120 ns. The LO-driven HBTs stayed at 1.38 V or less (RF mixers 1.23 V,
+   IF mixers 1.14 V, LO buffer 1.38 V), and the LO ripple on the highest
+   device was about 13 mV. The highest VCE was 2.01 V at ff_cold and 2.06 V
+   at ff_hot, on the LNA cascode (xrx.xlna.xq2) at the end of the ramp,
+   because a 60-ns ramp outruns the LNA's bias start-up; it had fallen to
+   1.40 V at 119 ns. The start-up testbench with its 10-us ramp reads
+   1.42 V at ff_cold. The LO is therefore not what sets the start-up VCE,
+   and the start-up condition stays the 10-us ramp. A supply ramp faster
+   than about 1 us is not covered and is left open.
+
+Third-order line at -750 MHz
+   With the splitter balanced, the +500-MHz line is gone and replica_floor
+   is met at tt, ss_hot and ss_cold, but at ff_cold and ff_hot a line at
+   -750 MHz in I + jQ lies 54 dB under the tone, about 4 dB above the
+   replica, which is 50 dB down there. Each of I and Q carries a third
+   harmonic at 750 MHz, and I^3 + jQ^3 puts it at -3 times the tone. The
+   IF nodes themselves are clean (the line at 30.75 GHz lies 71 dB under the
+   IF), and a 3-dB lower input lowers the line by 6.7 dB, so it is
+   third-order distortion in the IF mixers, whose signal current at ff_cold
+   is about half their bias because the gain is highest there (28.6 dB).
+   Three attempts were aimed at it (chain at ff_cold, extracted core,
+   scratch copies of the run of commit f724d20): the splitter trap itself
+   took the floor from +0.8 to -4.3 dB, 30-ohm IF emitter resistors gave
+   -6.6 dB for 0.9 dB less gain, and 40-ohm resistors -8.2 dB for 1.7 dB
+   less gain, none reaching -10 dB. The lower tank shunts of the entry on
+   model suppression, which lower the IF amplitude, are in the sign-off run.
+   The row stays open. The cause is the gain spread over the corners
+   (design review DR21): a third-order line grows 2 dB for each dB of gain.
+
 Tools
 -----
 

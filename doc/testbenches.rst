@@ -24,9 +24,11 @@ stalls an HBT at near-zero current during the supply ramp.
        -40 dBm and a 30-GHz LO. The window from 4 to 20 ns is linearised at
        1 ps.
      - suppression_db, gain_db, tone_mhz, floor_db, power_mw, vce_max_v,
-       vce_min_v, vbc_max_v, and notes naming the device behind each
-       headroom figure, the worst device of every block and the frequency
-       of the largest other line
+       vce_min_v, vbc_max_v, bb_dc_mv (the larger magnitude of the mean
+       differential I and Q outputs over the window, with bb_dc_i_mv and
+       bb_dc_q_mv), and notes naming the device behind each headroom
+       figure, the worst device of every block, the frequency of the
+       largest other line and the 30-GHz LO amplitude at the IF nodes
    * - band57, band63
      - As chain with 57.25 and 63.25 GHz and LOs of 28.5 and 31.5 GHz, to
        8 ns, with one 4-ns window from 4 to 8 ns
@@ -72,8 +74,8 @@ stalls an HBT at near-zero current during the supply ramp.
        over the whole run, and a note with the device of the peak and
        whether it came asleep or after which edge
    * - model
-     - Command testbench: the filter .ac, a 2-ns mixer transient with a
-       61-GHz tone, four 1.5-ns transients with one line injected at the
+     - Command testbench: the filter .ac, a 3-ns mixer transient with a
+       60.5-GHz tone, four 2.5-ns transients with one line injected at the
        IF nodes, the noise runs, and the chain at every corner without
        mismatch (to 8 ns with one 4-ns window away from tt) and at seeds 1
        to 5 (doc/model.rst)
@@ -97,7 +99,8 @@ and 39.83 dB of suppression and 20.47 dB of gain in both windows (extracted
 core, commit a37df3b). The transient testbenches use ngspice's KLU solver,
 which gave the same figures to 0.01 dB for about a quarter less CPU time in
 the chain run. The noise testbench keeps the default solver, because KLU
-breaks .noise.
+breaks .noise, and so do the model's mixer and injection runs and its chain
+runs at mismatch seeds, because KLU lost the operating point at one seed.
 
 The band-edge testbenches use one 4-ns window, which holds one cycle of the
 baseband tone and whole cycles of every other tone, so the lines at +250 and

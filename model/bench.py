@@ -31,6 +31,8 @@ LO = 30e9
 SETTLE = 1e-9
 INJECTION_SETTLE = 0.5e-9
 WINDOW = 2e-9
+INJECTION_RF = 61e9
+INJECTION_WINDOW = 1e-9
 STEP = 1e-12
 CHAIN_SEEDS = range(1, 6)
 SHORT_CHAIN_WINDOW = 4e-9
@@ -48,15 +50,23 @@ IF_PORTS = ".subckt rx60 rfin lop lon bbip bbin bbqp bbqn en vcc vee\n"
 
 # lines at the if nodes that reach baseband: (name, frequency, conjugated, common mode);
 # the fold arrives through LO - f, the others through f - n LO with n = 1, 3 and 2
-LINES = (("fundamental", RF - LO, False, False), ("fold", 3 * LO - RF, True, False),
-         ("sum", RF + LO, False, False), ("feedthrough", RF, False, True))
+def lines_of(rf):
+    return (("fundamental", rf - LO, False, False), ("fold", 3 * LO - rf, True, False),
+            ("sum", rf + LO, False, False), ("feedthrough", rf, False, True))
+
+
+LINES = lines_of(RF)
+
+# the injection runs keep a 61-GHz line set, whose 1-ns window is coherent, because they cost
+# four runs a seed; the conversions move little over 500 MHz of IF
+INJECTION_LINES = lines_of(INJECTION_RF)
 
 # one injection run per line, with the Q line's phase against I as the filter sets it
-INJECTION_PARAMETERS = ".param line=30.5g qphase=-90 nphase=180 "
-INJECTIONS = {"fundamental": ".param line=30.5g qphase=-90 nphase=180 ",
-              "fold": ".param line=29.5g qphase=90 nphase=180 ",
-              "sum": ".param line=90.5g qphase=-90 nphase=180 ",
-              "feedthrough": ".param line=60.5g qphase=-90 nphase=0 "}
+INJECTION_PARAMETERS = ".param line=31g qphase=-90 nphase=180 "
+INJECTIONS = {"fundamental": ".param line=31g qphase=-90 nphase=180 ",
+              "fold": ".param line=29g qphase=90 nphase=180 ",
+              "sum": ".param line=91g qphase=-90 nphase=180 ",
+              "feedthrough": ".param line=61g qphase=-90 nphase=0 "}
 
 
 def environment(name):
@@ -162,9 +172,9 @@ def printed(values, name):
     return values[name]
 
 
-def phasor(time, signal, frequency, settle=SETTLE):
+def phasor(time, signal, frequency, settle=SETTLE, window=WINDOW):
     """Complex amplitude of one coherent line over the window."""
-    samples = spectrum.window(time, signal, settle, WINDOW, STEP)
+    samples = spectrum.window(time, signal, settle, window, STEP)
     window_time = settle + STEP * np.arange(samples.size)
     return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * window_time))
 
@@ -176,13 +186,13 @@ def single_ended(waves, pair):
         raise ModelError(f"the run saved no {pair}") from error
 
 
-def node_lines(waves, pair, settle=SETTLE):
-    """The four lines of LINES at one node pair, conjugated where they reach baseband conjugated."""
+def node_lines(waves, pair, settle=SETTLE, lines=LINES, window=WINDOW):
+    """The four lines of a line set at one node pair, conjugated where they reach baseband conjugated."""
     time = time_axis(waves)
     positive, negative = single_ended(waves, pair)
     values = []
-    for _, frequency, conjugated, common in LINES:
-        line = phasor(time, (positive + negative) / 2 if common else positive - negative, frequency, settle)
+    for _, frequency, conjugated, common in lines:
+        line = phasor(time, (positive + negative) / 2 if common else positive - negative, frequency, settle, window)
         values.append(np.conj(line) if conjugated else line)
     return np.array(values)
 
@@ -235,8 +245,9 @@ def if_conversions(runs):
             if name not in runs:
                 raise ModelError(f"no injection run for the {name} line")
             waves = runs[name]
-            lines.append(node_lines(waves, INJECTED_NODES[path], INJECTION_SETTLE))
-            outputs.append(phasor(time_axis(waves), differential(waves, [OUTPUTS[path]]), RF - 2 * LO, INJECTION_SETTLE))
+            lines.append(node_lines(waves, INJECTED_NODES[path], INJECTION_SETTLE, INJECTION_LINES, INJECTION_WINDOW))
+            outputs.append(phasor(time_axis(waves), differential(waves, [OUTPUTS[path]]), INJECTION_RF - 2 * LO,
+                                  INJECTION_SETTLE, INJECTION_WINDOW))
         lines = np.array(lines)
         if abs(np.linalg.det(lines)) < 0.5 * abs(np.prod(np.diag(lines))):
             raise ModelError(f"the injection runs do not hold one line each on the {path} path")

@@ -107,12 +107,11 @@ def put(waves, pair, differential, common=0.0):
     waves[f"v({pair[1]})"] = -differential / 2 + common
 
 
-def node_signals(lines):
+def node_signals(lines, rf=bench.RF):
     """Differential and common-mode waveforms of the four if-node lines, given as raw phasors."""
-    from model import bench
-    differential = (line(lines["fundamental"], bench.RF - bench.LO) + line(lines["fold"], 3 * bench.LO - bench.RF)
-                    + line(lines["sum"], bench.RF + bench.LO))
-    return differential, line(lines["feedthrough"], bench.RF)
+    differential = (line(lines["fundamental"], rf - bench.LO) + line(lines["fold"], 3 * bench.LO - rf)
+                    + line(lines["sum"], rf + bench.LO))
+    return differential, line(lines["feedthrough"], rf)
 
 
 def baseband(conversions, lines):
@@ -145,8 +144,8 @@ def injection_runs(conversions, leak=0.0):
             lines = {other: 0.0 for other in NAMES}
             lines[name] = 0.015 * turn
             lines[NAMES[(index + 1) % len(NAMES)]] = leak * 0.015j
-            put(waves, bench.INJECTED_NODES[path], *node_signals(lines))
-            put(waves, bench.OUTPUTS[path], line(baseband(conversions[path], lines), bench.RF - 2 * bench.LO))
+            put(waves, bench.INJECTED_NODES[path], *node_signals(lines, bench.INJECTION_RF))
+            put(waves, bench.OUTPUTS[path], line(baseband(conversions[path], lines), bench.INJECTION_RF - 2 * bench.LO))
         runs[name] = waves
     return runs
 

@@ -71,9 +71,21 @@ The crossed corners run in signoff/rx60_crossed.toml: fast MOS against slow HBTs
 
 ![rx_core layout](doc/rx_core_layout.png)
 
-rx_core is drawn by layout/rx_core.py from the kit's rppd, cap_cmim and MOS PCells and its fixed npn13G2 cell, with every route written out in the script. It is 168.9 x 76.4 um (12,914 um2) and holds 470.5 fF of extracted wiring capacitance (run above).
+rx_core is drawn by layout/rx_core.py from the kit's rppd, cap_cmim and MOS PCells and its fixed npn13G2 cell, with every route written out in the script. It is 168.6 x 76.4 um (12,883 um2) and holds 482.1 fF of extracted wiring capacitance (extraction of commit dca9c08).
 
 The filter is a four-fold pinwheel around a central input hub. Each slice (stage-1 resistor and capacitor, stage-2 resistor and capacitor) is the previous one turned by 90 degrees, so every branch node and output sees the same geometry, and a dummy resistor ends each slice's resistor column. Both input lines run stacked on each channel centre, so every tap is drawn alike whichever input it takes. The four output leads are 43 um of Metal4 with vee shields, and the one place where two of them cross carries shields on both sides, so the extracted outputs differ by under 0.1 fF (10.37 to 10.47 fF in the extraction made while the core was drawn, commit c228810). The two RF mixers are one cell placed twice, mirrored about the signal axis, with their tails side by side at the axis on one bias line, so the LO and IF routes of I and Q are exact mirror images with equal lengths and neighbours (extracted LO and IF nets of I and Q equal to 0.01 fF in the same extraction). Each RF tail is drawn as ten 29-um fingers turned on their side, because the extraction makes one simulated device of every finger, and 29 short fingers per tail made every receiver transient a quarter slower.
+
+Each RF mixer is double-balanced in the drawing as well as in the schematic. Its IF leads run on the outer sides of the quad and its two LO lines cross between them, so every quad base couples alike to both IF outputs, and its LO coupling nodes run on Metal5 through the gap between the capacitor rows, with a vcc shield between them, and rise into their capacitors alike. The extraction of commit dca9c08 gives the p/n pairs below (`python3 -m measure.couplings` on the extracted netlist). The Q mixer gives the same values, and the differences before the redraw (extraction of commit 1a23a80) were 0.50 fF (ifip and ifin to lo_p), 2.11 fF (LO pins) and 5.03 fF (LO coupling nodes).
+
+| I mixer, p / n pair | p (fF) | n (fF) | p - n (fF) |
+|---|---|---|---|
+| ifip, ifin to lo_p | 0.127 | 0.135 | -0.009 |
+| ifip, ifin to lo_n | 0.135 | 0.157 | -0.023 |
+| LO pins (loip, loin), total | 3.536 | 3.576 | -0.041 |
+| LO coupling nodes, total | 15.728 | 15.726 | +0.002 |
+| quad bases (lo_p, lo_n), total | 6.333 | 6.316 | +0.017 |
+| quad emitters, total | 5.042 | 5.048 | -0.006 |
+| IF outputs (ifip, ifin), total | 3.595 | 3.534 | +0.061 |
 
 ## Use
 
