@@ -35,6 +35,11 @@ def meets(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
+def margin(row, value):
+    """Distance to the nearer limit, negative past it."""
+    return min(value - row.get("min", -float("inf")), row.get("max", float("inf")) - value)
+
+
 def drawn_cells(config=CONFIG):
     with open(config, "rb") as handle:
         own = tomllib.load(handle)
@@ -56,7 +61,9 @@ def table(values_path=VALUES, config=CONFIG):
             source = SOURCES.get(record["netlist"], record["netlist"])
             if source == "schematic" and drawn:
                 source = DRAWN_SOURCE
-            if figures.get(record["row"], "").startswith("model."):
+            # the model testbench also runs the chain itself, whose figures are the transistors'
+            figure = figures.get(record["row"], "")
+            if figure.startswith("model.") and not figure.startswith("model.chain_"):
                 source = f"model ({source})"
             sources.setdefault(record["row"], set()).add(source)
 
@@ -75,7 +82,7 @@ def table(values_path=VALUES, config=CONFIG):
                 cells.append("")
                 continue
             measured = True
-            worst = min(found) if "min" in row and "max" not in row else max(found) if "max" in row and "min" not in row else found[0]
+            worst = min(found, key=lambda value: margin(row, value))
             if len(found) > 1:
                 cells.append(f"{worst:.4g} (worst of {len(found)})")
             else:

@@ -145,9 +145,10 @@ def mixer_ratio(values):
     """The mixers' share of r, rebuilt from the model's printed stage figures."""
     def ratio(name):
         return 10 ** (values[f"{name}_gain_error_db"] / 20) * np.exp(1j * np.radians(values[f"{name}_phase_error_deg"]))
-    alpha_i = values["alpha_i"] * np.exp(1j * np.radians(values["alpha_i_deg"]))
-    alpha_q = values["alpha_q"] * np.exp(1j * np.radians(values["alpha_q_deg"]))
-    return receiver.path_ratio(1.0, ratio("rf"), ratio("if"), alpha_i, alpha_q)
+    def lines(path):
+        return sum(values[f"{name}_{path}"] * np.exp(1j * np.radians(values[f"{name}_{path}_deg"]))
+                   for name in ("alpha", "beta"))
+    return receiver.path_ratio(1.0, ratio("rf"), ratio("if"), lines("i"), lines("q"))
 
 
 def wake_windows(run, corner):

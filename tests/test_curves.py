@@ -28,8 +28,12 @@ def test_wake_windows_are_read_per_output(tmp_path):
 
 def test_balanced_stage_figures_rebuild_a_balanced_mixer_ratio():
     values = {"rf_gain_error_db": 0.0, "rf_phase_error_deg": 0.0, "if_gain_error_db": 0.0,
-              "if_phase_error_deg": 0.0, "alpha_i": 0.2, "alpha_i_deg": -150.0, "alpha_q": 0.2, "alpha_q_deg": -150.0}
+              "if_phase_error_deg": 0.0, "alpha_i": 0.2, "alpha_i_deg": -150.0, "alpha_q": 0.2, "alpha_q_deg": -150.0,
+              "beta_i": 0.04, "beta_i_deg": 100.0, "beta_q": 0.04, "beta_q_deg": 100.0}
     assert curves.mixer_ratio(values) == pytest.approx(1.0)
     values["if_gain_error_db"] = 20 * 0.0413926851582
     assert abs(curves.mixer_ratio(values)) == pytest.approx(1.1, rel=1e-6)
     assert receiver.suppression_db(curves.mixer_ratio(values)) == pytest.approx(26.44, abs=0.01)
+    values["if_gain_error_db"] = 0.0
+    values["beta_q"] = 0.08
+    assert curves.mixer_ratio(values) != pytest.approx(1.0, abs=1e-3)

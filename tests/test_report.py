@@ -33,6 +33,17 @@ def test_the_worst_sample_is_shown_in_either_order(tmp_path):
         assert "26.5 (worst of 2)" in line and line.rstrip().endswith("| met |")
 
 
+def test_a_two_sided_row_shows_the_sample_nearest_a_limit_in_either_order(tmp_path):
+    for reverse in (False, True):
+        line = rows_by_name(tmp_path, reverse)["model_agreement_mismatch"]
+        assert "1.6 (worst of 3)" in line and line.rstrip().endswith("| met |")
+
+
+def test_chain_figures_of_the_model_testbench_name_the_transistors():
+    line = rows_by_name()["suppression_mismatch"]
+    assert "24.5 (worst of 2)" in line and "| extracted core |" in line and "model" not in line
+
+
 def test_a_row_without_values_is_not_counted_as_met():
     assert rows_by_name()["wake_up"].rstrip().endswith("| no figure |")
 

@@ -96,7 +96,7 @@ Two commands cover normal work. Both are Makefile targets and build everything t
 | `make sim` | netlists the cells and simulates the whole receiver at tt with a 60.25-GHz tone at -40 dBm, printing suppression, gain, tone frequency, power and headroom |
 | `make check` | runs the measurement tests (pytest) |
 
-`make signoff` runs `signoff run` on every configuration in signoff/ at all five corners, with mismatch where the rows ask for it, and the planted faults. `make pending` prints the open items. Three more targets stay out of CI and read the last sign-off run in build/signoff/rx60: `make compare` prints the model against the chain at the chain row's five seeds, `make linearity` sweeps the input power at tt from -50 to -20 dBm on transistors with that run's compress testbench, and `make curves` draws the datasheet's curves (it needs matplotlib).
+`make signoff` runs `signoff run` on every configuration in signoff/ at all five corners, with mismatch where the rows ask for it, and the planted faults. `make pending` prints the open items. Four more targets stay out of CI and read the last sign-off run in build/signoff/rx60: `make compare` prints the model against the chain at the chain row's five seeds and at every corner, `make yield` estimates the fraction of dice under 20 dB of suppression at tt from a bivariate normal fitted to the I/Q gain and phase errors of the model's 20 seeds (an estimate, labelled as one), `make linearity` sweeps the input power at tt from -50 to -20 dBm on transistors with that run's compress testbench, and `make curves` draws the datasheet's curves (it needs matplotlib).
 
 ## Planted faults
 
@@ -118,7 +118,7 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 | xschem | netlists the leaf cells with the kit's xschemrc |
 | KLayout (Python module in `$PYTHON_EXE`) | draws the core with the kit's PCells and writes its picture |
 | IHP SG13G2 PDK | at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`) |
-| Python 3 with numpy and pytest | measurement code, the model and tests (requirements.txt) |
+| Python 3 with numpy, scipy and pytest | measurement code, the model and tests (requirements.txt) |
 | matplotlib | the datasheet's curves (`make curves`, outside CI) |
 
 `.ci/run` installs the Debian and Python packages, builds, runs `make signoff`, prints signoff/pending and runs `make check`.
