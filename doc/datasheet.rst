@@ -46,9 +46,9 @@ Pins
        DC-blocked and terminated in 50 ohm per side inside
    * - bbip, bbin
      - output
-     - I baseband, differential, from 450-ohm collector loads to vcc (2.02 V
+     - I baseband, differential, from 450-ohm collector loads to vcc (2.03 V
        common mode at tt, chain testbench of the sign-off run of commit
-       282a142, extracted core); specified into 1 kohm differential
+       bcba33b, extracted core); specified into 1 kohm differential
    * - bbqp, bbqn
      - output
      - Q baseband, as I
@@ -90,11 +90,11 @@ Characteristics
 
 The table gives every row of the specification and the project's own rows
 at each corner, from the sign-off run in .ci/run on a fresh clone of commit
-282a142. It was written by `python3 -m measure.report --rst` from that run's
+bcba33b. It was written by `python3 -m measure.report --rst` from that run's
 values.csv.
 Each cell is the worst value at that corner; image_rejection is the worst of
-20 mismatch seeds at tt, suppression_mismatch of 5 and
-model_suppression_mismatch of 20. "extracted core" means that the testbench
+20 mismatch seeds at tt, suppression_mismatch and model_agreement_mismatch
+of 5 and model_suppression_mismatch of 20. "extracted core" means that the testbench
 ran with the filter and both RF mixers from their extracted layout and the
 other blocks from their schematics with estimated wire loads, and "model"
 that the figure is the model's (Model, below). Power is limited at tt only.
@@ -114,16 +114,16 @@ that the figure is the model's (Model, below). Power is limited at tt only.
      - status
    * - suppression
      - >= 20 dB
-     - 40.52
-     - 54.41
-     - 55.34
-     - 48.93
-     - 44.44
+     - 41.4
+     - 44.98
+     - 45.55
+     - 49.99
+     - 50.31
      - extracted core
      - met
    * - image_rejection
      - >= 25 dB
-     - 34.7 (worst of 20)
+     - 35.9 (worst of 20)
      -  
      -  
      -  
@@ -132,29 +132,29 @@ that the figure is the model's (Model, below). Power is limited at tt only.
      - met
    * - gain
      - >= 10 dB
-     - 21.74
-     - 14.33
-     - 16.81
-     - 28.12
-     - 25.8
+     - 20.34
+     - 13.53
+     - 15.62
+     - 26.33
+     - 24.39
      - extracted core
      - met
    * - noise_figure
      - <= 9 dB
-     - 4.816
-     - 7.289
-     - 5.313
-     - 3.207
-     - 4.549
+     - 4.695
+     - 6.941
+     - 5.104
+     - 3.175
+     - 4.468
      - extracted core
      - met
    * - return_loss
      - >= 8 dB
-     - 17.92
-     - 13.41
-     - 15.04
-     - 19.67
-     - 20.4
+     - 17.85
+     - 13.34
+     - 14.96
+     - 19.58
+     - 20.34
      - extracted core
      - met
    * - wake_up
@@ -168,7 +168,7 @@ that the figure is the model's (Model, below). Power is limited at tt only.
      - met
    * - power
      - <= 120 mW
-     - 86.35
+     - 87.35
      -  
      -  
      -  
@@ -177,17 +177,17 @@ that the figure is the model's (Model, below). Power is limited at tt only.
      - met
    * - hbt_vce
      - <= 1.5 V
-     - 1.291
-     - 1.297
-     - 1.252
+     - 1.29
+     - 1.309
+     - 1.253
      - 1.319
-     - 1.341
+     - 1.344
      - extracted core
      - met
    * - hbt_vce_wake
      - <= 1.5 V
      - 1.325
-     - 1.291
+     - 1.302
      - 1.336
      - 1.422
      - 1.351
@@ -196,9 +196,9 @@ that the figure is the model's (Model, below). Power is limited at tt only.
    * - hbt_vce_startup
      - <= 1.5 V
      - 1.305
-     - 1.28
+     - 1.296
      - 1.275
-     - 1.417
+     - 1.416
      - 1.36
      - extracted core
      - met
@@ -231,16 +231,16 @@ that the figure is the model's (Model, below). Power is limited at tt only.
      - met
    * - startup
      - >= 10 mA
-     - 34.48
-     - 32.08
-     - 24.52
-     - 37.75
-     - 47.41
+     - 34.88
+     - 32.8
+     - 24.7
+     - 38.08
+     - 48.46
      - extracted core
      - met
    * - model_agreement
      - -2 to 2 dB
-     - -0.02777
+     - -0.2341
      -  
      -  
      -  
@@ -249,61 +249,61 @@ that the figure is the model's (Model, below). Power is limited at tt only.
      - met
    * - suppression_57g
      - >= 20 dB
-     - 41.5
-     - 48.35
-     - 52.05
-     - 45.24
-     - 43.05
+     - 41.1
+     - 48.48
+     - 47.15
+     - 54.15
+     - 54.82
      - extracted core
      - stretch, met
    * - suppression_63g
      - >= 20 dB
-     - 42.26
-     - 40.81
-     - 41.97
-     - 43.83
-     - 42.02
+     - 42.96
+     - 39.38
+     - 40.04
+     - 43.92
+     - 44.36
      - extracted core
      - stretch, met
    * - input_p1db
      - -1 to 1 dB
-     - 0.3629
-     - 0.1107
-     - 0.267
-     - 1.29
-     - 0.6125
+     - 0.2561
+     - 0.08838
+     - 0.2157
+     - 0.7679
+     - 0.3953
      - extracted core
-     - stretch, missed
+     - stretch, met
    * - off_current
      - <= 50 uA
-     - 5.152
-     - 5.394
-     - 4.175
-     - 5.564
-     - 7.256
+     - 5.16
+     - 5.405
+     - 4.183
+     - 5.571
+     - 7.265
      - extracted core
      - met
    * - hbt_vce_min
      - >= 0.55 V
      - 0.721
      - 0.6598
-     - 0.7369
-     - 0.7538
+     - 0.7465
+     - 0.7715
      - 0.6534
      - extracted core
      - met
    * - hbt_vbc_max
      - <= 0.3 V
-     - 0.1605
-     - 0.1167
-     - 0.1921
-     - 0.18
-     - 0.1212
+     - 0.1576
+     - 0.1144
+     - 0.19
+     - 0.1773
+     - 0.1175
      - extracted core
      - met
    * - suppression_mismatch
      - >= 20 dB
-     - 22.9 (worst of 5)
+     - 24.53 (worst of 5)
      -  
      -  
      -  
@@ -319,36 +319,63 @@ that the figure is the model's (Model, below). Power is limited at tt only.
      - 1
      - extracted core
      - met
+   * - filter_common_mode
+     - <= -20 dB
+     - -48.57
+     - -40.5
+     - -41.06
+     - -49.09
+     - -48.6
+     - extracted core
+     - met
    * - replica_floor
      - <= -10 dB
-     - -16.07
-     - -0.5542
-     - -10.78
-     - 0.847
-     - -4.42
+     - -27.69
+     - -21.47
+     - -29.8
+     - -10.69
+     - -11.94
      - extracted core
-     - missed
+     - met
+   * - baseband_dc
+     - <= 2 mV
+     - 0.3799
+     - 0.4627
+     - 0.2716
+     - 0.4944
+     - 0.709
+     - extracted core
+     - met
    * - lo_path_resistance
      - >= 0 ohm
-     - 6.684
-     - 12.33
-     - 10.02
-     - 2.392
-     - 4.387
+     - 6.507
+     - 11.4
+     - 9.264
+     - 3.58
+     - 4.91
      - extracted core
      - met
    * - model_suppression
      - >= 20 dB
-     - 40.5
-     - 62.52
-     - 66.75
-     - 50.61
-     - 45.89
+     - 41.17
+     - 46.14
+     - 46.43
+     - 50.55
+     - 52.74
      - model (extracted core)
      - met
    * - model_suppression_mismatch
      - >= 20 dB
-     - 20.09 (worst of 20)
+     - 21.17 (worst of 20)
+     -  
+     -  
+     -  
+     -  
+     - model (extracted core)
+     - met
+   * - model_agreement_mismatch
+     - -2 to 2 dB
+     - 1.607 (worst of 5)
      -  
      -  
      -  
@@ -357,34 +384,35 @@ that the figure is the model's (Model, below). Power is limited at tt only.
      - met
    * - model_evm
      - <= 10 %
-     - 1.474
-     - 2.201
-     - 1.664
-     - 0.8098
-     - 1.046
+     - 1.501
+     - 2.346
+     - 1.873
+     - 0.8528
+     - 0.9859
      - model (extracted core)
      - met
 
-Two items are open. replica_floor misses at ss_hot, ff_cold and ff_hot,
-because one line at +500 MHz lies from 4.4 dB under (ff_hot) to 0.8 dB above
-(ff_cold) the replica, against the 10 dB under it that the row asks; at tt
-and ss_cold it lies 16.1 and 10.8 dB under it. The planted fault ppf_q_capacitor_doubled is
-not caught (README, Planted faults). input_p1db, a stretch row, misses at
-ff_cold (1.29 dB of drop at -30 dBm), where the gain is 28.1 dB. The gain
-spans 14.3 (ss_hot) to 28.1 dB (ff_cold). The splitter, both RF mixers and
-the LO buffer run on PTAT currents, so temperature moves the gain by about
-2.4 dB within a process corner; the rest of the spread comes from the HBT
-and resistor corners (design failure notes, Bias shaped in temperature).
-model_suppression_mismatch is met at 20.1 dB worst of 20 seeds, by 0.1 dB,
-and the five-seed chain row at 22.9 dB worst.
+Every row is met, the stretch rows included. One item is open: the planted
+fault ppf_q_capacitor_doubled is not caught (README, Planted faults). The
+gain spans 13.5 (ss_hot) to 26.3 dB (ff_cold). The splitter, both RF mixers
+and the LO buffer run on PTAT currents, so temperature moves the gain by
+about 2 dB within a process corner, and the rest of the spread comes from the
+HBT and resistor corners (design failure notes, Bias shaped in temperature).
+model_suppression_mismatch is met at 21.2 dB worst of 20 seeds and the
+five-seed chain row at 24.5 dB worst. A bivariate normal fitted to the 20
+model seeds' I/Q errors puts 0.96% of dice under 20 dB at tt (``make yield``,
+an estimate).
 
 Model
 -----
 
 The model (doc/model.rst) predicts suppression and 16-QAM EVM from the
-filter's I/Q ratio (.ac), the RF and IF mixer pairs' conversions and the LO
-third-harmonic fold of each path (a 2-ns transient), and the noise from
-.noise. Its figures at each corner, from the same run:
+filter's I/Q ratio (.ac), the RF mixer pairs' lines at the IF nodes (a 3-ns
+transient with a 60.5-GHz tone), the IF mixer pairs' conversion of each of
+those lines (four injection runs), and the noise from .noise. The LO
+third-harmonic fold enters as alpha and the sum product and common-mode
+feedthrough as beta. Its figures at each corner, from the same run, with the
+chain's suppression that the model testbench runs beside it:
 
 .. list-table::
    :header-rows: 1
@@ -397,59 +425,77 @@ third-harmonic fold of each path (a 2-ns transient), and the noise from
      - ff_cold
      - ff_hot
    * - suppression (dB)
-     - 40.5
-     - 62.5
-     - 66.7
-     - 50.6
-     - 45.9
+     - 41.2
+     - 46.1
+     - 46.4
+     - 50.5
+     - 52.7
    * - gain (dB)
-     - 21.6
-     - 13.8
-     - 16.5
-     - 28.2
-     - 25.8
+     - 20.3
+     - 13.2
+     - 15.4
+     - 26.4
+     - 24.4
    * - filter I/Q error (dB, degrees)
-     - -0.03, 0.94
-     - -0.06, -0.30
-     - -0.05, -0.20
-     - -0.01, 0.18
-     - -0.01, 0.20
+     - -0.04, 0.96
+     - -0.07, -0.28
+     - -0.07, -0.17
+     - -0.02, 0.19
+     - -0.02, 0.21
    * - RF mixer pair (dB, degrees)
-     - 0.01, 0.08
-     - 0.02, 0.08
-     - 0.02, 0.08
-     - 0.00, 0.06
-     - 0.01, 0.04
+     - -0.00, 0.01
+     - -0.00, 0.01
+     - -0.00, 0.02
+     - -0.00, 0.01
+     - -0.00, -0.01
    * - IF mixer pair (dB, degrees)
-     - 0.05, 0.14
-     - 0.03, 0.14
-     - 0.03, 0.13
-     - 0.06, -0.09
-     - 0.08, 0.06
+     - -0.00, -0.00
+     - -0.00, -0.01
+     - -0.00, -0.01
+     - -0.01, 0.02
+     - -0.00, 0.01
    * - alpha of the I path
-     - 0.153 at -152 degrees
-     - 0.120 at -137 degrees
-     - 0.143 at -150 degrees
-     - 0.182 at -166 degrees
-     - 0.166 at -154 degrees
+     - 0.148 at -130 degrees
+     - 0.113 at -98 degrees
+     - 0.139 at -125 degrees
+     - 0.181 at -155 degrees
+     - 0.160 at -135 degrees
+   * - beta of the I path
+     - 0.042 at 90 degrees
+     - 0.032 at 93 degrees
+     - 0.024 at 95 degrees
+     - 0.057 at 85 degrees
+     - 0.063 at 88 degrees
    * - noise figure, front end (dB)
-     - 4.83
-     - 7.31
-     - 5.33
-     - 3.22
-     - 4.56
+     - 4.70
+     - 6.95
+     - 5.11
+     - 3.18
+     - 4.48
    * - noise figure with the mixers' estimate (dB)
-     - 8.1
-     - 13.8
-     - 11.4
-     - 4.5
-     - 6.2
+     - 8.7
+     - 14.2
+     - 12.1
+     - 5.0
+     - 6.6
    * - EVM at -40 dBm (%)
-     - 1.47
-     - 2.20
-     - 1.66
-     - 0.81
-     - 1.05
+     - 1.50
+     - 2.35
+     - 1.87
+     - 0.85
+     - 0.99
+   * - chain suppression (dB)
+     - 41.4
+     - 45.0
+     - 45.6
+     - 49.8
+     - 50.4
+   * - model less chain (dB)
+     - -0.23
+     - +1.09
+     - +0.86
+     - +0.76
+     - +2.35
 
 The filter sets the nominal replica at tt, and the mixer pairs add a few
 hundredths of a dB and a few tenths of a degree in place. The mixers' noise
@@ -458,9 +504,10 @@ folded by the switching. EVM assumes 16-QAM at 500 Mbaud with
 root-raised-cosine pulses and a matched filter, whose noise bandwidth equals
 the symbol rate, and is set by the replica and the noise in about equal parts.
 
-At tt without mismatch the model's suppression is 0.03 dB under the chain's
-and its gain 0.18 dB under it (model_agreement). At the five seeds of the
-chain's mismatch row, `make compare` on the same run gives:
+At tt without mismatch the model's suppression is 0.23 dB under the chain's
+(model_agreement). At the five seeds of the chain's mismatch row, where
+suppression lies between 24 and 42 dB, the model testbench's own chain runs
+give:
 
 .. list-table::
    :header-rows: 1
@@ -471,36 +518,37 @@ chain's mismatch row, `make compare` on the same run gives:
      - Model (dB)
      - Model less chain (dB)
    * - 1
-     - 22.90
-     - 23.26
-     - +0.35
+     - 41.81
+     - 41.29
+     - -0.52
    * - 2
-     - 25.37
-     - 25.07
-     - -0.30
+     - 26.43
+     - 27.71
+     - +1.28
    * - 3
-     - 31.28
-     - 31.39
-     - +0.10
+     - 24.53
+     - 24.45
+     - -0.08
    * - 4
-     - 24.87
-     - 25.03
-     - +0.16
+     - 28.75
+     - 30.35
+     - +1.61
    * - 5
-     - 26.96
-     - 26.95
-     - -0.02
+     - 32.37
+     - 31.85
+     - -0.52
 
 Curves
 ------
 
 The curves are drawn by model/curves.py (`make linearity` and `make curves`)
-from the sign-off run of commit 282a142, and each picture names its run.
+from the sign-off run of commit bcba33b, and each picture names its run.
 
 Gain and replica suppression across the band at tt. The points are the
 transistor runs with the extracted core (band57, chain and band63, each with
 its own LO). The lines are the model, with the filter from an .ac sweep and
-the mixers' figures held at those of the 61-GHz run with a 30-GHz LO, so they
+the mixers' figures (with alpha and beta) held at those of the 60.5-GHz run
+with a 30-GHz LO, so they
 leave out the IF tanks' detuning at the band edges.
 
 .. image:: curve_band.png
@@ -513,7 +561,7 @@ five seeds of the chain's row marked.
 Gain against input power at 60.25 GHz and tt, on transistors with the
 extracted core. Each level is a run of its own from the compress testbench of
 the sign-off run, 8 ns long with a 4-ns window (`make linearity`, all seven
-levels ran). The gain falls 0.36 dB from -40 to -30 dBm and 1.20 dB at
+levels ran). The gain falls 0.26 dB from -40 to -30 dBm and 0.87 dB at
 -25 dBm.
 
 .. image:: curve_compression.png
@@ -535,9 +583,12 @@ Layout
 .. image:: rx_core_layout.png
 
 The drawn core, rx_core, holds the polyphase filter and both RF mixers. It is
-168.9 x 76.4 um (12,914 um2) with 470.5 fF of extracted wiring capacitance,
+168.6 x 76.4 um (12,883 um2) with 482.1 fF of extracted wiring capacitance,
 and passes DRC and LVS with the kit's decks (rx_core.toml, same run). The
 filter is a four-fold pinwheel, each slice a quarter turn of the previous one
 with a dummy resistor at its end, and the two mixers are one cell placed
 twice, mirrored about the signal axis, so the LO and IF routes of I and Q are
-mirror images of equal length and neighbours.
+mirror images of equal length and neighbours. Within each mixer the IF leads
+run on the outer sides of the quad and the LO lines cross between them, so
+p and n couple alike to every quad base (within 0.023 fF in the extraction
+of commit dca9c08), and the LO pins load 3.54 and 3.58 fF.

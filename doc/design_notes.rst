@@ -605,7 +605,10 @@ Model suppression of 20.1 dB worst of 20 seeds
    extracted netlist, with one seed failing its operating point. That change
    quadruples the transconductors' input capacitance on the filter outputs
    and needs the drawn core redrawn, so it is left for the next revision of
-   the core.
+   the core. On the receiver of the sign-off run of commit bcba33b, whose
+   splitter changes re-drew every seed, the model reads 21.2 dB worst of 20
+   seeds (seed 20, with 4.6 degrees of RF-stage phase error and 0.87 dB of
+   IF-stage gain error) and 28.8 dB on average.
 
 Start-up with the LO applied
    The start-up testbench runs 19.1 us with a 1-ps step where the LO would
@@ -637,9 +640,23 @@ Third-order line at -750 MHz
    took the floor from +0.8 to -4.3 dB, 30-ohm IF emitter resistors gave
    -6.6 dB for 0.9 dB less gain, and 40-ohm resistors -8.2 dB for 1.7 dB
    less gain, none reaching -10 dB. The lower tank shunts of the entry on
-   model suppression, which lower the IF amplitude, are in the sign-off run.
-   The row stays open. The cause is the gain spread over the corners
-   (design review DR21): a third-order line grows 2 dB for each dB of gain.
+   model suppression lower the IF amplitude and brought the line to -8.5 dB
+   at ff_cold and -10.4 dB at ff_hot (``signoff run`` of commit 9d8d255).
+   With 30-ohm IF emitter resistors on top of them it reads -10.7 dB at
+   ff_cold and -11.9 dB at ff_hot in the sign-off run of commit bcba33b,
+   so the row is met at every corner, with 0.7 dB of margin at ff_cold. The
+   cause is the gain spread over the corners (design review DR21): a
+   third-order line grows 2 dB for each dB of gain.
+
+Wake operating point lost with KLU at a crossed corner
+   The chain and wake testbenches at the twelve crossed corners (a scratch
+   copy of rx60_crossed.toml with both and their headroom rows, commit
+   bcba33b) met every headroom row, but the wake run's en-low operating
+   point failed at slowrc_hot_low with KLU, at singular internal nodes, as
+   it had on commit b90a2c4. The same deck with the default solver found
+   it and gave 16 ns and 1.300 V there. The wake testbench keeps KLU, which
+   finds the operating point at the five sign-off corners and saves about a
+   quarter of its CPU time.
 
 Tools
 -----

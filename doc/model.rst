@@ -239,55 +239,47 @@ tt, and the row model_agreement_mismatch holds seed_error_db within 2 dB at
 each of the five seeds. At tt and at the seeds the chain runs as its own
 testbench does, to 20 ns with the 16-ns window. At the other corners no row
 judges the comparison, and the chain stops at 8 ns and is read over one 4-ns
-window from 4 ns, which takes about 40% of the CPU time. On the 20-ns runs
-below, that window gave the 16-ns figure to within 0.35 dB at every corner.
+window from 4 ns, which takes about 40% of the CPU time. On 20-ns runs at
+every corner (commit a5e9206) that window gave the 16-ns figure to within
+0.35 dB.
 
-The figures come from ``signoff sim signoff/rx60.toml model --samples 20``
-on commit a5e9206, whose chain ran to 20 ns at every corner (extracted core,
-model and transistors, ``make compare`` on that run). The 4-ns column is read
-from the same waveforms, and ``signoff sim`` of the working tree after commit
-0c414ed at ss_hot and ff_hot, with the shortened chain, printed 54.06 and
-44.50 dB there.
+The figures come from the sign-off run in .ci/run on a fresh clone of
+commit bcba33b (extracted core, model and transistors, ``make compare`` on
+that run). Away from tt the chain column is the 4-ns window.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Chain, 16 ns (dB)
-     - Chain, 4 ns (dB)
+     - Chain (dB)
      - Model (dB)
      - First order (dB)
-     - Model - chain, 16 ns (dB)
+     - Model - chain (dB)
    * - tt
-     - 40.52
-     - 40.56
-     - 40.51
      - 41.40
-     - -0.02
+     - 41.17
+     - 41.25
+     - -0.23
    * - ss_hot
-     - 54.41
-     - 54.06
-     - 62.98
-     - 52.81
-     - +8.56
+     - 45.05
+     - 46.14
+     - 46.09
+     - +1.09
    * - ss_cold
-     - 55.34
-     - 55.09
-     - 65.08
-     - 55.00
-     - +9.73
+     - 45.58
+     - 46.43
+     - 46.44
+     - +0.86
    * - ff_cold
-     - 48.93
-     - 48.99
-     - 50.36
-     - 53.28
-     - +1.43
+     - 49.79
+     - 50.55
+     - 51.03
+     - +0.76
    * - ff_hot
-     - 44.44
-     - 44.50
-     - 46.07
-     - 54.05
-     - +1.63
+     - 50.39
+     - 52.74
+     - 52.96
+     - +2.35
 
 .. list-table::
    :header-rows: 1
@@ -295,48 +287,44 @@ from the same waveforms, and ``signoff sim`` of the working tree after commit
    * - Seed at tt
      - Chain (dB)
      - Model (dB)
-     - First order (dB)
      - Model - chain (dB)
    * - 1
-     - 22.90
-     - 24.47
-     - 27.52
-     - +1.56
+     - 41.81
+     - 41.29
+     - -0.52
    * - 2
-     - 25.37
-     - 25.45
-     - 24.91
-     - +0.08
+     - 26.43
+     - 27.71
+     - +1.28
    * - 3
-     - 31.28
-     - 31.79
-     - 35.76
-     - +0.51
+     - 24.53
+     - 24.45
+     - -0.08
    * - 4
-     - 24.87
-     - 24.89
-     - 27.90
-     - +0.02
+     - 28.75
+     - 30.35
+     - +1.61
    * - 5
-     - 26.96
-     - 26.73
-     - 27.45
-     - -0.24
+     - 32.37
+     - 31.85
+     - -0.52
 
-At ss_hot and ss_cold the model reads 8.6 and 9.7 dB over the chain, at 54 to
-55 dB of suppression, where r lies within 0.004 of 1. Two things that the
-model leaves out set this. First, ppf comes from the .ac run, in which the RF
-mixers are biased but do not switch, while the mixer stages are referred to
-the filter outputs of the transient, in which the switching quads load the
-filter. In the 61-GHz mixer run the filter outputs themselves carry 43.7 and
-45.0 dB of image rejection at ss_hot and ss_cold, against 47.5 and 48.9 dB in
-the .ac run at 60.25 GHz. Second, the mixer lines are those of a 61-GHz tone.
-A mixer run at 60.25 GHz with a 4-ns window gives 55.9 and 56.5 dB from its
-own baseband outputs, close to the chain, but 69.0 and 73.0 dB once referred
-to the .ac filter ratio, and the 61-GHz run gives 49.1 and 50.0 dB from its
-own outputs (single runs outside the testbench on the decks of the same
-run). Both errors are a few hundredths of a dB and degree in the stage
-ratios, so they matter only above about 40 dB.
+Above 45 dB of suppression r lies within about 0.01 of 1, and the model
+reads 0.8 to 2.4 dB over the chain there (+2.35 dB at ff_hot, at 50 dB).
+Two things that the model leaves out set this. First, ppf comes from the
+.ac run, in which the RF mixers are biased but do not switch, while the
+mixer stages are referred to the filter outputs of the transient, in which
+the switching quads load the filter. Second, the mixer lines are those of a
+60.5-GHz tone, 250 MHz above the chain's, and the injection runs those of a
+61-GHz tone. Both errors are a few hundredths of a dB and degree in the
+stage ratios, so they matter only above about 40 dB. With the earlier
+61-GHz mixer run and the receiver of commit a5e9206 the model read 8.6 and
+9.7 dB over the chain at ss_hot and ss_cold, at 54 and 55 dB. In the
+mixer run of that receiver the filter outputs themselves carried 43.7 and
+45.0 dB of image rejection at ss_hot and ss_cold, against 47.5 and 48.9 dB
+in the .ac run at 60.25 GHz, and a mixer run at 60.25 GHz with a 4-ns window
+gave 55.9 and 56.5 dB from its own baseband outputs, close to the chain
+(single runs outside the testbench).
 
 Under ``signoff run``, a row with samples = 5 on a testbench that another row
 runs at 20 samples judges exactly seeds 1 to 5 of the same 20 runs, so
@@ -354,9 +342,9 @@ of the model's 20 seeds at tt from the last sign-off run
 (build/signoff/rx60), fits a bivariate normal to the gain and phase errors
 with scipy.stats, and integrates it outside the 20-dB contour of
 ``20 log10 |(1 + r) / (1 - r)|``. It prints the fit and the fraction as an
-estimate. On the run above the seeds give a gain error of +0.03 dB mean and
-0.45 dB sigma and a phase error of +3.39 degrees mean and 3.12 degrees
-sigma, with a correlation of +0.37. None of the 20 seeds lies under 20 dB
-(worst 20.70 dB, seed 17), and the fit puts 1.2% of dice under 20 dB at tt.
+estimate. On the run above the seeds give a gain error of -0.21 dB mean and
+0.49 dB sigma and a phase error of +0.84 degrees mean and 3.76 degrees
+sigma, with a correlation of -0.21. None of the 20 seeds lies under 20 dB
+(worst 21.17 dB, seed 20), and the fit puts 0.96% of dice under 20 dB at tt.
 This is an estimate from 20 samples of the model, not a measured yield.
 

@@ -32,13 +32,17 @@ def test_worst_mismatch_is_the_same_in_either_mixer_order():
     assert couplings.worst_mismatch(swapped) == pytest.approx(0.5)
 
 
-def test_missing_net_fails(tmp_path):
+def renamed_case(tmp_path, net):
+    """The hand-written case with one net renamed, so the table misses it."""
     path = tmp_path / "core.spice"
     with open(CASE) as handle:
-        text = handle.read()
-    path.write_text(text.replace("xmixq_lo_n", "xmixq_lo_x"))
+        path.write_text(handle.read().replace(net, net[:-1] + "x"))
+    return str(path)
+
+
+def test_missing_net_fails(tmp_path):
     with pytest.raises(WaveformError, match="xmixq_lo_n"):
-        couplings.balance(str(path))
+        couplings.balance(renamed_case(tmp_path, "xmixq_lo_n"))
 
 
 def test_garbled_value_fails(tmp_path):
@@ -81,19 +85,7 @@ def test_worst_total_mismatch_is_a_magnitude_in_either_mixer_order():
     assert couplings.worst_total_mismatch(swapped) == pytest.approx(5.0)
 
 
-def test_half_of_a_pair_fails(tmp_path):
-    path = tmp_path / "core.spice"
-    with open(CASE) as handle:
-        text = handle.read()
-    path.write_text(text.replace("xmixi_quad_n", "xmixi_quad_x"))
-    with pytest.raises(WaveformError, match="xmixi_quad_n"):
-        couplings.net_totals(str(path))
-
-
-def test_missing_coupling_node_fails(tmp_path):
-    path = tmp_path / "core.spice"
-    with open(CASE) as handle:
-        text = handle.read()
-    path.write_text(text.replace("xmixq_lo_couple_n", "xmixq_lo_couple_x"))
-    with pytest.raises(WaveformError, match="xmixq_lo_couple_n"):
-        couplings.net_totals(str(path))
+@pytest.mark.parametrize("net", ["xmixi_quad_n", "xmixq_lo_couple_n"])
+def test_half_of_a_pair_fails(tmp_path, net):
+    with pytest.raises(WaveformError, match=net):
+        couplings.net_totals(renamed_case(tmp_path, net))

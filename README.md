@@ -16,56 +16,70 @@ The datasheet is doc/datasheet.rst. The 60-GHz path uses npn13G2, bias and enabl
 
 ## Results
 
-The figures below come from the sign-off run in `.ci/run` on a fresh clone of commit 282a142 with an empty HOME (`make signoff`, all three configurations, 16.3 minutes on 8 cores). Every receiver testbench simulates the drawn core (the filter and both RF mixers) from its capacitance-only extraction and the other blocks from their schematics, which carry estimated wire loads. The table was written by `make results` (measure/report.py) from that run's values.csv, and each cell is the worst value of the row at that corner. Corners are tt (2.5 V, 27 C), ss_hot (2.38 V, 85 C), ss_cold (2.38 V, -20 C), ff_cold (2.63 V, -20 C) and ff_hot (2.63 V, 85 C), with resistors, capacitors and HBTs at their worst case for ss and best case for ff. image_rejection is the worst of 20 fixed mismatch seeds at tt, suppression_mismatch the worst of 5 and model_suppression_mismatch the worst of 20. The rows after input_p1db are the project's own limits. "extracted core" means the row's testbench ran with rx_core from its extraction and every other block from its schematic, and "model" that the figure is the model's (doc/model.rst), fed by block testbenches on the same netlists.
+The figures below come from the sign-off run in `.ci/run` on a fresh clone of commit bcba33b with an empty HOME (`make signoff`, all three configurations, 16.0 minutes on 8 cores). Every receiver testbench simulates the drawn core (the filter and both RF mixers) from its capacitance-only extraction and the other blocks from their schematics, which carry estimated wire loads. The table was written by `make results` (measure/report.py) from that run's values.csv, and each cell is the worst value of the row at that corner. Corners are tt (2.5 V, 27 C), ss_hot (2.38 V, 85 C), ss_cold (2.38 V, -20 C), ff_cold (2.63 V, -20 C) and ff_hot (2.63 V, 85 C), with resistors, capacitors and HBTs at their worst case for ss and best case for ff. image_rejection is the worst of 20 fixed mismatch seeds at tt, suppression_mismatch and model_agreement_mismatch the worst of 5 and model_suppression_mismatch the worst of 20. The rows after input_p1db are the project's own limits. "extracted core" means the row's testbench ran with rx_core from its extraction and every other block from its schematic, and "model" that the figure is the model's (doc/model.rst), fed by block testbenches on the same netlists. suppression_mismatch is read from the chain testbench that the model testbench runs at seeds 1 to 5, so it is a transistor figure.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|---|
-| suppression | >= 20 dB | 40.52 | 54.41 | 55.34 | 48.93 | 44.44 | extracted core | met |
-| image_rejection | >= 25 dB | 34.7 (worst of 20) |  |  |  |  | extracted core | met |
-| gain | >= 10 dB | 21.74 | 14.33 | 16.81 | 28.12 | 25.8 | extracted core | met |
-| noise_figure | <= 9 dB | 4.816 | 7.289 | 5.313 | 3.207 | 4.549 | extracted core | met |
-| return_loss | >= 8 dB | 17.92 | 13.41 | 15.04 | 19.67 | 20.4 | extracted core | met |
+| suppression | >= 20 dB | 41.4 | 44.98 | 45.55 | 49.99 | 50.31 | extracted core | met |
+| image_rejection | >= 25 dB | 35.9 (worst of 20) |  |  |  |  | extracted core | met |
+| gain | >= 10 dB | 20.34 | 13.53 | 15.62 | 26.33 | 24.39 | extracted core | met |
+| noise_figure | <= 9 dB | 4.695 | 6.941 | 5.104 | 3.175 | 4.468 | extracted core | met |
+| return_loss | >= 8 dB | 17.85 | 13.34 | 14.96 | 19.58 | 20.34 | extracted core | met |
 | wake_up | <= 100 ns | 16 | 16 | 16 | 12 | 12 | extracted core | met |
-| power | <= 120 mW | 86.35 |  |  |  |  | extracted core | met |
-| hbt_vce | <= 1.5 V | 1.291 | 1.297 | 1.252 | 1.319 | 1.341 | extracted core | met |
-| hbt_vce_wake | <= 1.5 V | 1.325 | 1.291 | 1.336 | 1.422 | 1.351 | extracted core | met |
-| hbt_vce_startup | <= 1.5 V | 1.305 | 1.28 | 1.275 | 1.417 | 1.36 | extracted core | met |
+| power | <= 120 mW | 87.35 |  |  |  |  | extracted core | met |
+| hbt_vce | <= 1.5 V | 1.29 | 1.309 | 1.253 | 1.319 | 1.344 | extracted core | met |
+| hbt_vce_wake | <= 1.5 V | 1.325 | 1.302 | 1.336 | 1.422 | 1.351 | extracted core | met |
+| hbt_vce_startup | <= 1.5 V | 1.305 | 1.296 | 1.275 | 1.416 | 1.36 | extracted core | met |
 | function_typical | 249 to 251 MHz | 250 |  |  |  |  | extracted core | met |
 | function | 249 to 251 MHz | 250 | 250 | 250 | 250 | 250 | extracted core | met |
 | lna_stability | >= 1 | 1.173 | 1.173 | 1.173 | 1.173 | 1.172 | extracted core | met |
-| startup | >= 10 mA | 34.48 | 32.08 | 24.52 | 37.75 | 47.41 | extracted core | met |
-| model_agreement | -2 to 2 dB | -0.02777 |  |  |  |  | model (extracted core) | met |
-| suppression_57g | >= 20 dB | 41.5 | 48.35 | 52.05 | 45.24 | 43.05 | extracted core | stretch, met |
-| suppression_63g | >= 20 dB | 42.26 | 40.81 | 41.97 | 43.83 | 42.02 | extracted core | stretch, met |
-| input_p1db | -1 to 1 dB | 0.3629 | 0.1107 | 0.267 | 1.29 | 0.6125 | extracted core | stretch, missed |
-| off_current | <= 50 uA | 5.152 | 5.394 | 4.175 | 5.564 | 7.256 | extracted core | met |
-| hbt_vce_min | >= 0.55 V | 0.721 | 0.6598 | 0.7369 | 0.7538 | 0.6534 | extracted core | met |
-| hbt_vbc_max | <= 0.3 V | 0.1605 | 0.1167 | 0.1921 | 0.18 | 0.1212 | extracted core | met |
-| suppression_mismatch | >= 20 dB | 22.9 (worst of 5) |  |  |  |  | extracted core | met |
+| startup | >= 10 mA | 34.88 | 32.8 | 24.7 | 38.08 | 48.46 | extracted core | met |
+| model_agreement | -2 to 2 dB | -0.2341 |  |  |  |  | model (extracted core) | met |
+| suppression_57g | >= 20 dB | 41.1 | 48.48 | 47.15 | 54.15 | 54.82 | extracted core | stretch, met |
+| suppression_63g | >= 20 dB | 42.96 | 39.38 | 40.04 | 43.92 | 44.36 | extracted core | stretch, met |
+| input_p1db | -1 to 1 dB | 0.2561 | 0.08838 | 0.2157 | 0.7679 | 0.3953 | extracted core | stretch, met |
+| off_current | <= 50 uA | 5.16 | 5.405 | 4.183 | 5.571 | 7.265 | extracted core | met |
+| hbt_vce_min | >= 0.55 V | 0.721 | 0.6598 | 0.7465 | 0.7715 | 0.6534 | extracted core | met |
+| hbt_vbc_max | <= 0.3 V | 0.1576 | 0.1144 | 0.19 | 0.1773 | 0.1175 | extracted core | met |
+| suppression_mismatch | >= 20 dB | 24.53 (worst of 5) |  |  |  |  | extracted core | met |
 | startup_current_ratio | 0.95 to 1.05 | 1 | 1 | 1 | 1 | 1 | extracted core | met |
-| replica_floor | <= -10 dB | -16.07 | -0.5542 | -10.78 | 0.847 | -4.42 | extracted core | missed |
-| lo_path_resistance | >= 0 ohm | 6.684 | 12.33 | 10.02 | 2.392 | 4.387 | extracted core | met |
-| model_suppression | >= 20 dB | 40.5 | 62.52 | 66.75 | 50.61 | 45.89 | model (extracted core) | met |
-| model_suppression_mismatch | >= 20 dB | 20.09 (worst of 20) |  |  |  |  | model (extracted core) | met |
-| model_evm | <= 10 % | 1.474 | 2.201 | 1.664 | 0.8098 | 1.046 | model (extracted core) | met |
+| filter_common_mode | <= -20 dB | -48.57 | -40.5 | -41.06 | -49.09 | -48.6 | extracted core | met |
+| replica_floor | <= -10 dB | -27.69 | -21.47 | -29.8 | -10.69 | -11.94 | extracted core | met |
+| baseband_dc | <= 2 mV | 0.3799 | 0.4627 | 0.2716 | 0.4944 | 0.709 | extracted core | met |
+| lo_path_resistance | >= 0 ohm | 6.507 | 11.4 | 9.264 | 3.58 | 4.91 | extracted core | met |
+| model_suppression | >= 20 dB | 41.17 | 46.14 | 46.43 | 50.55 | 52.74 | model (extracted core) | met |
+| model_suppression_mismatch | >= 20 dB | 21.17 (worst of 20) |  |  |  |  | model (extracted core) | met |
+| model_agreement_mismatch | -2 to 2 dB | 1.607 (worst of 5) |  |  |  |  | model (extracted core) | met |
+| model_evm | <= 10 % | 1.501 | 2.346 | 1.873 | 0.8528 | 0.9859 | model (extracted core) | met |
 
-Two items are open in signoff/pending with their figures. replica_floor is missed at ss_hot, ff_cold and ff_hot because one line, at +500 MHz, reaches -0.6, +0.8 and -4.4 dB against the replica; it lies at -16.1 dB at tt and -10.8 dB at ss_cold. It carries the signature of a cross term between the I and Q paths, and three attempts on the shared bias lines left it unchanged (doc/design_notes.rst). The planted fault ppf_q_capacitor_doubled is not caught (see Planted faults). input_p1db, a stretch row, is missed at ff_cold (1.29 dB), where the gain is 28.1 dB; four attempts are recorded in doc/design_notes.rst.
+Every row is met, the stretch rows included. One item is open in signoff/pending: the planted fault ppf_q_capacitor_doubled is not caught (see Planted faults).
 
-The splitter, both RF mixers and the LO buffer now run on PTAT currents from the reference core, and the LNA and IF mixers on flat ones, since their bias inputs also set drops under HBTs (design review DR21). Hot against cold, the gain moves 2.5 dB at ss and 2.3 dB at ff instead of 5.3 and 4.2 dB, and the worst corner, ss_hot, gained 2.3 dB (14.3 dB, 4.3 dB over its limit). The spread over the corners is still 13.8 dB, against the design review's aim of 8 dB: the HBT and resistor corners leave about 11 dB between ss and ff (doc/design_notes.rst, Bias shaped in temperature). Each IF transconductor is two single-emitter HBTs, each with its own area draw, which brought model_suppression_mismatch from 19.1 to 20.1 dB worst of 20 seeds (21.2 dB with the IF mixers at 1.2 times their first current), so it is met, by 0.1 dB. The five-seed chain row reads 22.9, 25.4, 31.3, 24.9 and 27.0 dB.
+The I/Q path is balanced p against n as well as I against Q. The splitter's tail is resonated at 60 GHz by a lumped inductor and a MIM capacitor, and a common-mode trap at its collectors shorts what remains, so the filter outputs carry common mode 40.5 dB or more under the differential (filter_common_mode), where it was 9.2 dB under it before (design review DR23). That removed the +500-MHz line of replica_floor, which was LO phase modulation driven by that common mode, and the baseband DC that the LO's second harmonic had brought in through the splitter. The drawn RF mixers were redrawn double-balanced (see Drawn core), and the baseband DC is now 0.71 mV or less (baseband_dc, limit 2 mV; 1.6 to 11.2 mV before, DR25). The line that then set replica_floor at ff_cold and ff_hot lay at -750 MHz, third-order distortion of the tone in the IF mixers, where the gain is highest. The tank shunts at 0.8 times their former resistance and 30-ohm IF emitter resistors instead of 20 ohm bring it to -10.7 dB against the replica at ff_cold. They cost gain: 13.5 dB at ss_hot, against 15.3 dB with the balanced splitter alone and 14.3 dB in the sign-off run of commit 282a142. They also meet the stretch row input_p1db (0.77 dB of drop at ff_cold).
 
-The model agrees with the chain at tt without mismatch to -0.03 dB (model_agreement), and its gain lies 0.18 dB under the chain's. Run against the chain at the five seeds of suppression_mismatch (`make compare` on the same run) it differs by -0.30 to +0.35 dB:
+Under mismatch, the RF transconductors set most of the suppression spread: their area spread unbalances each RF pair's DC current, which the quads chop into a 30-GHz line at the tank several times the wanted IF, and the IF transconductors compress on it unlike in I and Q (doc/design_notes.rst, Model suppression of 20.1 dB worst of 20 seeds). The lower tank shunts ease that compression. model_suppression_mismatch reads 21.2 dB worst of 20 seeds (20.1 dB before), and the five-seed chain row 41.8, 26.4, 24.5, 28.7 and 32.4 dB. The design review's aim of 26 dB at the worst model seed is not reached. It needs the RF transconductors split into separate devices, which quadruples their load on the filter outputs and needs the core redrawn. Fitted to the 20 seeds' I/Q gain and phase errors, a bivariate normal puts 0.96% of dice under 20 dB at tt (`make yield`, an estimate).
+
+The model composes the RF mixers' four IF-node lines (fundamental, fold, sum product and common-mode feedthrough) with the IF mixers' own conversion of each, measured in injection runs on the same netlist, so the LO third-harmonic fold enters its prediction (DR24). It agrees with the chain at tt without mismatch to -0.23 dB (model_agreement), and at the five seeds of suppression_mismatch within 1.61 dB (model_agreement_mismatch). At the other corners, where both lie above 45 dB and r is within about 0.01 of 1, it reads 0.8 to 2.4 dB over the chain, for the reasons given in doc/model.rst. `make compare` on the same run gives:
 
 | seed | chain (dB) | model (dB) | model - chain (dB) |
 |---|---|---|---|
-| 1 | 22.90 | 23.26 | +0.35 |
-| 2 | 25.37 | 25.07 | -0.30 |
-| 3 | 31.28 | 31.39 | +0.10 |
-| 4 | 24.87 | 25.03 | +0.16 |
-| 5 | 26.96 | 26.95 | -0.02 |
+| 1 | 41.81 | 41.29 | -0.52 |
+| 2 | 26.43 | 27.71 | +1.28 |
+| 3 | 24.53 | 24.45 | -0.08 |
+| 4 | 28.75 | 30.35 | +1.61 |
+| 5 | 32.37 | 31.85 | -0.52 |
+largest difference 1.61 dB
 
-The drawn core has a configuration of its own, signoff/rx_core.toml, which checks DRC and LVS with the kit's decks and judges the extracted core's image rejection at 60 GHz, driven through the splitter's output impedance and loaded as in the receiver. In the same run it passed DRC and LVS and gave 41.4, 48.3, 49.5, 58.4 and 57.0 dB of core image rejection at tt, ss_hot, ss_cold, ff_cold and ff_hot (limit 25 dB), ending in SIGNOFF PASS.
+| corner | chain (dB) | model (dB) | first order (dB) | model - chain (dB) |
+|---|---|---|---|---|
+| tt | 41.40 | 41.17 | 41.25 | -0.23 |
+| ss_hot | 45.05 | 46.14 | 46.09 | +1.09 |
+| ss_cold | 45.58 | 46.43 | 46.44 | +0.86 |
+| ff_cold | 49.79 | 50.55 | 51.03 | +0.76 |
+| ff_hot | 50.39 | 52.74 | 52.96 | +2.35 |
 
-The crossed corners run in signoff/rx60_crossed.toml: fast MOS against slow HBTs and passives and the reverse, each at both supply ends and both temperature ends, and slow passives against fast transistors and the reverse at two of those ends (twelve corners). It holds the start-up testbench's highest VCE and the LO-path resistance there, the two figures that failed at some crossed corner while this version was designed. In the same run the highest start-up VCE was 1.445 V (ssmos_cold_high) and the lowest LO-path resistance 2.78 ohm (ssmos_cold_high), ending in SIGNOFF PASS. Image rejection, noise figure and return loss were run once at the same corners with the schematic core (commit 6ab58dd): 58.2 to 67.6 dB, 3.0 to 6.8 dB and 13.5 to 19.6 dB, all within their limits. The chain and wake testbenches were run once, outside CI, at all twelve crossed corners with the extracted core (commit 282a142, a scratch copy of rx60_crossed.toml with both testbenches and their headroom rows, ending in SIGNOFF PASS). The highest VCE was 1.431 V in the chain (ffmos_hot_high) and 1.434 V over the wake run (ffmos_cold_high), the lowest VCE in the chain 0.645 V (ffmos_cold_low) and the highest VBC +0.265 V (ffmos_cold_low), all within their limits. The same runs gave 45.4 to 61.7 dB of suppression, 15.3 to 28.1 dB of gain and wake times of 12 to 16 ns. The same run on commit b90a2c4, with the IF tails at 1.2 times, put the IF quads at +0.338 V VBC at ffmos_cold_low, and its wake run did not find the en-low operating point at slowrc_hot_low; at commit 282a142 both are met.
+The drawn core has a configuration of its own, signoff/rx_core.toml, which checks DRC and LVS with the kit's decks and judges the extracted core's image rejection at 60 GHz, driven through the splitter's output impedance and loaded as in the receiver. In the same run it passed DRC and LVS and gave 41.4, 48.3, 49.5, 58.2 and 56.8 dB of core image rejection at tt, ss_hot, ss_cold, ff_cold and ff_hot (limit 25 dB), ending in SIGNOFF PASS.
+
+The crossed corners run in signoff/rx60_crossed.toml: fast MOS against slow HBTs and passives and the reverse, each at both supply ends and both temperature ends, and slow passives against fast transistors and the reverse at two of those ends (twelve corners). It holds the start-up testbench's highest VCE and the LO-path resistance there, the two figures that failed at some crossed corner while the second cut was designed. In the same run the highest start-up VCE was 1.445 V (ssmos_cold_high) and the lowest LO-path resistance 3.68 ohm (slowrc_cold_high), ending in SIGNOFF PASS. Image rejection, noise figure and return loss were run once at the same corners with the schematic core (commit 6ab58dd): 58.2 to 67.6 dB, 3.0 to 6.8 dB and 13.5 to 19.6 dB, all within their limits. The chain and wake testbenches were run once more, outside CI, at all twelve crossed corners on commit bcba33b (a scratch copy of rx60_crossed.toml with both testbenches and their headroom rows, extracted core). The highest VCE was 1.431 V in the chain (ffmos_hot_high) and 1.434 V over the wake run (ffmos_cold_high), the lowest VCE in the chain 0.645 V (slowrc_hot_low) and the highest VBC +0.258 V (ffmos_cold_low), all within their limits, with 44.7 to 50.8 dB of suppression, 14.2 to 26.5 dB of gain and wake times of 12 to 16 ns. At slowrc_hot_low the wake testbench's en-low operating point failed with KLU ("timestep too small"), as it had on commit b90a2c4; the same deck with ngspice's default solver found it and read 16 ns of wake time and 1.300 V of highest VCE there (single run outside signoff). The wake testbench keeps KLU in CI, where it finds the operating point at all five corners.
 
 ## Drawn core
 
@@ -105,9 +119,9 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 | fault | configuration | patch | must fail | result |
 |---|---|---|---|---|
 | enable_pulldown_open | rx60 | the reference's enable pull-down on the NMOS gate line left open (circuit) | off_current | caught: off_current 40 to 95 uA, over 50 uA at three corners |
-| if_q_lo_swapped | rx60 | the Q IF mixer's LO pair wired the wrong way round at the top level (circuit) | model_suppression | caught: model suppression -66.7 to -40.5 dB at every corner |
+| if_q_lo_swapped | rx60 | the Q IF mixer's LO pair wired the wrong way round at the top level (circuit) | model_suppression | caught: model suppression -52.7 to -41.2 dB at every corner |
 | output_probe_landing | rx_core | a 20 x 20 um Metal1 probe landing left on the pip test port of the drawn core (layout) | core_image_rejection | caught: core image rejection 18.7 to 19.0 dB at every corner |
-| ppf_q_capacitor_doubled | rx60 | one second-stage filter capacitor of the Q branch at twice its area, in the schematic and the drawn filter | image_rejection | not caught, open: image rejection stays at 29.7 dB or more over the 20 seeds at tt (limit 25 dB; 27.5 dB at ss_cold in an earlier run of commit 44b6e1f), because the filter at 0.7 times its former impedance absorbs the slip |
+| ppf_q_capacitor_doubled | rx60 | one second-stage filter capacitor of the Q branch at twice its area, in the schematic and the drawn filter | image_rejection | not caught, open: image rejection stays at 26.3 dB or more over the 20 seeds at tt (limit 25 dB; 29.7 dB in the run of commit 282a142, 27.5 dB at ss_cold in an earlier run of commit 44b6e1f), because the filter at 0.7 times its former impedance absorbs the slip |
 
 ## Tools
 
@@ -131,15 +145,15 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 | spice/ | hand-written levels above the leaves (rx_core, rx60), the lumped inductor (ind_q12, Q = 12 at f0) and the inter-block wire model |
 | layout/ | the KLayout script that draws rx_core (its GDS goes to build/layout/ and is never committed) |
 | benches/ | ngspice testbenches, one per figure group, and the model's block testbenches (model_*.sp) |
-| model/ | the receiver model (model/receiver.py), its command testbench (model/bench.py) and the datasheet curves (model/curves.py) |
-| measure/ | Python post-processing of the testbench waveforms |
+| model/ | the receiver model (model/receiver.py), its command testbench (model/bench.py), the yield estimate (model/yield_fit.py) and the datasheet curves (model/curves.py) |
+| measure/ | Python post-processing of the testbench waveforms, the results table (measure/report.py) and the p/n capacitance table of an extracted core (measure/couplings.py) |
 | signoff/ | the sign-off configurations (rx60, rx_core, rx60_crossed), the locked limits, and the open items |
 | tests/ | measurement tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet and its curves, model, design review record, testbench notes, design failure notes and the layout picture |
 
 ## Testbench run times
 
-The whole run above took 107.1 CPU minutes (user and system time of `.ci/run`, 6370 s and 54 s) and 16.3 minutes of wall time on 8 cores, within the project's budget of 120 CPU minutes, so a 2-core machine needs about 54 minutes. The run of commit b90a2c4 took 111.4 CPU minutes, and the sign-off run of commit 5dfe760, with a 16-ns compress run, took 122.3 CPU minutes on the same day, over the budget, and earlier runs of the previous circuit took 95.1 to 105.5 CPU minutes (commits 44b6e1f, 4f0d154 and f6fb15d). Run side by side on the same machine at the same time, the chain, wake, compress, band-edge, model, start-up and LO-path testbenches at tt and ff_cold took 2039 CPU s for commit f6fb15d and 1995 CPU s for commit 5dfe760, so the temperature-shaped bias and the split IF transconductors did not add work, and the spread between whole runs comes from the machine: one compress run took 132 and 153 CPU s alone and 145 s with seven copies beside it, minutes apart. The compress run now ends at 14 ns, which took 2 ns off each of its five runs. The run of commit cbc2939, which changes only documents and gave the same values.csv in every configuration, took 130.0 CPU minutes (7731 s and 67 s) and 22.3 minutes of wall time an hour later, over the budget. So the budget is met on some runs and missed on others of the same work, and it is not held with margin on this machine; a 2-core machine would need 54 to 65 minutes of wall time. The previous version took 153.7 CPU minutes (commit 1db0bd6). The savings came from the RF tails drawn as ten long fingers instead of 29 short ones (each finger is a PSP instance in the extraction, and 56 of them made every transient about 28% slower), a wake testbench of one 34-ns run instead of runs of 14 and 28 ns, and band-edge testbenches with one 4-ns window. The model added its block testbenches at five corners and 20 seeds and its planted fault.
+The whole run above took 87.3 CPU minutes (user and system time of `.ci/run`, 5193 s and 46 s) and 16.0 minutes of wall time on 8 cores, within the project's budget of 120 CPU minutes, so a 2-core machine needs about 44 minutes. The model testbench took 2391 CPU s of it over its 25 runs (ngspice time that it notes in each run), with its planted fault about 500 s more. A full `make signoff` of commit 9d8d255, with the model's injection runs on a 2-ns window and two other ngspice runs on the machine for part of the time, took 113.7 CPU minutes, so the injection runs keep their 1-ns window (doc/model.rst). The CPU time of a whole run depends on what else runs on the machine: runs of the previous version took 107.1 to 130.0 CPU minutes with other work beside them, and 51 CPU minutes on an idle machine (commit 1a23a80).
 
 CPU time of single testbench runs at tt, from `signoff sim signoff/rx60.toml BENCH --corner tt` (user time, extracted core, with other ngspice runs on the machine where noted):
 
@@ -149,7 +163,7 @@ CPU time of single testbench runs at tt, from `signoff sim signoff/rx60.toml BEN
 | band57, band63 | 8-ns transients | 72 s each | commit 24afab7, two runs at once |
 | compress | 14-ns transient, KLU | 123 to 153 s for the former 16-ns run | commit 5dfe760 at ss_hot, alone and with up to seven runs beside it |
 | wake | 34.2-ns transient, KLU | 224 s | commit fab26d4, with one other run on the machine |
-| model | .ac, .noise and a 2-ns mixer transient, and at tt the chain | about 20 s a seed or corner, plus 141 s for the chain at tt | working tree after commit 3486fc1, 21 runs at once |
+| model | .ac, .noise, a 3-ns mixer transient, four 1.5-ns injection transients, and the chain (20 ns at tt and seeds 1 to 5, 8 ns at the other corners) | 61 to 72 s a seed without the chain, 162 to 164 s with it, 101 to 122 s a corner | sign-off run of commit bcba33b, its own notes |
 | startup | 19.1-us transient, coarse step | 22 s | commit 6cea04c, six runs at once |
 | lopath | operating point, 2-us check transient and eight .ac sweeps | 17 s | commit 6cea04c, six runs at once |
 | irr | 20 mismatch samples of one .ac point | 40 s | commit 6cea04c, six runs at once |
