@@ -58,7 +58,7 @@ The I/Q path is balanced p against n as well as I against Q. The splitter's tail
 
 Under mismatch, the RF transconductors set most of the suppression spread: their area spread unbalances each RF pair's DC current, which the quads chop into a 30-GHz line at the tank several times the wanted IF, and the IF transconductors compress on it unlike in I and Q (doc/design_notes.rst, Model suppression of 20.1 dB worst of 20 seeds). The lower tank shunts ease that compression. model_suppression_mismatch reads 21.2 dB worst of 20 seeds (20.1 dB before), and the five-seed chain row 41.8, 26.4, 24.5, 28.7 and 32.4 dB. The design review's aim of 26 dB at the worst model seed is not reached. It needs the RF transconductors split into separate devices, which quadruples their load on the filter outputs and needs the core redrawn. Fitted to the 20 seeds' I/Q gain and phase errors, a bivariate normal puts 0.96% of dice under 20 dB at tt (`make yield`, an estimate).
 
-The model composes the RF mixers' four IF-node lines (fundamental, fold, sum product and common-mode feedthrough) with the IF mixers' own conversion of each, measured in injection runs on the same netlist, so the LO third-harmonic fold enters its prediction (DR24). It agrees with the chain at tt without mismatch to -0.23 dB (model_agreement), and at the five seeds of suppression_mismatch within 1.61 dB (model_agreement_mismatch). At the other corners, where both lie above 45 dB and r is within about 0.01 of 1, it reads 0.8 to 2.4 dB over the chain, for the reasons given in doc/model.rst. `make compare` on the same run gives:
+The model composes the RF mixers' four IF-node lines (fundamental, fold, sum product and common-mode feedthrough) with the IF mixers' own conversion of each, measured in injection runs on the same netlist, so the LO third-harmonic fold enters its prediction (DR24). It agrees with the chain at tt without mismatch to -0.23 dB (model_agreement), and at the five seeds of suppression_mismatch within 1.61 dB (model_agreement_mismatch). At the other corners, where both lie above 45 dB and r is within about 0.01 of 1, it reads 0.8 to 2.4 dB over the chain, for the reasons given in doc/model.rst. `make compare` on the same run gives the tables below, where away from tt the model testbench reads its chain over one 4-ns window:
 
 | seed | chain (dB) | model (dB) | model - chain (dB) |
 |---|---|---|---|
@@ -67,7 +67,6 @@ The model composes the RF mixers' four IF-node lines (fundamental, fold, sum pro
 | 3 | 24.53 | 24.45 | -0.08 |
 | 4 | 28.75 | 30.35 | +1.61 |
 | 5 | 32.37 | 31.85 | -0.52 |
-largest difference 1.61 dB
 
 | corner | chain (dB) | model (dB) | first order (dB) | model - chain (dB) |
 |---|---|---|---|---|
