@@ -152,7 +152,7 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 
 ## Testbench run times
 
-The whole run above took 87.3 CPU minutes (user and system time of `.ci/run`, 5193 s and 46 s) and 16.0 minutes of wall time on 8 cores, within the project's budget of 120 CPU minutes, so a 2-core machine needs about 44 minutes. The run of commit 9d151f0, which changes only documents, the results table's worst pick, the curves and tests, gave the same values.csv and took 102.0 CPU minutes (6074 s and 48 s) and 17.5 minutes of wall time on the same idle machine half an hour later, so the budget holds with about 15% to spare. The model testbench took 2391 CPU s of it over its 25 runs (ngspice time that it notes in each run), with its planted fault about 500 s more. A full `make signoff` of commit 9d8d255, with the model's injection runs on a 2-ns window and two other ngspice runs on the machine for part of the time, took 113.7 CPU minutes, so the injection runs keep their 1-ns window (doc/model.rst). The CPU time of a whole run depends on what else runs on the machine: runs of the previous version took 107.1 to 130.0 CPU minutes with other work beside them, and 51 CPU minutes on an idle machine (commit 1a23a80).
+The whole run above took 87.3 CPU minutes (user and system time of `.ci/run`, 5193 s and 46 s) and 16.0 minutes of wall time on 8 cores, within the project's budget of 120 CPU minutes, so a 2-core machine needs about 44 minutes. The run of commit 9d151f0, which changes only documents, the results table's worst pick, the curves and tests, gave the same values.csv and took 102.0 CPU minutes (6074 s and 48 s) and 17.5 minutes of wall time on the same idle machine half an hour later, and the run of commit 1c69967, which adds only that sentence, took 108.1 CPU minutes (6433 s and 52 s) and 19.0 minutes. The same work thus took 87 to 108 CPU minutes, within the budget each time but with as little as 10% to spare. The next cuts to look at are KLU with a fallback to the default solver for the model's seeded chain and mixer runs, and the model testbench's chain at the four corners away from tt, which its planted fault repeats. The model testbench took 2391 CPU s of it over its 25 runs (ngspice time that it notes in each run), with its planted fault about 500 s more. A full `make signoff` of commit 9d8d255, with the model's injection runs on a 2-ns window and two other ngspice runs on the machine for part of the time, took 113.7 CPU minutes, so the injection runs keep their 1-ns window (doc/model.rst). The CPU time of a whole run depends on what else runs on the machine: runs of the previous version took 107.1 to 130.0 CPU minutes with other work beside them, and 51 CPU minutes on an idle machine (commit 1a23a80).
 
 CPU time of single testbench runs at tt, from `signoff sim signoff/rx60.toml BENCH --corner tt` (user time, extracted core, with other ngspice runs on the machine where noted):
 
