@@ -515,7 +515,8 @@ Drawn RF mixers not double-balanced
 
 LO second harmonic through the splitter
    With the quads balanced the baseband DC still read 3.9 mV at tt and
-   9.1 mV at ff_hot, and it stayed with the RF source off, so it came from
+   9.1 mV at ff_hot (chain, extracted core, commit 53455ae), and it stayed
+   with the RF source off, so it came from
    the LO. The RF quads' 60-GHz common-mode ripple (46 mV at tt) reaches the
    filter outputs through the transconductors' base-collector capacitance
    and returns to the splitter collectors, where the unequal base
@@ -613,7 +614,8 @@ Model suppression of 20.1 dB worst of 20 seeds
 Start-up with the LO applied
    The start-up testbench runs 19.1 us with a 1-ps step where the LO would
    need it, which is about a day of simulation, so a shortened copy was run
-   outside the sign-off with the LO sources of the chain testbench: a 60-ns
+   outside the sign-off with the LO sources of the chain testbench (commit
+   588572f, extracted core): a 60-ns
    supply ramp with enable following it, enable low from 75 to 95 ns, end at
    120 ns. The LO-driven HBTs stayed at 1.38 V or less (RF mixers 1.23 V,
    IF mixers 1.14 V, LO buffer 1.38 V), and the LO ripple on the highest
@@ -658,6 +660,40 @@ Wake operating point lost with KLU at a crossed corner
    finds the operating point at the five sign-off corners and saves about a
    quarter of its CPU time.
 
+Model 3.4 dB over the chain at one seed
+   After the splitter and core changes re-drew every seed, the model read
+   29.78 dB at seed 2 against the chain's 26.39 dB, outside the 2-dB row
+   (``signoff run signoff/rx60.toml --only spec`` on commit 1e4c4a8). Its
+   61-GHz mixer run itself gave 29.18 dB from its own outputs, so the error
+   was the tone's 750-MHz offset, over which the filter and RF pair's I/Q
+   error moves. The mixer run now uses a 60.5-GHz tone with a 2-ns window
+   (27.56 dB against 26.39 dB at that seed, 1.17 dB over).
+
+Sign-off at 113.7 CPU minutes with 2-ns injection runs
+   With the injection runs on the 60.5-GHz lines and a 2-ns window as well,
+   one model run took about 100 CPU s a seed, and the whole ``make
+   signoff`` of commit 9d8d255 took 113.7 CPU minutes. The injection runs
+   went back to the 61-GHz lines and a 1-ns window, which moved the
+   predicted suppression by 0.05 dB or less at tt, seed 2 and seed 20 and
+   took 36 s off each run (doc/model.rst).
+
+Baseband DC under mismatch
+   The baseband_dc row holds the receiver without mismatch, as its plan
+   asked. Run over 20 mismatch seeds at tt (a scratch copy of rx60.toml with
+   the chain and balance testbenches on samples, commit 2ced635, extracted
+   core), the differential DC at the larger output is 3.1 to 112.5 mV over
+   19 seeds (median about 50 mV), against 0.38 mV without mismatch. The
+   seeds with the largest DC are those whose RF pair is most unbalanced: the
+   quads chop the RF transconductors' current difference into a 30-GHz line
+   at the tank (entry above on model suppression), and the IF mixers mix it
+   with their own LO into DC. The same runs give the filter common mode
+   -35.3 dB worst of 20 seeds (limit -20 dB) and replica_floor -33.7 to
+   -9.5 dB. Seed 3 of the chain found no operating point with KLU, as in the
+   entry on KLU above. The DC is not met under mismatch. Splitting the RF
+   transconductors into separate devices would lower it with the 30-GHz
+   line, and baseband offset cancellation belongs with the I/Q calibration
+   that later work adds; neither is done.
+
 Tools
 -----
 
@@ -677,3 +713,11 @@ S-parameter analysis crash
 Zero-time enable edge
    An enable step with no rise time stalled the reference's core HBT with
    "timestep too small". Every testbench uses 100-ps edges.
+
+Worst of a two-sided row in the results table
+   measure/report.py showed the first sample of a row with both a minimum
+   and a maximum, so model_agreement_mismatch read -0.52 dB where seed 4
+   stood at +1.61 dB. It now shows the sample nearest either limit, and the
+   model testbench's chain figures (suppression_mismatch) are named as
+   transistor figures rather than the model's.
+

@@ -187,7 +187,10 @@ its layout and the other blocks on the schematic.
        0.1 dB (sign-off run of commit 282a142). Before the IF transconductors were split the model read
        15.3 dB worst of 20 (commit 4f0d154). The 26-dB aim for the worst of
        five is not reached. Which devices set the worst seed and the attempts
-       made are in the design failure notes.
+       made are in the design failure notes. In the sign-off run of commit
+       bcba33b the five chain seeds read 41.8, 26.4, 24.5, 28.7 and 32.4 dB
+       (now from the chain runs of the model testbench) and the model 21.2 dB
+       worst of 20 (DR26).
    * - DR15
      - Image rejection had 0.93 dB of margin (25.9 dB worst of 20), set by
        the spread of the RF transconductor's input, not by the filter.
@@ -200,7 +203,10 @@ its layout and the other blocks on the schematic.
        core's own row core_image_rejection in rx_core.toml at every corner:
        41.4 dB at tt to 58.4 dB at ff_cold. The planted layout fault output_probe_landing, a probe
        landing left on one filter output, drops the core row to 18.7 to
-       19.0 dB and is caught.
+       19.0 dB and is caught. With the redrawn RF mixers (DR25),
+       image_rejection reads 35.9 dB worst of 20 and the core row 41.4 to
+       58.2 dB, and the layout fault is still caught at 18.7 to 19.0 dB
+       (sign-off run of commit bcba33b).
    * - DR16
      - The wake testbench slept 16 ns, a warm restart, and read I only.
      - high
@@ -253,7 +259,7 @@ its layout and the other blocks on the schematic.
        differential modes, I/Q alike and opposed, RF/IF alike and opposed, from
        1 to 300 GHz. With the extracted core the RF quad bases read -22.7 ohm
        at ff_cold, and 280-ohm quad bias feeds damp them.
-     - Project row lo_path_resistance at every corner on the extracted core: 2.39 ohm at ff_cold to 12.3 ohm at ss_hot, sign-off run of commit 282a142. The IF quad bases, which fell to -1.30 ohm at a crossed corner with wider IF tails, have 650-ohm bias feeds instead of 2 kohm.
+     - Project row lo_path_resistance at every corner on the extracted core: 2.39 ohm at ff_cold to 12.3 ohm at ss_hot, sign-off run of commit 282a142. The IF quad bases, which fell to -1.30 ohm at a crossed corner with wider IF tails, have 650-ohm bias feeds instead of 2 kohm. After the mixer redraw of DR25 the value fell to 0.90 ohm at ff_cold until the LO coupling nodes were balanced with a vcc shield between them; it reads 3.58 ohm at ff_cold to 11.4 ohm at ss_hot, and 3.68 ohm worst over the crossed corners (sign-off run of commit bcba33b).
    * - DR21
      - Bias currents are temperature-flat everywhere, so gain spans a wide
        range over the corners and input P1dB misses at the fast corners.
@@ -315,7 +321,8 @@ blocks on the schematic, unless an entry names another run.
        path).
      - Project row filter_common_mode (balance testbench, .ac at
        60.25 GHz): -48.6 (tt), -40.5 (ss_hot), -41.1 (ss_cold), -49.1 (ff_cold) and
-       -48.6 dB (limit -20 dB). The +500-MHz line is gone.
+       -48.6 dB (limit -20 dB), and -35.3 dB worst over 20 mismatch seeds at
+       tt (scratch run of commit 2ced635). The +500-MHz line is gone.
        replica_floor: -27.7 (tt), -21.5 (ss_hot), -29.8 (ss_cold), -10.7 (ff_cold)
        and -11.9 dB (limit -10 dB). The line that
        remained at ff_cold and ff_hot, at -750 MHz, is third-order
@@ -351,7 +358,9 @@ blocks on the schematic, unless an entry names another run.
      - Extracted p/n couplings within 0.023 fF and LO pins within
        0.041 fF (README). Project row baseband_dc: 0.38 (tt), 0.46 (ss_hot), 0.27 (ss_cold), 0.49 (ff_cold) and
        0.71 mV (limit 2 mV).
-       The chain notes the 30-GHz LO at the IF nodes.
+       The chain notes the 30-GHz LO at the IF nodes. Under mismatch the DC
+       is 3.1 to 112.5 mV over 19 of 20 seeds at tt (scratch run of commit
+       2ced635), set by the RF pair's imbalance (DR26), and is not met.
    * - DR26
      - The defining figure had no margin under mismatch: 20.09 dB worst of
        the model's 20 seeds, and 18.0 dB worst on another seed family.

@@ -54,7 +54,7 @@ The figures below come from the sign-off run in `.ci/run` on a fresh clone of co
 
 Every row is met, the stretch rows included. One item is open in signoff/pending: the planted fault ppf_q_capacitor_doubled is not caught (see Planted faults).
 
-The I/Q path is balanced p against n as well as I against Q. The splitter's tail is resonated at 60 GHz by a lumped inductor and a MIM capacitor, and a common-mode trap at its collectors shorts what remains, so the filter outputs carry common mode 40.5 dB or more under the differential (filter_common_mode), where it was 9.2 dB under it before (design review DR23). That removed the +500-MHz line of replica_floor, which was LO phase modulation driven by that common mode, and the baseband DC that the LO's second harmonic had brought in through the splitter. The drawn RF mixers were redrawn double-balanced (see Drawn core), and the baseband DC is now 0.71 mV or less (baseband_dc, limit 2 mV; 1.6 to 11.2 mV before, DR25). The line that then set replica_floor at ff_cold and ff_hot lay at -750 MHz, third-order distortion of the tone in the IF mixers, where the gain is highest. The tank shunts at 0.8 times their former resistance and 30-ohm IF emitter resistors instead of 20 ohm bring it to -10.7 dB against the replica at ff_cold. They cost gain: 13.5 dB at ss_hot, against 15.3 dB with the balanced splitter alone and 14.3 dB in the sign-off run of commit 282a142. They also meet the stretch row input_p1db (0.77 dB of drop at ff_cold).
+The I/Q path is balanced p against n as well as I against Q. The splitter's tail is resonated at 60 GHz by a lumped inductor and a MIM capacitor, and a common-mode trap at its collectors shorts what remains, so the filter outputs carry common mode 40.5 dB or more under the differential (filter_common_mode), where it was 9.2 dB under it before (design review DR23). That removed the +500-MHz line of replica_floor, which was LO phase modulation driven by that common mode, and the baseband DC that the LO's second harmonic had brought in through the splitter. The drawn RF mixers were redrawn double-balanced (see Drawn core), and the baseband DC is now 0.71 mV or less (baseband_dc, limit 2 mV; 1.6 to 11.2 mV before, DR25). That row holds the receiver without mismatch. Over 20 mismatch seeds at tt the DC reaches 3.1 to 112.5 mV (19 seeds, one found no operating point with KLU; a scratch run of commit 2ced635, extracted core), because the RF pair's current imbalance reaches the IF mixers as a 30-GHz line, so offset cancellation is left to the baseband calibration of later work (doc/design_notes.rst, Baseband DC under mismatch). The filter common mode stays at -35.3 dB or lower over the same 20 seeds. The line that then set replica_floor at ff_cold and ff_hot lay at -750 MHz, third-order distortion of the tone in the IF mixers, where the gain is highest. The tank shunts at 0.8 times their former resistance and 30-ohm IF emitter resistors instead of 20 ohm bring it to -10.7 dB against the replica at ff_cold. They cost gain: 13.5 dB at ss_hot, against 15.3 dB with the balanced splitter alone and 14.3 dB in the sign-off run of commit 282a142. They also meet the stretch row input_p1db (0.77 dB of drop at ff_cold).
 
 Under mismatch, the RF transconductors set most of the suppression spread: their area spread unbalances each RF pair's DC current, which the quads chop into a 30-GHz line at the tank several times the wanted IF, and the IF transconductors compress on it unlike in I and Q (doc/design_notes.rst, Model suppression of 20.1 dB worst of 20 seeds). The lower tank shunts ease that compression. model_suppression_mismatch reads 21.2 dB worst of 20 seeds (20.1 dB before), and the five-seed chain row 41.8, 26.4, 24.5, 28.7 and 32.4 dB. The design review's aim of 26 dB at the worst model seed is not reached. It needs the RF transconductors split into separate devices, which quadruples their load on the filter outputs and needs the core redrawn. Fitted to the 20 seeds' I/Q gain and phase errors, a bivariate normal puts 0.96% of dice under 20 dB at tt (`make yield`, an estimate).
 
@@ -152,7 +152,7 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 
 ## Testbench run times
 
-The whole run above took 87.3 CPU minutes (user and system time of `.ci/run`, 5193 s and 46 s) and 16.0 minutes of wall time on 8 cores, within the project's budget of 120 CPU minutes, so a 2-core machine needs about 44 minutes. The run of commit 9d151f0, which changes only documents, the results table's worst pick, the curves and tests, gave the same values.csv and took 102.0 CPU minutes (6074 s and 48 s) and 17.5 minutes of wall time on the same idle machine half an hour later, and the run of commit 1c69967, which adds only that sentence, took 108.1 CPU minutes (6433 s and 52 s) and 19.0 minutes. The same work thus took 87 to 108 CPU minutes, within the budget each time but with as little as 10% to spare. The next cuts to look at are KLU with a fallback to the default solver for the model's seeded chain and mixer runs, and the model testbench's chain at the four corners away from tt, which its planted fault repeats. The model testbench took 2391 CPU s of it over its 25 runs (ngspice time that it notes in each run), with its planted fault about 500 s more. A full `make signoff` of commit 9d8d255, with the model's injection runs on a 2-ns window and two other ngspice runs on the machine for part of the time, took 113.7 CPU minutes, so the injection runs keep their 1-ns window (doc/model.rst). The CPU time of a whole run depends on what else runs on the machine: runs of the previous version took 107.1 to 130.0 CPU minutes with other work beside them, and 51 CPU minutes on an idle machine (commit 1a23a80).
+The whole run above took 87.3 CPU minutes (user and system time of `.ci/run`, 5193 s and 46 s) and 16.0 minutes of wall time on 8 cores, within the project's budget of 120 CPU minutes, so a 2-core machine needs about 44 minutes. The run of commit 9d151f0, which changes only documents, the results table's worst pick, the curves and tests, gave the same values.csv and took 102.0 CPU minutes (6074 s and 48 s) and 17.5 minutes of wall time on the same idle machine half an hour later, and the run of commit 1c69967, which adds only that sentence, took 108.1 CPU minutes (6433 s and 52 s) and 19.0 minutes, and that of commit 2ced635, which records it, 101.5 CPU minutes (6036 s and 51 s) and 18.2 minutes. The same work thus took 87 to 108 CPU minutes, within the budget each time but with as little as 10% to spare. The next cuts to look at are KLU with a fallback to the default solver for the model's seeded chain and mixer runs, and the model testbench's chain at the four corners away from tt, which its planted fault repeats. The model testbench took 2391 CPU s of it over its 25 runs (ngspice time that it notes in each run), with its planted fault about 500 s more. A full `make signoff` of commit 9d8d255, with the model's injection runs on a 2-ns window and two other ngspice runs on the machine for part of the time, took 113.7 CPU minutes, so the injection runs keep their 1-ns window (doc/model.rst). The CPU time of a whole run depends on what else runs on the machine: runs of the previous version took 107.1 to 130.0 CPU minutes with other work beside them, and 51 CPU minutes on an idle machine (commit 1a23a80).
 
 CPU time of single testbench runs at tt, from `signoff sim signoff/rx60.toml BENCH --corner tt` (user time, extracted core, with other ngspice runs on the machine where noted):
 
