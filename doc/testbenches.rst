@@ -60,12 +60,17 @@ stalls an HBT at near-zero current during the supply ramp.
        ports
      - mu_min
    * - startup
-     - 10-us supply ramp from zero with en following the supply, en low from
+     - Two transients from zero, LO and RF terminated without drive. The
+       first: a 10-us supply ramp with en following the supply, en low from
        12 to 14 us, then 100 uA pulled from the reference core's PMOS gate
-       line from 16.2 to 16.7 us (100-ns ramps), to 19.1 us in all. LO and RF terminated
-       without drive.
+       line from 16.2 to 16.7 us (100-ns ramps), to 19.1 us in all. The
+       second: a 50-us supply ramp, the fastest that the datasheet rates
+       with en low, with en held low through it and raised at 52 us, to
+       55 us in all, with steps of at most 50 ns.
      - icc_ma (the lower of the two on-phases), ioff_ua, icc_ratio,
-       vce_max_v up to 16 us
+       vce_max_following_v up to 16 us of the first run,
+       vce_max_held_low_v over the whole second run, vce_max_v (the higher
+       of the two), icc_held_low_ma after the second run's enable edge
    * - wake
      - One run with LO and RF running from t = 0. It starts from the
        en-low operating point, raises en at 4 ns, drops it again at

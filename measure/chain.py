@@ -62,13 +62,11 @@ def lo_at_if(waves, start, length, frequency=LO):
     return levels
 
 
-def print_headroom(waves, mask=None, on_state=True):
+def print_headroom(waves, mask=None):
     (device, highest), (low_device, lowest), (vbc_device, vbc), blocks = \
         headroom.summary(waves, common.devices(waves), mask)
     common.emit("vce_max_v", highest)
     common.note(f"highest vce {highest:.3f} V at {device}")
-    if not on_state:
-        return
     common.emit("vce_min_v", lowest)
     common.note(f"lowest vce {lowest:.3f} V at {low_device}")
     common.emit("vbc_max_v", vbc)

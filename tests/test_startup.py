@@ -42,16 +42,30 @@ def supply_current(time, first=32e-3, second=32e-3, kick=49e-3, reference=32e-3)
     return current
 
 
-def write_run(folder, **currents):
+def write_run(folder, collector=1.2, low_collector=1.2, ramp=50e-6, enable_at=52e-6, low_end=55e-6, **currents):
     time = np.concatenate([np.arange(0.0, 19.1e-6, 20e-9), [19.1e-6]])
     rawfile.write(os.path.join(folder, "wave.raw"), {
-        "time": time, "v(en)": np.full(time.size, 2.5), "i(vcc)": -supply_current(time, **currents),
-        "v(c1)": np.full(time.size, 1.2), "v(b1)": np.full(time.size, 0.8)})
+        "time": time, "v(en)": np.full(time.size, 2.5), "v(vcc)": np.full(time.size, 2.5),
+        "i(vcc)": -supply_current(time, **currents),
+        "v(c1)": np.full(time.size, collector), "v(b1)": np.full(time.size, 0.8)})
+    write_low_run(folder, low_collector, ramp, enable_at, low_end)
+
+
+def write_low_run(folder, collector, ramp, enable_at, end):
+    """The second run: supply ramp to 2.5 V, enable held low until enable_at, a peak of collector at the ramp's end."""
+    time = np.concatenate([np.arange(0.0, end, 100e-9), [end - 1e-12]])
+    vcc = 2.5 * np.clip(time / ramp, 0.0, 1.0)
+    enable = np.where(time < enable_at, 0.0, 2.5)
+    current = np.where(time < enable_at, 4.5e-6, 32e-3)
+    rawfile.write(os.path.join(folder, "wave_low.raw"), {
+        "time": time, "v(en)": enable, "v(vcc)": vcc, "i(vcc)": -current,
+        "v(c1)": np.where(np.abs(time - ramp) < 1e-7, collector, 1.2), "v(b1)": np.full(time.size, 0.8)})
 
 
 @pytest.fixture
 def run_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "2.5")
     monkeypatch.setattr(startup.common, "devices", lambda waves: DEVICES)
     return str(tmp_path)
 
@@ -88,5 +102,35 @@ def test_a_missing_or_short_run_fails(run_folder):
     time = np.arange(0.0, 17e-6, 20e-9)
     rawfile.write(os.path.join(run_folder, "wave.raw"), {
         "time": time, "i(vcc)": -supply_current(time), "v(c1)": np.ones(time.size), "v(b1)": np.ones(time.size)})
+    with pytest.raises(WaveformError):
+        startup.main()
+
+
+@pytest.mark.parametrize("collector, low_collector, highest", [(1.6, 1.3, 1.6), (1.3, 1.6, 1.6)])
+def test_the_highest_vce_of_either_run_is_the_figure(run_folder, capsys, collector, low_collector, highest):
+    write_run(run_folder, collector=collector, low_collector=low_collector)
+    startup.main()
+    out = capsys.readouterr().out
+    assert figure(out, "vce_max_v") == pytest.approx(highest)
+    assert figure(out, "vce_max_following_v") == pytest.approx(collector)
+    assert figure(out, "vce_max_held_low_v") == pytest.approx(low_collector)
+    assert figure(out, "icc_held_low_ma") == pytest.approx(32.0)
+
+
+@pytest.mark.parametrize("change", [
+    {"enable_at": 30e-6},   # enable raised during the ramp
+    {"enable_at": 60e-6},   # enable never raised
+    {"ramp": 10e-6},        # a 10-us ramp, not the rated 50 us
+    {"low_end": 53e-6},     # run stopped before the enable edge has settled
+])
+def test_a_second_run_that_is_not_the_enable_low_power_up_fails(run_folder, change):
+    write_run(run_folder, **change)
+    with pytest.raises(WaveformError):
+        startup.main()
+
+
+def test_a_missing_second_run_fails(run_folder):
+    write_run(run_folder)
+    os.remove(os.path.join(run_folder, "wave_low.raw"))
     with pytest.raises(WaveformError):
         startup.main()
