@@ -73,6 +73,22 @@ Operating conditions
      - Range
    * - Supply vcc
      - 2.38 to 2.63 V
+   * - Supply rise from 0 V
+     - 50 us or longer from 0 V to vcc with en at either level: held low
+       through the rise and raised 2 us or more after it, or following vcc.
+       With en following vcc, 10 us or longer. Faster rises are outside the
+       rating and fail the 1.5-V collector-emitter limit on the LNA cascode
+       (xlna Q2): a 10-us rise with en held low reads 1.508 to 1.557 V at
+       the five corners, a 20-us rise 1.503 V at ffmos_hot_high, and a
+       10-ns rise with en following vcc 2.35 to 2.60 V at the five corners
+       (a 1-us rise with en following vcc read 1.30 to 1.34 V there, and is
+       not rated). These come from copies of the start-up testbench with en
+       driven through 500 ohm, run outside the sign-off on commit d50df0f
+       with the extracted core. The start-up testbench itself powers up in
+       50 us with en held low and in 10 us with en following vcc, and
+       hbt_vce_startup takes the higher of the two: 1.296 to 1.416 V at the
+       five corners and 1.258 to 1.445 V at the twelve crossed corners
+       (start-up testbench of commit 2fe6ab3, extracted core)
    * - Temperature
      - -20 to 85 C
    * - Corners judged

@@ -612,8 +612,8 @@ Model suppression of 20.1 dB worst of 20 seeds
    IF-stage gain error) and 28.8 dB on average.
 
 Start-up with the LO applied
-   The start-up testbench runs 19.1 us with a 1-ps step where the LO would
-   need it, which is about a day of simulation, so a shortened copy was run
+   The start-up testbench's first run spans 19.1 us, which with the 1-ps
+   step that the LO would need is about a day of simulation, so a shortened copy was run
    outside the sign-off with the LO sources of the chain testbench (commit
    588572f, extracted core): a 60-ns
    supply ramp with enable following it, enable low from 75 to 95 ns, end at
@@ -623,9 +623,15 @@ Start-up with the LO applied
    at ff_hot, on the LNA cascode (xrx.xlna.xq2) at the end of the ramp,
    because a 60-ns ramp outruns the LNA's bias start-up; it had fallen to
    1.40 V at 119 ns. The start-up testbench with its 10-us ramp reads
-   1.42 V at ff_cold. The LO is therefore not what sets the start-up VCE,
-   and the start-up condition stays the 10-us ramp. A supply ramp faster
-   than about 1 us is not covered and is left open.
+   1.42 V at ff_cold. The LO is therefore not what sets the start-up VCE;
+   the supply rise does. The cascode base (nb2) sits on about 7 pF and,
+   with the reference off, charges only through about 390 kohm, while the
+   cascode collector follows vcc at once, so a fast rise with en low leaves
+   the cascode emitter far behind its collector. The datasheet rates supply
+   rises of 50 us or longer with en at either level, and of 10 us or longer
+   with en following vcc, whose reference charges nb2 during the rise;
+   faster rises take the cascode over 1.5 V (datasheet, Operating
+   conditions), and the start-up testbench powers up both ways.
 
 Third-order line at -750 MHz
    With the splitter balanced, the +500-MHz line is gone and replica_floor
@@ -713,6 +719,13 @@ S-parameter analysis crash
 Zero-time enable edge
    An enable step with no rise time stalled the reference's core HBT with
    "timestep too small". Every testbench uses 100-ps edges.
+
+Enable edge after a coarse-step ramp
+   With steps of up to 100 ns, the start-up testbench's enable-low run
+   stopped with "timestep too small" on the LO buffer's Q2 20 ns after the
+   enable edge at ffmos_cold_high. With steps of at most 50 ns it runs
+   through at all seventeen corners, and its peaks read within 1 mV of
+   20-ns steps.
 
 Worst of a two-sided row in the results table
    measure/report.py showed the first sample of a row with both a minimum

@@ -79,6 +79,9 @@ First review
      - high
      - The same keepers, within an off-current target of 50 uA.
      - startup vce_max_v and ioff_ua at every corner (ioff_ua 3.7 to 6.7 uA; vce_max_v 1.41 to 1.45 V at ss_hot, ff_hot and tt (1.48 V), but 1.510 V at ss_cold and 1.553 V at ff_cold on the IF quads at the rising enable edge, listed in signoff/pending).
+       Power-up with en held low was not run; a 10-us rise took the LNA
+       cascode to 1.557 V. The datasheet rates rises of 50 us or more, and
+       startup runs one with en held low (1.258 to 1.421 V, commit 2fe6ab3).
    * - DR8
      - A reference core HBT under a diode-connected PMOS saw 1.6 to 1.8 V.
      - high

@@ -12,7 +12,7 @@ lop, lon - lo_buffer ---------------+------------------------------------+
 en - reference - bias currents to every block
 ```
 
-The datasheet is doc/datasheet.rst. The 60-GHz path uses npn13G2, bias and enable use sg13_hv MOS, and the filter uses rppd and cap_cmim. The supply is 2.38 to 2.63 V and the temperature range is -20 to 85 C. No HBT may see more than 1.5 V collector-emitter in any state, power-up and enable edges included.
+The datasheet is doc/datasheet.rst. The 60-GHz path uses npn13G2, bias and enable use sg13_hv MOS, and the filter uses rppd and cap_cmim. The supply is 2.38 to 2.63 V and the temperature range is -20 to 85 C. No HBT may see more than 1.5 V collector-emitter in any state, enable edges included, and at power-up from a supply rise of 50 us or longer with en at either level (10 us or longer with en following vcc). Faster rises take the LNA cascode over 1.5 V and are outside the rating (datasheet, Operating conditions).
 
 ## Results
 
@@ -163,7 +163,7 @@ CPU time of single testbench runs at tt, from `signoff sim signoff/rx60.toml BEN
 | compress | 14-ns transient, KLU | 123 to 153 s for the former 16-ns run | commit 5dfe760 at ss_hot, alone and with up to seven runs beside it |
 | wake | 34.2-ns transient, KLU | 224 s | commit fab26d4, with one other run on the machine |
 | model | .ac, .noise, a 3-ns mixer transient, four 1.5-ns injection transients, and the chain (20 ns at tt and seeds 1 to 5, 8 ns at the other corners) | 61 to 72 s a seed without the chain, 162 to 164 s with it, 101 to 122 s a corner | sign-off run of commit bcba33b, its own notes |
-| startup | 19.1-us transient, coarse step | 22 s | commit 6cea04c, six runs at once |
+| startup | 19.1-us transient with a coarse step, then a 55-us transient with steps of at most 50 ns | 29 s | commit 2fe6ab3, alone (19 s for the first transient alone, commit d50df0f, alone) |
 | lopath | operating point, 2-us check transient and eight .ac sweeps | 17 s | commit 6cea04c, six runs at once |
 | irr | 20 mismatch samples of one .ac point | 40 s | commit 6cea04c, six runs at once |
 | nf, s11, stability | .noise, .ac | 2 to 5 s each | commit 6cea04c |
