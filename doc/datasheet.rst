@@ -106,8 +106,11 @@ Characteristics
 
 The table gives every row of the specification and the project's own rows
 at each corner, from the sign-off run in .ci/run on a fresh clone of commit
-bcba33b. It was written by `python3 -m measure.report --rst` from that run's
-values.csv.
+d49081f. It was written by `python3 -m measure.report --rst` from that run's
+values.csv. Every row but hbt_vce_startup, which includes the start-up
+testbench's 50-us power-up with en held low, reads as in the sign-off run of
+commit bcba33b, and so do the model's figures below; the curves come from
+that earlier run.
 Each cell is the worst value at that corner; image_rejection is the worst of
 20 mismatch seeds at tt, suppression_mismatch and model_agreement_mismatch
 of 5 and model_suppression_mismatch of 20. "extracted core" means that the testbench
@@ -211,11 +214,11 @@ that the figure is the model's (Model, below). Power is limited at tt only.
      - met
    * - hbt_vce_startup
      - <= 1.5 V
-     - 1.305
+     - 1.328
      - 1.296
-     - 1.275
+     - 1.311
      - 1.416
-     - 1.36
+     - 1.379
      - extracted core
      - met
    * - function_typical

@@ -16,7 +16,7 @@ The datasheet is doc/datasheet.rst. The 60-GHz path uses npn13G2, bias and enabl
 
 ## Results
 
-The figures below come from the sign-off run in `.ci/run` on a fresh clone of commit bcba33b with an empty HOME (`make signoff`, all three configurations, 16.0 minutes on 8 cores). Every receiver testbench simulates the drawn core (the filter and both RF mixers) from its capacitance-only extraction and the other blocks from their schematics, which carry estimated wire loads. The table was written by `make results` (measure/report.py) from that run's values.csv, and each cell is the worst value of the row at that corner. Corners are tt (2.5 V, 27 C), ss_hot (2.38 V, 85 C), ss_cold (2.38 V, -20 C), ff_cold (2.63 V, -20 C) and ff_hot (2.63 V, 85 C), with resistors, capacitors and HBTs at their worst case for ss and best case for ff. image_rejection is the worst of 20 fixed mismatch seeds at tt, suppression_mismatch and model_agreement_mismatch the worst of 5 and model_suppression_mismatch the worst of 20. The rows after input_p1db are the project's own limits. "extracted core" means the row's testbench ran with rx_core from its extraction and every other block from its schematic, and "model" that the figure is the model's (doc/model.rst), fed by block testbenches on the same netlists. suppression_mismatch is read from the chain testbench that the model testbench runs at seeds 1 to 5, so it is a transistor figure.
+The figures below come from the sign-off run in `.ci/run` on a fresh clone of commit d49081f with an empty HOME (`make signoff`, all three configurations, 36.5 minutes on 8 cores). Every row but hbt_vce_startup, which includes the start-up testbench's 50-us power-up with en held low, reads as in the sign-off run of commit bcba33b, and so do the planted faults and the model comparison below. Every receiver testbench simulates the drawn core (the filter and both RF mixers) from its capacitance-only extraction and the other blocks from their schematics, which carry estimated wire loads. The table was written by `make results` (measure/report.py) from that run's values.csv, and each cell is the worst value of the row at that corner. Corners are tt (2.5 V, 27 C), ss_hot (2.38 V, 85 C), ss_cold (2.38 V, -20 C), ff_cold (2.63 V, -20 C) and ff_hot (2.63 V, 85 C), with resistors, capacitors and HBTs at their worst case for ss and best case for ff. image_rejection is the worst of 20 fixed mismatch seeds at tt, suppression_mismatch and model_agreement_mismatch the worst of 5 and model_suppression_mismatch the worst of 20. The rows after input_p1db are the project's own limits. "extracted core" means the row's testbench ran with rx_core from its extraction and every other block from its schematic, and "model" that the figure is the model's (doc/model.rst), fed by block testbenches on the same netlists. suppression_mismatch is read from the chain testbench that the model testbench runs at seeds 1 to 5, so it is a transistor figure.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The figures below come from the sign-off run in `.ci/run` on a fresh clone of co
 | power | <= 120 mW | 87.35 |  |  |  |  | extracted core | met |
 | hbt_vce | <= 1.5 V | 1.29 | 1.309 | 1.253 | 1.319 | 1.344 | extracted core | met |
 | hbt_vce_wake | <= 1.5 V | 1.325 | 1.302 | 1.336 | 1.422 | 1.351 | extracted core | met |
-| hbt_vce_startup | <= 1.5 V | 1.305 | 1.296 | 1.275 | 1.416 | 1.36 | extracted core | met |
+| hbt_vce_startup | <= 1.5 V | 1.328 | 1.296 | 1.311 | 1.416 | 1.379 | extracted core | met |
 | function_typical | 249 to 251 MHz | 250 |  |  |  |  | extracted core | met |
 | function | 249 to 251 MHz | 250 | 250 | 250 | 250 | 250 | extracted core | met |
 | lna_stability | >= 1 | 1.173 | 1.173 | 1.173 | 1.173 | 1.172 | extracted core | met |
@@ -152,7 +152,7 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 
 ## Testbench run times
 
-The whole run above took 87.3 CPU minutes (user and system time of `.ci/run`, 5193 s and 46 s) and 16.0 minutes of wall time on 8 cores, within the project's budget of 120 CPU minutes, so a 2-core machine needs about 44 minutes. The run of commit 9d151f0, which changes only documents, the results table's worst pick, the curves and tests, gave the same values.csv and took 102.0 CPU minutes (6074 s and 48 s) and 17.5 minutes of wall time on the same idle machine half an hour later, and the run of commit 1c69967, which adds only that sentence, took 108.1 CPU minutes (6433 s and 52 s) and 19.0 minutes, and that of commit 2ced635, which records it, 101.5 CPU minutes (6036 s and 51 s) and 18.2 minutes. The same work thus took 87 to 108 CPU minutes, within the budget each time but with as little as 10% to spare. The next cuts to look at are KLU with a fallback to the default solver for the model's seeded chain and mixer runs, and the model testbench's chain at the four corners away from tt, which its planted fault repeats. The model testbench took 2391 CPU s of it over its 25 runs (ngspice time that it notes in each run), with its planted fault about 500 s more. A full `make signoff` of commit 9d8d255, with the model's injection runs on a 2-ns window and two other ngspice runs on the machine for part of the time, took 113.7 CPU minutes, so the injection runs keep their 1-ns window (doc/model.rst). The CPU time of a whole run depends on what else runs on the machine: runs of the previous version took 107.1 to 130.0 CPU minutes with other work beside them, and 51 CPU minutes on an idle machine (commit 1a23a80).
+The whole run above took 201.7 CPU minutes (user and system time of `.ci/run`, 12012 s and 88 s) and 36.5 minutes of wall time on 8 cores of an idle machine, over the project's budget of 120 CPU minutes; a 2-core machine of the same speed would need about 100 minutes, close to CI's stop at 120 minutes. Runs of the same benches on the machine of the earlier runs took 87 to 108 CPU minutes and 16.0 to 19.0 minutes of wall time (commits bcba33b, 9d151f0, 1c69967 and 2ced635). The model testbench, unchanged since then, took 5116 CPU s over its 25 runs here (ngspice time that it notes in each run), against 2391 s in the run of commit bcba33b, and its planted fault 1265 s more against about 500 s, and the chain testbench at tt alone took 170 s here (commit d49081f) against 141 s with six runs at once there (commit 05f94c5), so this machine runs the sign-off about twice as slowly. The start-up testbench's power-up with en held low adds 9 s a run at tt alone (28.6 s against 19.3 s, commits 2fe6ab3 and d50df0f), and the start-up testbench runs 22 times in a sign-off (five corners, the planted fault enable_pulldown_open at five, and twelve crossed corners), about 3.4 CPU minutes. The next cuts to make are KLU with a fallback to the default solver for the model's seeded chain and mixer runs, and the model testbench's chain at the four corners away from tt, which its planted fault repeats. A full `make signoff` of commit 9d8d255, with the model's injection runs on a 2-ns window and two other ngspice runs on the machine for part of the time, took 113.7 CPU minutes, so the injection runs keep their 1-ns window (doc/model.rst). The CPU time of a whole run depends on what else runs on the machine: runs of the previous version took 107.1 to 130.0 CPU minutes with other work beside them, and 51 CPU minutes on an idle machine (commit 1a23a80).
 
 CPU time of single testbench runs at tt, from `signoff sim signoff/rx60.toml BENCH --corner tt` (user time, extracted core, with other ngspice runs on the machine where noted):
 
