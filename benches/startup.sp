@@ -5,6 +5,7 @@ rx60 startup: supply ramp from zero with enable high, an enable toggle, a refere
 
 * first run: 10-us supply ramp, enable follows the supply, low from 12 to 14 us
 * gear integration, because trap stalls an hbt at near-zero current on the ramp
+* the supply level as a vector, for the second run's alter lines
 .csparam vdd={vdd}
 vcc vcc 0 pwl(0 0 10u {vdd})
 ven en 0 pwl(0 0 10u {vdd} 12u {vdd} 12.0001u 0 14u 0 14.0001u {vdd})
