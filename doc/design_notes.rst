@@ -720,12 +720,28 @@ Zero-time enable edge
    An enable step with no rise time stalled the reference's core HBT with
    "timestep too small". Every testbench uses 100-ps edges.
 
-Enable edge after a coarse-step ramp
+Enable edges that stopped the start-up testbench
    With steps of up to 100 ns, the start-up testbench's enable-low run
    stopped with "timestep too small" on the LO buffer's Q2 20 ns after the
-   enable edge at ffmos_cold_high. With steps of at most 50 ns it runs
-   through at all seventeen corners, and its peaks read within 1 mV of
-   20-ns steps.
+   enable edge at ffmos_cold_high, and with en driven through 500 ohm its
+   first run stopped the same way at ff_cold on the 14-us enable edge
+   (signoff sim of the start-up testbench while commit 2fe6ab3 was made,
+   extracted core). The cause is the step history into the 100-ps edge,
+   not the circuit: at ffmos_cold_high, 50-ns steps, 20-ns steps or a
+   1-ns edge each ran through, and a reset before the run did not help.
+   The enable-low run takes steps of at most 50 ns, which runs through at
+   all seventeen corners with peaks within 1 mV of 20-ns steps (tt,
+   ff_cold, ffmos_hot_high), and en stays driven without a resistor.
+
+Sign-off over its CPU budget on a slower machine
+   The sign-off runs of commits d49081f and 1947b0e took 201.7 and 172.1
+   CPU minutes, over the budget of 120, where the same benches had taken
+   87 to 108 on the machine of the earlier runs. The model testbench,
+   unchanged, took 5116 and 4281 CPU s against 2391 s in the run of commit
+   bcba33b, so the machine set it, and the start-up testbench's enable-low
+   run adds about 3.4 CPU minutes. Not fixed: the cuts named in the README
+   (KLU with a fallback in the model's seeded runs, and the model's chain
+   away from tt) are left for later work.
 
 Worst of a two-sided row in the results table
    measure/report.py showed the first sample of a row with both a minimum

@@ -79,9 +79,9 @@ First review
      - high
      - The same keepers, within an off-current target of 50 uA.
      - startup vce_max_v and ioff_ua at every corner (ioff_ua 3.7 to 6.7 uA; vce_max_v 1.41 to 1.45 V at ss_hot, ff_hot and tt (1.48 V), but 1.510 V at ss_cold and 1.553 V at ff_cold on the IF quads at the rising enable edge, listed in signoff/pending).
-       Power-up with en held low was not run; a 10-us rise took the LNA
-       cascode to 1.557 V. The datasheet rates rises of 50 us or more, and
-       startup runs one with en held low (1.258 to 1.421 V, commit 2fe6ab3).
+       Power-up with en held low was not run; a 10-us rise reads 1.557 V
+       (scratch run, commit d50df0f). The datasheet rates 50 us or more;
+       startup runs that (1.258 to 1.421 V, commit 2fe6ab3), both extracted core.
    * - DR8
      - A reference core HBT under a diode-connected PMOS saw 1.6 to 1.8 V.
      - high
@@ -293,6 +293,9 @@ its layout and the other blocks on the schematic.
      - The whole sign-off run, with the model at five corners and 20 seeds, took 107.1 CPU minutes and 16.3 minutes of wall time on 8 cores (sign-off run of commit 282a142, README), within the 120-minute budget; the run of commit 5dfe760 took 122.3 CPU minutes on the same day, and the run of commit cbc2939, with the same circuit, testbenches and figures, 130.0 CPU minutes. The README gives the side-by-side runs that put the difference on the machine rather than the circuit; the budget is not held with margin. Wake fell from 1252 CPU s a corner to 224 s, the RF tails drawn as ten long fingers took about a quarter off every receiver transient, the band edges use one 4-ns window, and KLU took about a quarter off every transient. The third cut's run (commit bcba33b), with the model's injection runs
        and its chain runs at every corner and at five seeds, took 87.3 CPU
        minutes and 16.0 minutes of wall time on 8 cores.
+       The runs of commits d49081f and 1947b0e took 201.7 and 172.1 CPU
+       minutes (36.5 and 29.3 minutes of wall time) on a machine about twice
+       as slow, over the budget (README, design failure notes).
 
 Review of the second cut
 ------------------------

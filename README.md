@@ -152,7 +152,7 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 
 ## Testbench run times
 
-The whole run above took 201.7 CPU minutes (user and system time of `.ci/run`, 12012 s and 88 s) and 36.5 minutes of wall time on 8 cores of an idle machine, over the project's budget of 120 CPU minutes; a 2-core machine of the same speed would need about 100 minutes, close to CI's stop at 120 minutes. Runs of the same benches on the machine of the earlier runs took 87 to 108 CPU minutes and 16.0 to 19.0 minutes of wall time (commits bcba33b, 9d151f0, 1c69967 and 2ced635). The model testbench, unchanged since then, took 5116 CPU s over its 25 runs here (ngspice time that it notes in each run), against 2391 s in the run of commit bcba33b, and its planted fault 1265 s more against about 500 s, and the chain testbench at tt alone took 170 s here (commit d49081f) against 141 s with six runs at once there (commit 05f94c5), so this machine runs the sign-off about twice as slowly. The start-up testbench's power-up with en held low adds 9 s a run at tt alone (28.6 s against 19.3 s, commits 2fe6ab3 and d50df0f), and the start-up testbench runs 22 times in a sign-off (five corners, the planted fault enable_pulldown_open at five, and twelve crossed corners), about 3.4 CPU minutes. The next cuts to make are KLU with a fallback to the default solver for the model's seeded chain and mixer runs, and the model testbench's chain at the four corners away from tt, which its planted fault repeats. A full `make signoff` of commit 9d8d255, with the model's injection runs on a 2-ns window and two other ngspice runs on the machine for part of the time, took 113.7 CPU minutes, so the injection runs keep their 1-ns window (doc/model.rst). The CPU time of a whole run depends on what else runs on the machine: runs of the previous version took 107.1 to 130.0 CPU minutes with other work beside them, and 51 CPU minutes on an idle machine (commit 1a23a80).
+The whole run above took 201.7 CPU minutes (user and system time of `.ci/run`, 12012 s and 88 s) and 36.5 minutes of wall time on 8 cores of an idle machine, over the project's budget of 120 CPU minutes; a 2-core machine of the same speed would need about 100 minutes, close to CI's stop at 120 minutes. The run of commit 1947b0e, which changes only documents, gave the same values.csv and took 172.1 CPU minutes (10255 s and 73 s) and 29.3 minutes of wall time on the same idle machine, also over the budget, which is therefore not held on this machine (doc/design_notes.rst, Sign-off over its CPU budget on a slower machine). Runs of the same benches on the machine of the earlier runs took 87 to 108 CPU minutes and 16.0 to 19.0 minutes of wall time (commits bcba33b, 9d151f0, 1c69967 and 2ced635). The model testbench, unchanged since then, took 5116 CPU s over its 25 runs here (ngspice time that it notes in each run), against 2391 s in the run of commit bcba33b, and its planted fault 1265 s more against about 500 s, and the chain testbench at tt alone took 170 s here (commit d49081f) against 141 s with six runs at once there (commit 05f94c5), so this machine runs the sign-off about twice as slowly. The start-up testbench's power-up with en held low adds 9 s a run at tt alone (28.6 s against 19.3 s, commits 2fe6ab3 and d50df0f), and the start-up testbench runs 22 times in a sign-off (five corners, the planted fault enable_pulldown_open at five, and twelve crossed corners), about 3.4 CPU minutes. The next cuts to make are KLU with a fallback to the default solver for the model's seeded chain and mixer runs, and the model testbench's chain at the four corners away from tt, which its planted fault repeats. A full `make signoff` of commit 9d8d255, with the model's injection runs on a 2-ns window and two other ngspice runs on the machine for part of the time, took 113.7 CPU minutes, so the injection runs keep their 1-ns window (doc/model.rst). The CPU time of a whole run depends on what else runs on the machine: runs of the previous version took 107.1 to 130.0 CPU minutes with other work beside them, and 51 CPU minutes on an idle machine (commit 1a23a80).
 
 CPU time of single testbench runs at tt, from `signoff sim signoff/rx60.toml BENCH --corner tt` (user time, extracted core, with other ngspice runs on the machine where noted):
 
